@@ -1,0 +1,23 @@
+* Docalf top level
+
+.subckt docalf inp inn outp outn vcm narrow trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+
+* BIAS AND MODE
+xtune vddf vcm vdd vss gmtune
+xmode narrow en en_b vdd vss modebuf
+
+* SIGNAL PATH
+xrc inp inn rcp rcn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vdd vss rcpole
+xbq1 rcp rcn b1p b1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss biquad1
+xbq2 b1p b1n outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss biquad2
+
+* ESTIMATED WIRE LOADS
+cwvddf vddf vss 0.2p       $ rail spine to eight cells
+cwen en vss 60f
+cwenb en_b vss 60f
+cwrc1 rcp vss 15f
+cwrc2 rcn vss 15f
+cwb1p b1p vss 15f
+cwb1n b1n vss 15f
+
+.ends docalf
