@@ -19,7 +19,7 @@ xgpn midn en_b outn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=8
 
 * POLE CAPACITANCE, 2.0 PF PER SIDE AT WORD 32 WITH BIQUAD 1 ATTACHED
 * The fixed MIM leaves room for biquad 1's input gates, the gates' junctions and the resistor bodies.
-xcap outp outn trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=14.8 fixed=143 sw=4
+xcap outp outn trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=14.8 fixed=128 sw=4
 
 * ESTIMATED WIRE LOADS
 cwinp inp vss 10f
