@@ -18,19 +18,24 @@ vnarrow narrow 0 dc {vdd}
 
 * NODES UNDER TEST
 * Each node is built from the biquad's own halves. The other node of the pair sits on 1 F, so it keeps its
-* operating point and is held at 1 MHz, and gm2, whose inputs are n1 itself, stays in place.
+* operating point and is held at 1 MHz. gm2's inputs follow n1 through 1 H and sit on 1 F, so they are
+* held too and n1 reads the conductance of its drains alone.
 
 * WIDE MODE
 xtunew vddfw vcmw vdd 0 gmtune
 xmodew wide enw enbw vdd 0 modebuf
 
-xn1w1a vcmw vcmw w1a1p w1a1n w1a2p w1a2n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad1_n1
+xn1w1a vcmw vcmw w1a1p w1a1n w1a2p w1a2n w1a1pd w1a1nd enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad1_n1
+ln1w1ap w1a1p w1a1pd 1
+ln1w1an w1a1n w1a1nd 1
+cn1w1ap w1a1pd 0 1
+cn1w1an w1a1nd 0 1
 xn2w1a w1a1p w1a1n w1a2p w1a2n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad1_n2
 chw1ap w1a2p 0 1
 chw1an w1a2n 0 1
 iiw1ap 0 w1a1p dc 0 ac 0.5
 iiw1an 0 w1a1n dc 0 ac -0.5
-xn1w1b vcmw vcmw w1b1p w1b1n w1b2p w1b2n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad1_n1
+xn1w1b vcmw vcmw w1b1p w1b1n w1b2p w1b2n w1b1p w1b1n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad1_n1
 xn2w1b w1b1p w1b1n w1b2p w1b2n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad1_n2
 chw1bp w1b1p 0 1
 chw1bn w1b1n 0 1
@@ -40,13 +45,17 @@ xloadw1b w1b2p w1b2n w1blp w1bln enw enbw vddfw 0 nauta      $ gm1 of biquad 2
 chw1blp w1blp 0 1
 chw1bln w1bln 0 1
 
-xn1w2a vcmw vcmw w2a1p w2a1n w2a2p w2a2n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2_n1
+xn1w2a vcmw vcmw w2a1p w2a1n w2a2p w2a2n w2a1pd w2a1nd enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2_n1
+ln1w2ap w2a1p w2a1pd 1
+ln1w2an w2a1n w2a1nd 1
+cn1w2ap w2a1pd 0 1
+cn1w2an w2a1nd 0 1
 xn2w2a w2a1p w2a1n w2a2p w2a2n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2_n2
 chw2ap w2a2p 0 1
 chw2an w2a2n 0 1
 iiw2ap 0 w2a1p dc 0 ac 0.5
 iiw2an 0 w2a1n dc 0 ac -0.5
-xn1w2b vcmw vcmw w2b1p w2b1n w2b2p w2b2n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2_n1
+xn1w2b vcmw vcmw w2b1p w2b1n w2b2p w2b2n w2b1p w2b1n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2_n1
 xn2w2b w2b1p w2b1n w2b2p w2b2n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2_n2
 chw2bp w2b1p 0 1
 chw2bn w2b1n 0 1
@@ -59,13 +68,17 @@ xloadw2bn w2b2n 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xtunen vddfn vcmn vdd 0 gmtune
 xmoden narrow enn enbn vdd 0 modebuf
 
-xn1n1a vcmn vcmn n1a1p n1a1n n1a2p n1a2n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad1_n1
+xn1n1a vcmn vcmn n1a1p n1a1n n1a2p n1a2n n1a1pd n1a1nd enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad1_n1
+ln1n1ap n1a1p n1a1pd 1
+ln1n1an n1a1n n1a1nd 1
+cn1n1ap n1a1pd 0 1
+cn1n1an n1a1nd 0 1
 xn2n1a n1a1p n1a1n n1a2p n1a2n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad1_n2
 chn1ap n1a2p 0 1
 chn1an n1a2n 0 1
 iin1ap 0 n1a1p dc 0 ac 0.5
 iin1an 0 n1a1n dc 0 ac -0.5
-xn1n1b vcmn vcmn n1b1p n1b1n n1b2p n1b2n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad1_n1
+xn1n1b vcmn vcmn n1b1p n1b1n n1b2p n1b2n n1b1p n1b1n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad1_n1
 xn2n1b n1b1p n1b1n n1b2p n1b2n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad1_n2
 chn1bp n1b1p 0 1
 chn1bn n1b1n 0 1
@@ -75,13 +88,17 @@ xloadn1b n1b2p n1b2n n1blp n1bln enn enbn vddfn 0 nauta      $ gm1 of biquad 2
 chn1blp n1blp 0 1
 chn1bln n1bln 0 1
 
-xn1n2a vcmn vcmn n2a1p n2a1n n2a2p n2a2n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2_n1
+xn1n2a vcmn vcmn n2a1p n2a1n n2a2p n2a2n n2a1pd n2a1nd enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2_n1
+ln1n2ap n2a1p n2a1pd 1
+ln1n2an n2a1n n2a1nd 1
+cn1n2ap n2a1pd 0 1
+cn1n2an n2a1nd 0 1
 xn2n2a n2a1p n2a1n n2a2p n2a2n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2_n2
 chn2ap n2a2p 0 1
 chn2an n2a2n 0 1
 iin2ap 0 n2a1p dc 0 ac 0.5
 iin2an 0 n2a1n dc 0 ac -0.5
-xn1n2b vcmn vcmn n2b1p n2b1n n2b2p n2b2n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2_n1
+xn1n2b vcmn vcmn n2b1p n2b1n n2b2p n2b2n n2b1p n2b1n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2_n1
 xn2n2b n2b1p n2b1n n2b2p n2b2n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2_n2
 chn2bp n2b1p 0 1
 chn2bn n2b1n 0 1

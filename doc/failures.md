@@ -19,3 +19,30 @@ three recorded attempts are marked as such in `signoff/pending`.
 - **Narrow pole above half the wide one.** The second resistor segment, sized as 832 ohm plus the gate's on
   resistance, left the narrow pole at 0.517 of the wide one. Fix: the segment was lengthened to 7.43 um (989 ohm),
   for a ratio of 0.505.
+
+## Nauta cell and biquads
+
+- **Cells tripped below the replica.** Main inverters drawn as single wide devices tripped 13 to 30 mV below the
+  gmtune replica, because the kit's models are binned by finger width. Fix: every inverter is drawn as fingers of the
+  unit's own width.
+- **Biquad 2's Q at 6.07 in wide mode and 5.38 in narrow mode.** Cgd feed-forward puts about Cgd/C of excess phase on
+  each integrator (2.9% of a radian in wide mode), and half B's Cgd vanishes in narrow mode, so the lag differs
+  between modes. Fix: gm2 sized with the lag included, plus a res_high_po of about 29 kohm across n1 through an nMOS
+  gated by en, which adds 70 uS in wide mode only.
+- **Narrow w0 about 8% high.** n1 lost 7.5% and n2 4.8% of their capacitance in narrow mode as half B's channel
+  capacitance vanished. Fix: a MIM bit on each node gated by en_b, on in narrow mode only.
+- **Dummy gate loads on n2 cost a cell's current.** A gate-only dummy cell on n2, meant to give n1 and n2 the same
+  mix of loads, took biquad 2's n2 over its capacitance budget. Fix: C1 = C2 is kept by fixed MIM and the narrow-mode
+  bits instead.
+- **Biquad 1's narrow w0 0.9% high against wide.** The Miller load of biquad 2's input changes with the mode. Fix: a
+  larger narrow-mode bit on biquad 1's n2.
+- **ngspice refused repeated subcircuits with .param lines.** The sign-off netlist brings nauta and capbank in once for
+  every cell that uses them, and a subcircuit holding .param lines then fails with a parameter count mismatch. Fix:
+  sizes are written inline, with no .param lines inside subcircuits.
+- **Q 4% low in the whole filter.** Alone, each biquad met its Q. In the filter at tt, word 32, fits of each section
+  gave Q = 1.127 and 4.372 (wide) and 1.117 and 4.337 (narrow), and the wide ripple was 0.99 dB. The tuned rail sits
+  at 1.309 V rather than the 1.3 V source used for the biquads alone. Fix: gm2 of biquad 1 from 5 to 4.75 units per
+  half and of biquad 2 from 1.2 to 1.14, which gave Q = 1.179 and 4.563 (wide), 1.169 and 4.526 (narrow).
+- **RC pole 2% low against the biquads.** In the filter, the RC pole sat at 94.5 MHz while the biquads sat 0.5% high.
+  Fix: fixed MIM of the RC capbank from 143 to 128 um2. The trim search at tt then gave 0.71 dB of ripple in wide mode
+  and 0.54 dB in narrow mode.
