@@ -1,0 +1,68 @@
+* Docalf start-up from a supply ramp and a differential kick, wide and narrow mode, word 32
+
+.include ../spice/docalf.sp
+
+* SUPPLY
+vdd vdd 0 pwl(0 0 50n {vdd})
+
+* DAC KICK, 50 OHM PER SIDE
+* 600 mV differential (twice full scale) from 0.8 to 1.2 us, then back to zero for the read
+* window 1.8 to 2.0 us, where a clean filter sits at its offset and a latched biquad at a rail.
+.param kick=0.3
+vdacpw dacpw vcmw pwl(0 0 0.8u 0 0.8001u {kick} 1.2u {kick} 1.2001u 0)
+vdacnw dacnw vcmw pwl(0 0 0.8u 0 0.8001u {-kick} 1.2u {-kick} 1.2001u 0)
+rsourcepw dacpw inpw 50
+rsourcenw dacnw innw 50
+vdacpn dacpn vcmn pwl(0 0 0.8u 0 0.8001u {kick} 1.2u {kick} 1.2001u 0)
+vdacnn dacnn vcmn pwl(0 0 0.8u 0 0.8001u {-kick} 1.2u {-kick} 1.2001u 0)
+rsourcepn dacpn inpn 50
+rsourcenn dacnn innn 50
+
+* WORD 32 AND BOTH MODES
+vtrim5 trim5 0 pwl(0 0 50n {vdd})
+vtrim4 trim4 0 dc 0
+vtrim3 trim3 0 dc 0
+vtrim2 trim2 0 dc 0
+vtrim1 trim1 0 dc 0
+vtrim0 trim0 0 dc 0
+vwide wide 0 dc 0
+vnarrow narrow 0 pwl(0 0 50n {vdd})
+
+xwide inpw innw outpw outnw vcmw wide trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 docalf
+xnarrow inpn innn outpn outnn vcmn narrow trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 docalf
+
+* V2I INPUT LOAD
+xloadpw outpw 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xloadnw outnw 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xloadpn outpn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xloadnn outnn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+.save v(outpw) v(outnw) v(outpn) v(outnn)
+.save v(xwide.xtune.sensep) v(xwide.xtune.sensen) v(xwide.xtune.refp) v(xwide.xtune.refn)
+.save v(xnarrow.xtune.sensep) v(xnarrow.xtune.sensen) v(xnarrow.xtune.refp) v(xnarrow.xtune.refn)
+
+.control
+set num_threads=1
+tran 0.1n 2u 0 0.1n uic
+
+let out_wide = 1000 * abs(v(outpw) - v(outnw))
+let out_narrow = 1000 * abs(v(outpn) - v(outnn))
+meas tran error_wide max out_wide from=1.8u to=2u
+meas tran error_narrow max out_narrow from=1.8u to=2u
+
+* Round to 1 uV, because a clean run without mismatch reads numerical noise near 1e-7 mV.
+let error_wide_mv = floor(error_wide * 1000 + 0.5) / 1000
+let error_narrow_mv = floor(error_narrow * 1000 + 0.5) / 1000
+echo error_mv = $&error_wide_mv
+echo error_mv = $&error_narrow_mv
+
+* TUNING LOOP ERROR
+let tune_wide = 100 * (v(xwide.xtune.sensep) - v(xwide.xtune.sensen)) / (v(xwide.xtune.refp) - v(xwide.xtune.refn))
+let tune_narrow = 100 * (v(xnarrow.xtune.sensep) - v(xnarrow.xtune.sensen)) / (v(xnarrow.xtune.refp) - v(xnarrow.xtune.refn))
+meas tran tune_error_wide avg tune_wide from=1.9u to=2u
+meas tran tune_error_narrow avg tune_narrow from=1.9u to=2u
+echo tune_error_pct = $&tune_error_wide
+echo tune_error_pct = $&tune_error_narrow
+.endc
+
+.end

@@ -1,0 +1,84 @@
+* gm tuning loop gain with the filter on vddf, wide and narrow mode, word 32
+
+* Only a cell that a deck instantiates by name is brought in, and this deck uses gmtune's parts.
+.include ../spice/gmtune.sp
+
+.param narrow_mode=0
+
+* SUPPLY
+vdd vdd 0 dc {vdd}
+
+* DAC AT REST, 50 OHM PER SIDE
+vdacp dacp vcm dc 0
+vdacn dacn vcm dc 0
+rsourcep dacp inp 50
+rsourcen dacn inn 50
+
+* MODE AND WORD 32
+vnarrow narrow 0 dc {vdd*narrow_mode}
+vtrim5 trim5 0 dc {vdd}
+vtrim4 trim4 0 dc 0
+vtrim3 trim3 0 dc 0
+vtrim2 trim2 0 dc 0
+vtrim1 trim1 0 dc 0
+vtrim0 trim0 0 dc 0
+
+* TUNING LOOP, OPENED AT THE ERROR AMPLIFIER INPUTS
+* Both inputs are opened, because vddf returns through sensep and sensen alike.
+xsense vddf vcm refp refn sensep sensen 0 gmtune_sense
+lopenp sensep ampp 1k
+lopenn sensen ampn 1k
+cinjp ampp inject 1
+cinjn ampn 0 1
+vinject inject 0 dc 0 ac 1
+xreg ampp ampn vddf vdd 0 gmtune_regulator
+
+* FILTER ON VDDF, AS IN THE TOP LEVEL
+xmode narrow en en_b vdd 0 modebuf
+xrc inp inn rcp rcn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 rcpole
+xbq1 rcp rcn b1p b1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf 0 biquad1
+xbq2 b1p b1n outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf 0 biquad2
+cwvddf vddf 0 0.2p
+cwen en 0 60f
+cwenb en_b 0 60f
+cwrc1 rcp 0 15f
+cwrc2 rcn 0 15f
+cwb1p b1p 0 15f
+cwb1n b1n 0 15f
+
+* V2I INPUT LOAD
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* A crossing that is not found leaves its measure failed, and the run fails with it.
+.control
+set num_threads=1
+
+op
+let vddf_wide = v(vddf)
+echo wide mode, vddf $&vddf_wide V
+ac dec 40 1k 10g
+let loop = -(v(sensep) - v(sensen)) / (v(ampp) - v(ampn))
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac crossing_wide when loop_db=0 fall=1
+meas ac phase_wide find loop_deg at=crossing_wide
+let margin_wide = 180 + phase_wide
+echo phase_margin_deg = $&margin_wide
+
+alterparam narrow_mode=1
+reset
+op
+let vddf_narrow = v(vddf)
+echo narrow mode, vddf $&vddf_narrow V
+ac dec 40 1k 10g
+let loop = -(v(sensep) - v(sensen)) / (v(ampp) - v(ampn))
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac crossing_narrow when loop_db=0 fall=1
+meas ac phase_narrow find loop_deg at=crossing_narrow
+let margin_narrow = 180 + phase_narrow
+echo phase_margin_deg = $&margin_narrow
+.endc
+
+.end
