@@ -46,3 +46,18 @@ three recorded attempts are marked as such in `signoff/pending`.
 - **RC pole 2% low against the biquads.** In the filter, the RC pole sat at 94.5 MHz while the biquads sat 0.5% high.
   Fix: fixed MIM of the RC capbank from 143 to 128 um2. The trim search at tt then gave 0.71 dB of ripple in wide mode
   and 0.54 dB in narrow mode.
+
+## gm tuning loop
+
+- **Zero-current latch.** Without a start-up path the pass gate floats high with vddf at 0 V and the loop never
+  starts. Fix: a vddf-low detector that pulls the pass gate down until vddf passes about 0.6 V, and a 30 nA bleed that
+  holds it down until the error amplifier's pair conducts.
+- **Transient stopped at its first point at ss.** A bleed nFET of W 0.42 um and L 20 um gave "Timestep too small" at
+  slow_cold. Fix: L 15 um.
+- **2.7% loop error.** A 130 nA bleed against a squeezed tail left the amplifier unbalanced. Fix: a weak-inversion
+  bias, a W 40 um input pair and a 30 nA bleed.
+- **2.65% loop error at fast_hot in narrow mode.** A W 4 / L 2 mirror sat 250 mV below the pass gate. Fix: W 16 / L 2.
+- **vcm 11 mV below the replica's trip point.** The vcm diode was drawn as single 16 and 32 um devices, and the models
+  are binned by width. Fix: fingers of the unit's width (nf = 8).
+- **50 degrees of phase margin in narrow mode at slow_cold.** With 40 pF on vddf and no gate capacitor the second
+  pole came in. Fix: a 1 pF MIM from the pass gate to vdd.
