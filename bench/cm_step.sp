@@ -38,7 +38,7 @@ xloadnn outnn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 .save v(vcmw) v(vcmn) v(xwide.xbq1.n1p) v(xwide.xbq1.n1n) v(xwide.b1p) v(xwide.b1n) v(xwide.xbq2.n1p) v(xwide.xbq2.n1n) v(outpw) v(outnw) v(xnarrow.xbq1.n1p) v(xnarrow.xbq1.n1n) v(xnarrow.b1p) v(xnarrow.b1n) v(xnarrow.xbq2.n1p) v(xnarrow.xbq2.n1n) v(outpn) v(outnn)
 .control
 set num_threads=1
-tran 0.05n 1.6u 0 0.05n uic
+tran 0.1n 1.6u 0 0.1n uic
 
 * Each node's step is read against its own final value. A node that does not move by 5 mV, or
 * sits more than 300 mV from vcm, gets no ring_pct at all, because a latched node does not ring.
