@@ -3,7 +3,7 @@
 * N1 SIDE: gm1 in, gm2 damping, gm4 feedback, n1 array
 .subckt biquad1_n1 inp inn n1p n1n n2p n2n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm1 inp inn n1p n1n en en_b vddf vss nauta                              $ 12 units, 3.24 mS, gm1 = gm4 for unity gain
-xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=4.75 mainf=5 diode=1.76 diodef=2 cross=1.9 crossf=2   $ gm/Q of 2.75 mS plus the Cgd lag that both modes share, less what gm1, gm4 and n2 leave
+xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=4.87 mainf=5 diode=1.8 diodef=2 cross=1.95 crossf=2   $ gm/Q of 2.75 mS plus the Cgd lag that both modes share, less what gm1, gm4 and n2 leave
 xgm4 n2p n2n n1n n1p en en_b vddf vss nauta                              $ 12 units, outputs crossed for negative feedback
 xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=21 sw=7 fixed=78.7   $ 2.78 pF per side at word 32, 1.68 pF at word 0
 

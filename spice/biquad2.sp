@@ -3,7 +3,7 @@
 * N1 SIDE: gm1 in, gm2 damping, gm4 feedback, n1 array
 .subckt biquad2_n1 inp inn n1p n1n n2p n2n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm1 inp inn n1p n1n en en_b vddf vss nauta                              $ 12 units, 3.24 mS, gm1 = gm4 for unity gain
-xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=1.14 mainf=1 diode=0.42 diodef=1 cross=0.46 crossf=1   $ gm/Q of 0.71 mS plus the Cgd lag that both modes share, less the 0.13 mS that gm1, gm4 and n2 leave
+xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=1.19 mainf=1 diode=0.44 diodef=1 cross=0.48 crossf=1   $ gm/Q of 0.71 mS plus the Cgd lag that both modes share, less the 0.13 mS that gm1, gm4 and n2 leave
 xgm4 n2p n2n n1n n1p en en_b vddf vss nauta                              $ 12 units, outputs crossed for negative feedback
 xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=14.4 sw=4.8 fixed=31.1   $ 1.90 pF per side at word 32, 1.15 pF at word 0
 

@@ -19,7 +19,35 @@ R·C, and a 6-bit capacitor word trims what is left.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/docalf.toml` on the schematic netlists (no layout is extracted yet), at tt
+(1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows that
+use the best trim word take it from the 64-word search at each corner. Offset comes from 30 fixed-seed mismatch
+samples at tt.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 280.8 | 283.8 | 281.3 | met |
+| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 140.8 | 141.8 | 141.1 | met |
+| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.64 | 0.99 | 1.68 | missed at fast_hot |
+| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.59 | 0.85 | 1.96 | missed at fast_hot |
+| Attenuation at 600 MHz, wide (dB) | at least 40 | 48.0 | 47.9 | 46.0 | met |
+| Attenuation at 300 MHz, narrow (dB) | at least 40 | 47.9 | 47.9 | 45.4 | met |
+| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -42.2 | -41.2 | -45.4 | met, stretch missed |
+| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 431 | 447 | 397 | met, stretch missed |
+| Offset, wide, mean and 3 sigma (mV) | within 15 | -23.9 to 23.0 | | | missed |
+| Offset, narrow, mean and 3 sigma (mV) | within 15 | -25.6 to 28.7 | | | missed |
+| Power, wide (mW) | at most 20 | 7.61 | | | met |
+| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -54.9 | | | met |
+| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.33 | -0.34 | -0.56 | met |
+| Least net node conductance (uS) | at least 0 | 21.2 | 10.7 | 58.0 | met |
+| Common-mode ringing (%) | at most 10 | 8.6 | 11.9 | 4.9 | missed at slow_cold |
+| Biquad 2 output after the kick (mV) | at most 20 | 0 | 0 | 0 | met |
+| gm tuning loop error (%) | -5 to 5 | 1.16 | 0.68 | 1.82 | met |
+| gm tuning loop phase margin (deg) | at least 45 | 81.9 | 79.6 | 86.3 | met |
+| Model cutoff against transistors (%) | -3 to 3 | | | | model not built |
+
+Where a row is judged in both modes, the worse mode is shown. Every open item, with its reason, is listed in
+`signoff/pending`, and the design failures met so far are kept in `doc/failures.md`.
 
 ## Running it
 

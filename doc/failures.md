@@ -47,6 +47,13 @@ three recorded attempts are marked as such in `signoff/pending`.
   Fix: fixed MIM of the RC capbank from 143 to 128 um2. The trim search at tt then gave 0.71 dB of ripple in wide mode
   and 0.54 dB in narrow mode.
 
+- **Q 3 to 5% high after the vcm diode moved.** Once gmtune's vcm diode was drawn as unit fingers, vcm rose by
+  13 mV, and the input common mode of every cell moved with it. Section fits at tt gave Q = 1.211 and 4.751 (wide),
+  and the wide ripple at the best word rose from 0.71 to 0.97 dB. The Q of both biquads depends on the common mode,
+  because the diode and cross-coupled inverters cancel each other's conductance only at equal operating points.
+  Fix: gm2 of biquad 1 to 4.87 units per half and of biquad 2 to 1.19, which gave Q = 1.186 and 4.566 (wide) and a
+  ripple of 0.64 dB (wide) and 0.59 dB (narrow) at tt.
+
 ## gm tuning loop
 
 - **Zero-current latch.** Without a start-up path the pass gate floats high with vddf at 0 V and the loop never
@@ -61,3 +68,38 @@ three recorded attempts are marked as such in `signoff/pending`.
   are binned by width. Fix: fingers of the unit's width (nf = 8).
 - **50 degrees of phase margin in narrow mode at slow_cold.** With 40 pF on vddf and no gate capacitor the second
   pole came in. Fix: a 1 pF MIM from the pass gate to vdd.
+
+## Filter-level benches
+
+- **IM3 transient over 10 minutes a corner.** A 2 us run at a 10 ps step was too slow for CI. Fix: two cycles of 20 MHz
+  recorded after 0.7 us at a 40 ps step. Steps of 10, 20 and 40 ps gave the same IM3 within 0.001 dB.
+- **Function transient about 8 minutes a corner.** A 1.74 us run at a 20 ps step. Fix: 0.94 us at a 100 ps step;
+  against a 50 ps step, gain moves 0.0004 dB and the image 0.2 dB.
+- **A measure on a node pair found no vector.** `meas avg v(a,b)` inside `.control` failed with "no such vector".
+  Fix: the difference is formed with `let` first.
+
+## Rows missed by the first cut
+
+These are the first recorded attempts at rows that the first cut misses. Each stays in `signoff/pending` with its
+figure.
+
+- **Ripple at fast_hot (attempt 1).** The trim search meets the cutoff at every corner (words 19, 33 and 50 in wide
+  mode), so the tuned rail does its job for w0. With gm2 set at tt, the ripple is 0.64 and 0.59 dB (wide, narrow) at
+  tt, 0.99 and 0.85 dB at slow_cold, and 1.68 and 1.96 dB at fast_hot. Fits of each section in the whole filter at the
+  chosen word, made before the last gm2 change, gave a biquad 2 Q of 5.16 at slow_cold and 3.80 at fast_hot against
+  4.55 at tt (biquad 1: 1.23 and 1.14 against 1.18), and the RC pole 3% low against the biquads at slow_cold. Cause:
+  n1 of biquad 2 carries about 44 unit inverters of drains, whose output conductance is gm/37.6 at tt, gm/41 at
+  slow_cold and gm/26.6 at fast_hot, and the Q-enhancement inverters cancel a conductance that tracks gm, not gds.
+  The change of about 140 uS between corners is a fifth of biquad 2's damping. Fix to try next: longer channels for a
+  higher and steadier gm/gds, fewer drains on n1, or a cancellation that tracks gds.
+- **Offset at tt (attempt 1).** 30 mismatch samples give mean plus and minus 3 sigma of -23.9 to 23.0 mV in wide
+  mode and -25.6 to 28.7 mV in narrow mode against 15 mV (sigma near 8 and 9 mV). The low-VT pMOS has an A_VT of 10.9 mV um and the nMOS
+  5.5 mV um, so a main inverter half (12/0.35 and 24/0.5) has about 2 mV of trip offset. gm1 and gm4 of each
+  biquad add it directly, and the control inverters and the damping cells add more. Fix to try next: find which
+  cells dominate, then give the main and control inverters of gm1 and gm4 more gate area where the capacitance
+  budget allows.
+- **Common-mode ringing at slow_cold (attempt 1).** After a 50 mV input common-mode step, the common mode of the
+  biquad nodes overshoots by 11.9% at slow_cold (8.6% at tt, 4.9% at fast_hot) against 10%. The loop that n1 and n2 of a
+  biquad form for the common mode has two real poles by itself, so the overshoot must come from the tuned rail or
+  vcm answering the change of supply current. Fix to try next: look at vddf and vcm during the step, then damp
+  whichever rings.
