@@ -26,19 +26,19 @@ samples at tt.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 280.8 | 283.8 | 281.3 | met |
-| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 140.8 | 141.8 | 141.1 | met |
+| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 282.1 | 283.8 | 280.8 | met |
+| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 140.9 | 141.8 | 140.8 | met |
 | Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.64 | 0.99 | 1.68 | missed at fast_hot |
 | Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.59 | 0.85 | 1.96 | missed at fast_hot |
-| Attenuation at 600 MHz, wide (dB) | at least 40 | 48.0 | 47.9 | 46.0 | met |
-| Attenuation at 300 MHz, narrow (dB) | at least 40 | 47.9 | 47.9 | 45.4 | met |
+| Attenuation at 600 MHz, wide (dB) | at least 40 | 47.7 | 48.0 | 46.0 | met |
+| Attenuation at 300 MHz, narrow (dB) | at least 40 | 47.8 | 47.9 | 45.4 | met |
 | IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -42.2 | -41.2 | -45.4 | met, stretch missed |
-| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 431 | 447 | 397 | met, stretch missed |
+| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 439 | 447 | 397 | met, stretch missed |
 | Offset, wide, mean and 3 sigma (mV) | within 15 | -23.9 to 23.0 | | | missed |
 | Offset, narrow, mean and 3 sigma (mV) | within 15 | -25.6 to 28.7 | | | missed |
 | Power, wide (mW) | at most 20 | 7.61 | | | met |
 | First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -54.9 | | | met |
-| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.33 | -0.34 | -0.56 | met |
+| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.33 | -0.38 | -0.56 | met |
 | Least net node conductance (uS) | at least 0 | 21.2 | 10.7 | 58.0 | met |
 | Common-mode ringing (%) | at most 10 | 8.6 | 11.9 | 4.9 | missed at slow_cold |
 | Biquad 2 output after the kick (mV) | at most 20 | 0 | 0 | 0 | met |
@@ -76,3 +76,21 @@ runs with `signoff sim signoff/docalf.toml BENCH --corner tt`.
 | `tests/` | pytest cases; `tests/cases/` holds the inputs that the tests write |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the list of open items |
 | `doc/` | design review, design failures |
+
+## Notes on the benches
+
+- Every transient starts from a 50 ns supply ramp with `uic`, because an operating point can hide a start-up fault.
+  The DAC is a source between `vcm` and a 50 ohm resistor on each side, and each output carries a 250 fF
+  cap_mim_m3_1.
+- The sign-off netlist brings `nauta` and `capbank` in once for every cell that uses them. ngspice keeps the first
+  copy and warns of the rest, and it refuses repeated subcircuits that hold `.param` lines, so the cells write
+  their sizes inline.
+- `tune_loop` opens the gm tuning loop at the error amplifier's inputs. A deck cannot reach inside a `gmtune`
+  instance, so the bench builds the loop from `gmtune_sense` and `gmtune_regulator`, the two subcircuits that
+  `gmtune` is made of, with the real filter cells on `vddf`.
+- `node_conductance` builds each integrating node from `biquad1_n1`, `biquad1_n2`, `biquad2_n1` and `biquad2_n2`, the
+  halves that the biquads are made of, and holds the inputs of every cell on the node, gm2's included.
+- `trim`, `noise` and `im3` are Python commands (`docalf/benches/`) that write their own decks around
+  `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Each searches all 64 words and takes the one whose -3 dB edge is nearest
+  at or above 279.6 MHz (139.8 MHz in narrow mode).
+- Noise comes from `.noise`. IM3 comes from a coherent two-tone transient of two cycles of 20 MHz.
