@@ -103,3 +103,9 @@ figure.
   biquad form for the common mode has two real poles by itself, so the overshoot must come from the tuned rail or
   vcm answering the change of supply current. Fix to try next: look at vddf and vcm during the step, then damp
   whichever rings.
+- **Common-mode ringing at slow_cold (attempt 2).** During the step, vcm dips by 11 mV and vddf by 10 mV, and both
+  recover over about 200 ns, so a slow rail looked like the cause. vcm's MIM was raised from 5 to 20 pF (11.9% became
+  11.6%), and, separately, vddf's from 20 to 40 pF (12.2%). Neither helps, so the overshoot belongs to the biquads'
+  own common-mode path, and both capacitors were put back. Fix to try next: a common-mode model of each biquad
+  (gm1 feed-forward into n1, the n1 and n2 loop through gm3 and gm4, and the control inverters' common-mode
+  conductance) to find which pole and zero give the overshoot.
