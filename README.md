@@ -46,6 +46,12 @@ samples at tt.
 | gm tuning loop phase margin (deg) | at least 45 | 81.9 | 79.6 | 86.3 | met |
 | Model cutoff against transistors (%) | -3 to 3 | | | | model not built |
 
+![Frequency response at tt](doc/response_tt.png)
+
+The plot compares the response of the transistor-level filter at tt, on the word that the trim search picks in each
+mode, with the ideal 0.5 dB Chebyshev response (`make plots`, which runs the trim bench at tt on the schematic and
+`docalf/plot.py`; the PNG is generated and committed).
+
 Where a row is judged in both modes, the worse mode is shown. Every open item, with its reason, is listed in
 `signoff/pending`, and the design failures met so far are kept in `doc/failures.md`.
 
