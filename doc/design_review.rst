@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the
-requirements and the plan. They worked concrete cases through it (headroom, range, stability and start-up at the
-worst corner, noise, linearity and the trim range) and reported only the faults they could show with a failing case.
-The plan was then fixed. The table keeps each finding, its severity, the fix and the test or run that covers it.
-A run that is not in place yet is named in ``signoff/pending``.
+Before design work, the plan went through a design review that worked concrete cases through it (headroom, range,
+stability and start-up at the worst corner, noise, linearity and the trim range) and kept only faults shown by a
+failing case. The plan was then fixed. The table keeps each finding, its severity, the fix and the test or run that
+covers it. A run that is not in place yet is named in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
