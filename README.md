@@ -72,16 +72,16 @@ fast_hot, with 30 fixed-seed mismatch samples for the offset rows, and holds eve
 limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While designing, one bench at one corner
 runs with `signoff sim signoff/docalf.toml BENCH --corner tt`.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a file: `nauta`, `capbank`, `biquad1`, `biquad2`, `rcpole`, `gmtune`, `modebuf`, and the top level `docalf` |
-| `bench/` | plain ngspice testbenches, one for each row of the limits file |
+| `bench/` | plain ngspice testbenches: function, power, offset, node_conductance, cm_step, startup, tune_loop |
 | `docalf/` | measurement code, the pole set, the gm/ID sweep, and the command benches (trim search, noise, IM3) |
 | `tests/` | pytest cases; `tests/cases/` holds the inputs that the tests write |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the list of open items |
-| `doc/` | design review, design failures |
+| `doc/` | design review, design failures, the response plot |
 
 ## Notes on the benches
 
