@@ -12,7 +12,7 @@ xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=21 sw=7 fixed=78
 xmp n1p mbp sky130_fd_pr__cap_mim_m3_1 w={sqrt(118)-0.15} l={sqrt(118)-0.15}     $ 191 fF per side that n1 loses in narrow mode
 xmn n1n mbn sky130_fd_pr__cap_mim_m3_1 w={sqrt(118)-0.15} l={sqrt(118)-0.15}
 xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=39.5 l=0.15 ad=11.5 as=11.5 pd=79.58 ps=79.58   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=19.8 l=0.15 ad=5.73 as=5.73 pd=40.08 ps=40.08
+xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=19.8 l=0.15 ad=5.73 as=5.73 pd=40.08 ps=40.08   $ half the series switch, only holds the mid-point at vss
 xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=19.8 l=0.15 ad=5.73 as=5.73 pd=40.08 ps=40.08
 
 * WIDE-MODE DAMPING
@@ -20,7 +20,7 @@ xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=19.8 l=0.15 ad=5.73 as=5.73 pd=4
 * in narrow mode. This resistor adds the difference, 70 uS, in wide mode only. It is res_high_po, so it
 * tracks gm through the tuning loop.
 xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=26          $ 14.7 kohm, half of 2/70 uS
-xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum width, about 1 kohm on against the 29 kohm it switches
 xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=26
 
 * ESTIMATED WIRE LOADS
@@ -38,7 +38,7 @@ xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=21 sw=7 fixed=14
 xmp n2p mbp sky130_fd_pr__cap_mim_m3_1 w={sqrt(135)-0.15} l={sqrt(135)-0.15}     $ 145 fF per side that n2 loses in narrow mode, and the Miller part of biquad 2's input
 xmn n2n mbn sky130_fd_pr__cap_mim_m3_1 w={sqrt(135)-0.15} l={sqrt(135)-0.15}
 xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.1 as=13.1 pd=90.58 ps=90.58   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58
+xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58   $ half the series switch, only holds the mid-point at vss
 xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58
 
 * ESTIMATED WIRE LOADS

@@ -12,7 +12,7 @@ xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=14.4 sw=4.8 fixe
 xmp n1p mbp sky130_fd_pr__cap_mim_m3_1 w={sqrt(92.5)-0.15} l={sqrt(92.5)-0.15}     $ 145 fF per side that n1 loses in narrow mode
 xmn n1n mbn sky130_fd_pr__cap_mim_m3_1 w={sqrt(92.5)-0.15} l={sqrt(92.5)-0.15}
 xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ half the series switch, only holds the mid-point at vss
 xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * WIDE-MODE DAMPING
@@ -20,7 +20,7 @@ xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.
 * in narrow mode. This resistor adds the difference, 70 uS, in wide mode only. It is res_high_po, so it
 * tracks gm through the tuning loop.
 xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=26          $ 14.7 kohm, half of 2/70 uS
-xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum width, about 1 kohm on against the 29 kohm it switches
 xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=26
 
 * ESTIMATED WIRE LOADS
@@ -38,7 +38,7 @@ xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=14.4 sw=4.8 fixe
 xmp n2p mbp sky130_fd_pr__cap_mim_m3_1 w={sqrt(60)-0.15} l={sqrt(60)-0.15}     $ 93 fF per side that n2 loses in narrow mode
 xmn n2n mbn sky130_fd_pr__cap_mim_m3_1 w={sqrt(60)-0.15} l={sqrt(60)-0.15}
 xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=19.3 l=0.15 ad=5.6 as=5.6 pd=39.18 ps=39.18   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=9.65 l=0.15 ad=2.8 as=2.8 pd=19.88 ps=19.88
+xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=9.65 l=0.15 ad=2.8 as=2.8 pd=19.88 ps=19.88   $ half the series switch, only holds the mid-point at vss
 xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=9.65 l=0.15 ad=2.8 as=2.8 pd=19.88 ps=19.88
 
 * ESTIMATED WIRE LOADS

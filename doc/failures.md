@@ -78,6 +78,10 @@ three recorded attempts are marked as such in `signoff/pending`.
 - **A measure on a node pair found no vector.** `meas avg v(a,b)` inside `.control` failed with "no such vector".
   Fix: the difference is formed with `let` first.
 
+- **cm_step shortened too far.** Moving the common-mode step from 1.2 to 0.7 us, to save run time, read 8.6%
+  where 3.5% had been read before, because the nodes' common mode was still drifting by several mV at 0.7 us. Fix:
+  the step stays at 1.2 us, and only the time step went from 50 to 100 ps, which reads the same ring within 0.01%.
+
 ## Rows missed by the first cut
 
 These are the first recorded attempts at rows that the first cut misses. Each stays in `signoff/pending` with its
@@ -85,9 +89,10 @@ figure.
 
 - **Ripple at fast_hot (attempt 1).** The trim search meets the cutoff at every corner (words 19, 33 and 50 in wide
   mode), so the tuned rail does its job for w0. With gm2 set at tt, the ripple is 0.64 and 0.59 dB (wide, narrow) at
-  tt, 0.99 and 0.85 dB at slow_cold, and 1.68 and 1.96 dB at fast_hot. Fits of each section in the whole filter at the
-  chosen word, made before the last gm2 change, gave a biquad 2 Q of 5.16 at slow_cold and 3.80 at fast_hot against
-  4.55 at tt (biquad 1: 1.23 and 1.14 against 1.18), and the RC pole 3% low against the biquads at slow_cold. Cause:
+  tt, 0.99 and 0.85 dB at slow_cold, and 1.68 and 1.96 dB at fast_hot. Fits of each section in the whole filter at
+  fast_hot on word 50 give a biquad 2 Q of 3.69 (wide) and 3.62 (narrow) against 4.57 at tt, and a biquad 1 Q of
+  1.12 against 1.19. Before the last gm2 change, the same fit gave 5.16 at slow_cold and the RC pole 3% low against
+  the biquads there. Cause:
   n1 of biquad 2 carries about 44 unit inverters of drains, whose output conductance is gm/37.6 at tt, gm/41 at
   slow_cold and gm/26.6 at fast_hot, and the Q-enhancement inverters cancel a conductance that tracks gm, not gds.
   The change of about 140 uS between corners is a fifth of biquad 2's damping. Fix to try next: longer channels for a
