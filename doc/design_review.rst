@@ -91,6 +91,97 @@ covers it. A run that is not in place yet is named in ``signoff/pending``.
      - The capbank's capacitance against the word in both directions of each bit, from the block bench that feeds
        the model.
 
+
+Second round
+------------
+
+After the first circuit had been simulated at the three corners, at four crossing corners and on eight fixed-seed
+mismatch samples, the revised plan (budgets, Q over corners, the gm loop, the V2I load and the layout) was read again
+in the same way. These are the findings of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - A resistance r in series with a node's capacitance adds (w0 C)^2 r of conductance, 0.34% of gm per ohm at
+       biquad 2, so 3 ohm of straps and vias per side lower Q by about 8%, and a capacitance-only extraction cannot
+       see it.
+     - likely misses ripple
+     - The drawn capacitor paths of n1 and n2 are kept under 0.1 ohm per side by wide straps and many vias. The
+       layout script computes the figure from the drawn geometry.
+     - The layout script's report, held by ``tests/test_layout.py``; the ripple rows on the extracted biquad 2.
+   * - 13
+     - A fixed Q-enhancement ratio cannot follow the drains' output conductance. The first circuit confirmed it:
+       biquad 2's Q fell to 3.69 at fast_hot and the ripple reached 1.68 dB.
+     - blocks ripple rows
+     - No second replica loop, because a DC measurement of a few percent of gm against gm-sized offsets needs a
+       replica about 36 times a node. Long-L control inverters and gm2, and damping that drifts against the drains,
+       sized at seven conditions (see the trade study below).
+     - ``trim`` at every corner with each section's fitted Q printed (q1_wide, q2_wide and the narrow ones); the
+       crossings run (``make crossings``).
+   * - 14
+     - Slow transistors with passives low at 1.71 V need a third more gm than slow_cold, so the 1.5 V rail limit
+       was budgeted at the wrong corner. The first circuit held there at exactly 1.50 V.
+     - degrades margin
+     - The rail limit applies at that crossing, at 0 and 85 C, for the present sizes.
+     - ``startup`` and ``trim`` at the two ss crossings, in ``doc/crossings.md``.
+   * - 15
+     - The V2I load was benched as a MIM that tracks n1's MIM over the capacitor corners, and 20 fF of load
+       difference moves w0 of biquad 2 by 0.5%.
+     - likely misses ripple
+     - Every testbench loads each output with an nfet_01v8 gate of 250 fF at vcm, n1 of biquad 2 carries an
+       identical gate, and the load's tolerance is 10%.
+     - Every testbench's load; ripple at 225 and 275 fF from ``make v2i-load``.
+   * - 16
+     - The gm loop's mismatch moves the biquads against the passive pole. On eight seeds vddf spread from 1.277 to
+       1.331 V and the edge at word 32 from 261.6 to 301.9 MHz, and the ripple reached 1.58 dB.
+     - blocks ripple under mismatch
+     - A replica of many unit fingers driven well past 57 mV and a large error-amplifier pair, for a gm·R error of
+       1.5% at 3 sigma.
+     - ripple_wide_mismatch and ripple_narrow_mismatch (10 samples at tt); the 30-sample loop error run
+       (``make tune-mismatch``, in ``doc/mismatch.md``).
+   * - 17
+     - The revised allocations (passive pole 2%, Q1 3%, Q2 2%, w0 0.5%) stacked to 1.02 dB, and the wire term added
+       0.46% of Q2.
+     - likely misses ripple
+     - Q1 back to 2%, and the wire budget of 0.1 ohm inside the Q allocation, which stack to 0.95 dB.
+     - The ripple rows; the error budget from the model (not built yet, listed in ``signoff/pending``).
+   * - 18
+     - A V2I load from 200 to 300 fF on n2 alone moves w0 of biquad 2 by 1.25% at word 32 and 1.5% at word 19, where
+       300 fF gives 0.92 dB of ripple by itself.
+     - likely misses ripple
+     - As 15, with a tolerance of 10% and the identical gate on n1.
+     - As 15.
+   * - 19
+     - The DAC's 50 ohm per side does not track res_high_po and moves the passive pole by +0.62% and -0.77% at
+       slow_cold and fast_hot, so with the loop at 1.5% the pole is 2.27% off.
+     - likely misses ripple
+     - The DAC's resistance is a res_high_po on the same die in every testbench, and the loop is held to 1.5% at
+       3 sigma.
+     - The ripple rows; the 30-sample loop error run.
+   * - 20
+     - The common-mode loop needs about 28 control units on top of the 36 drains of gm1, gm3 and gm4, which still
+       drift by 4.7% of gm, and the two ff crossings share a rail within 10 mV yet differ by 4.9% of gm, so a
+       compensating element sized at three corners gets its temperature slope wrong. Two real poles with positive
+       feedback give real roots, so the claim that a loop gain above 0.6 rings was wrong.
+     - blocks ripple_wide
+     - Long-L control inverters and gm2, the compensating element sized at all seven conditions with at most 0.44%
+       of gm left at each, C(63) at 1.41 of C(32), and the common-mode overshoot traced to its real poles.
+     - ``trim`` at the corners and crossings with each section's Q; ``cm_step``.
+   * - 21
+     - gm falls about 0.25% per mV of lost overdrive and the loop regulates at gmtune, so a 6 ohm met1 rail inside
+       biquad 2 and as much on vss cost 1.5% of gm with DRC, LVS and the extracted rows all clean.
+     - likely misses ripple on silicon
+     - At most 1 mV on vddf and on vss inside biquad 2 at wide-mode current, from the drawn straps, and an estimated
+       resistance on the top-level vddf route.
+     - The layout script's report, held by ``tests/test_layout.py``; ``rwvddf1`` and ``rwvddf2`` in the top level.
+
 Unit inverter
 -------------
 

@@ -124,6 +124,85 @@ def attenuation(frequency, gain, at):
     return float(gain[0] - gain_at(frequency, gain, at))
 
 
+# SECTION FITS
+
+class Section(NamedTuple):
+    f0: float    # in the unit of frequency
+    q: float     # 0.5 for a real pole
+    gain: float  # at DC, linear
+
+
+FIT_ITERATIONS = 10
+CANCELLED = 1e-3  # relative distance at which a zero cancels a pole
+
+
+def fit_poles(frequency, response, f_max, numerator_order, denominator_order):
+    """Poles in Hz (complex, s-plane over 2 pi) of a rational fit to a complex response up to f_max.
+
+    Sanathanan-Koerner iterations of Levy's linear fit, a fixed number of times, so the error is
+    weighted by the response itself rather than by its inverse.
+    """
+    frequency = _scale("frequency", frequency, positive=True)
+    response = np.asarray(response, dtype=complex)
+    if response.ndim != 1 or response.size != frequency.size:
+        raise MeasurementError(
+            f"response has shape {response.shape} against {frequency.size} points of frequency")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasurementError("response holds a zero or non-finite value")
+    f_max = _number("fit limit", f_max)
+    inside = frequency <= f_max
+    unknowns = numerator_order + 1 + denominator_order
+    if np.count_nonzero(inside) < 2 * unknowns:
+        raise MeasurementError(f"fewer than {2 * unknowns} points lie below the fit limit {f_max:g}")
+    s = 1j * frequency[inside] / f_max
+    section = response[inside]
+    weight = np.ones(s.size)
+    for _ in range(FIT_ITERATIONS):
+        columns = [s ** power for power in range(numerator_order + 1)]
+        columns += [-section * s ** power for power in range(1, denominator_order + 1)]
+        matrix = np.column_stack(columns) / weight[:, None]
+        target = section / weight
+        solution, *_ = np.linalg.lstsq(np.vstack((matrix.real, matrix.imag)),
+                                       np.concatenate((target.real, target.imag)), rcond=None)
+        denominator = np.concatenate(([1.0], solution[numerator_order + 1:]))
+        weight = np.abs(np.polyval(denominator[::-1], s))
+    poles = list(np.roots(denominator[::-1]) * f_max)
+    numerator = solution[:numerator_order + 1]
+    zeros = np.roots(numerator[::-1]) * f_max if numerator_order else []
+
+    # a pole that a zero cancels is an artefact of fitting more order than the section has
+    for zero in zeros:
+        nearest = min(range(len(poles)), key=lambda index: abs(poles[index] - zero))
+        if abs(poles[nearest] - zero) <= CANCELLED * abs(zero):
+            poles.pop(nearest)
+    return np.array(poles), float(solution[0])
+
+
+def fit_pole(frequency, response, f_max):
+    """The lowest real pole of a section, from a fit with one zero and two poles up to f_max."""
+    poles, gain = fit_poles(frequency, response, f_max, 1, 2)
+    real = [abs(pole) for pole in poles if abs(pole.imag) <= 1e-9 * abs(pole) and pole.real < 0]
+    if len(real) < len(poles) or np.any(poles.real >= 0):
+        raise MeasurementError("the response is not a stable section with real poles")
+    return Section(float(min(real)), 0.5, gain)
+
+
+def fit_biquad(frequency, response, f_max):
+    """The lowest complex pole pair of a section, from a fit with one zero and three poles up to f_max.
+
+    The zero and the third pole take the cells' feed-forward and excess phase, which bias Q
+    by several percent in a plain second-order fit.
+    """
+    poles, gain = fit_poles(frequency, response, f_max, 1, 3)
+    if np.any(poles.real >= 0):
+        raise MeasurementError("the response is not a stable section")
+    pairs = [pole for pole in poles if pole.imag > 1e-9 * abs(pole)]
+    if not pairs:
+        raise MeasurementError("the response has no complex pole pair")
+    pair = min(pairs, key=abs)
+    return Section(float(abs(pair)), float(abs(pair) / (-2 * pair.real)), gain)
+
+
 # TRIM WORD
 
 class WordChoice(NamedTuple):
@@ -237,6 +316,51 @@ def two_tone(time, value, tone_low_hz, tone_high_hz, common_hz, cycles=None):
         raise MeasurementError("a tone is missing from the record")
     product = max(amplitudes[2], amplitudes[3], np.finfo(float).tiny)
     return TwoTone(*amplitudes, float(20 * np.log10(product / tone)))
+
+
+# COMMON-MODE STEP
+
+STEP_MIN = 5e-3       # V; a node that moves less than this is taken as stuck
+OFFSET_MAX = 0.3      # V; a node settled further than this from vcm is taken as latched
+
+
+def window_mean(time, value, start, stop):
+    """Time average over a window, trapezoids on the record's own points and its interpolated ends."""
+    time, value = _pair("time", time, "value", value, positive=False)
+    start = _inside("window start", start, time, "the record")
+    stop = _inside("window stop", stop, time, "the record")
+    if stop <= start:
+        raise MeasurementError("the window is empty")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def step_overshoot(time, value, reference, step_at, before, after):
+    """Overshoot in % of a node's step, past its own final value.
+
+    before and after are the (start, stop) windows that give the levels before the step and the
+    final level; the peak is sought from step_at to the start of the final window. reference is the
+    level the node must settle near (vcm). A node that does not move or settles far from the
+    reference gives no figure.
+    """
+    time, value = _pair("time", time, "value", value, positive=False)
+    level_before = window_mean(time, value, *before)
+    level_after = window_mean(time, value, *after)
+    step = level_after - level_before
+    if abs(step) < STEP_MIN:
+        raise MeasurementError(f"the node moved {step * 1e3:.2f} mV, so it is stuck")
+    reference = _number("reference", reference)
+    if abs(level_after - reference) > OFFSET_MAX:
+        raise MeasurementError(
+            f"the node settled {(level_after - reference) * 1e3:.0f} mV from its reference, so it is latched")
+    step_at = _inside("step time", step_at, time, "the record")
+    span = (time >= step_at) & (time <= after[0])
+    if not np.any(span):
+        raise MeasurementError("no points between the step and the final window")
+    excursion = (value[span] - level_after) / step
+    return float(max(100 * excursion.max(), 0.0))
 
 
 # NOISE

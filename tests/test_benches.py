@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from docalf.benches import bench, function_post
+from docalf.benches import bench, cm_step_post, function_post
 from docalf.measure import MeasurementError
 
 
@@ -66,3 +66,49 @@ def test_function_record_missing_or_garbled_fails(tmp_path):
     path.write_text(" time out\n1e-9 0.1\n2e-9 0.2\n")
     with pytest.raises(MeasurementError):
         function_post.figures(path)
+
+
+# COMMON-MODE STEP RECORD
+
+def write_cm_record(path, rings, latched=None):
+    from tests.test_measure import damped_step
+    time = np.linspace(0, 1.6e-6, 16001)
+    columns = {"time": time, "vcm_wide": np.full(time.size, 0.65), "vcm_narrow": np.full(time.size, 0.65)}
+    for (mode, node), ring in rings.items():
+        level = 1.3 if (mode, node) == latched else 0.65
+        columns[f"{mode}_{node}"] = damped_step(time, 1.2e-6, 0.05, ring, start_level=level)
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" " + " ".join(names), comments="")
+
+
+def cm_rings(first, second):
+    rings = {(mode, node): 0.02 for mode in cm_step_post.MODES for node in cm_step_post.NODES}
+    rings[("wide", "bq2_n1")] = first
+    rings[("narrow", "bq1_n2")] = second
+    return rings
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.06), (0.06, 0.12)])
+def test_cm_step_takes_the_worst_node_in_both_orders(tmp_path, first, second):
+    path = tmp_path / "cm_step.txt"
+    write_cm_record(path, cm_rings(first, second))
+    figures = cm_step_post.figures(path)
+    assert figures["ring_pct"] == pytest.approx(12.0, abs=0.1)
+    assert figures["ring_wide_bq2_n1_pct"] == pytest.approx(100 * first, abs=0.1)
+    assert figures["ring_narrow_bq1_n2_pct"] == pytest.approx(100 * second, abs=0.1)
+
+
+def test_cm_step_with_a_latched_node_gives_no_figure(tmp_path):
+    path = tmp_path / "cm_step.txt"
+    write_cm_record(path, cm_rings(0.05, 0.05), latched=("narrow", "bq2_n2"))
+    with pytest.raises(MeasurementError, match="narrow_bq2_n2"):
+        cm_step_post.figures(path)
+
+
+def test_cm_step_record_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        cm_step_post.figures(tmp_path / "cm_step.txt")
+    path = tmp_path / "short.txt"
+    path.write_text(" time vcm_wide\n0 0.65\n1e-9 0.65\n")
+    with pytest.raises(MeasurementError):
+        cm_step_post.figures(path)

@@ -292,3 +292,124 @@ def test_noise_fails_on_garbled_input(frequency, density):
 def test_response_figures_fail_on_garbled_input(figure, frequency, gain):
     with pytest.raises(MeasurementError):
         figure(frequency, gain)
+
+
+# SECTION FITS
+
+def section_response(f0, q, gain=1.0, start=1e6, stop=700e6):
+    frequency = np.logspace(np.log10(start), np.log10(stop), 600)
+    w0 = 2 * np.pi * f0
+    if q == 0.5:
+        _, response = signal.freqs([gain * w0], [1, w0], 2 * np.pi * frequency)
+    else:
+        _, response = signal.freqs([gain * w0 ** 2], [1, w0 / q, w0 ** 2], 2 * np.pi * frequency)
+    return frequency, response
+
+
+@pytest.mark.parametrize("f0, q", [(268.7e6, 4.545), (182.3e6, 1.178), (91.15e6, 1.178)])
+def test_biquad_fit_of_a_known_section(f0, q):
+    frequency, response = section_response(f0, q, gain=0.9)
+    fit = measure.fit_biquad(frequency, response, 279.6e6)
+    assert fit.f0 == pytest.approx(f0, rel=1e-6)
+    assert fit.q == pytest.approx(q, rel=1e-6)
+    assert fit.gain == pytest.approx(0.9, rel=1e-6)
+
+
+def test_biquad_fit_sees_past_a_zero_and_a_far_pole():
+    # feed-forward gives a right-half-plane zero and excess phase a far pole, as in a gm-C biquad
+    frequency = np.logspace(6, np.log10(700e6), 600)
+    w0, wz, wp = 2 * np.pi * 268.7e6, 2 * np.pi * 3e9, 2 * np.pi * 20e9
+    numerator = np.polymul([-1 / wz, 1], [w0 ** 2])
+    denominator = np.polymul([1, w0 / 4.545, w0 ** 2], [1 / wp, 1])
+    _, response = signal.freqs(numerator, denominator, 2 * np.pi * frequency)
+    fit = measure.fit_biquad(frequency, response, 279.6e6)
+    assert fit.f0 == pytest.approx(268.7e6, rel=1e-4)
+    assert fit.q == pytest.approx(4.545, rel=1e-3)
+
+
+def test_pole_fit_of_a_known_section():
+    frequency, response = section_response(95.65e6, 0.5, gain=0.5)
+    fit = measure.fit_pole(frequency, response, 279.6e6)
+    assert fit.f0 == pytest.approx(95.65e6, rel=1e-6)
+    assert fit.gain == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("q", [2.0, 0.6])
+def test_biquad_fit_tells_q_from_its_inverse(q):
+    frequency, response = section_response(182.3e6, q)
+    assert measure.fit_biquad(frequency, response, 279.6e6).q == pytest.approx(q, rel=1e-6)
+
+
+def test_biquad_fit_of_a_growing_section_fails():
+    frequency = np.logspace(6, np.log10(700e6), 600)
+    w0 = 2 * np.pi * 268.7e6
+    _, response = signal.freqs([w0 ** 2], [1, -w0 / 4.5, w0 ** 2], 2 * np.pi * frequency)
+    with pytest.raises(MeasurementError, match="not a stable"):
+        measure.fit_biquad(frequency, response, 279.6e6)
+
+
+@pytest.mark.parametrize("frequency, response, limit", [
+    (None, None, 279.6e6),
+    ([], [], 279.6e6),
+    ([1e6, 2e6, 3e6], [1, 1], 279.6e6),
+    (np.logspace(6, 8, 50), np.append(np.ones(49), np.nan), 279.6e6),
+    (np.logspace(6, 8, 50), np.zeros(50), 279.6e6),
+    (np.logspace(8, 9, 50), np.ones(50), 110e6),
+])
+def test_section_fits_fail_on_garbled_input(frequency, response, limit):
+    with pytest.raises(MeasurementError):
+        measure.fit_biquad(frequency, response, limit)
+    with pytest.raises(MeasurementError):
+        measure.fit_pole(frequency, response, limit)
+
+
+# COMMON-MODE STEP
+
+def damped_step(time, step_at, size, overshoot, start_level=0.65, tau=20e-9):
+    """A second-order step whose first peak passes its final value by overshoot (a fraction)."""
+    zeta = -np.log(overshoot) / np.sqrt(np.pi ** 2 + np.log(overshoot) ** 2)
+    wn = 1 / (zeta * tau)
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    after = np.clip(time - step_at, 0, None)
+    shape = 1 - np.exp(-zeta * wn * after) * (np.cos(wd * after) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(wd * after))
+    return start_level + size * shape
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 1, 11)
+    assert measure.window_mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("size", [0.05, -0.05])
+def test_step_overshoot_of_a_known_step(size):
+    time = np.linspace(0, 1.6e-6, 16001)
+    value = damped_step(time, 1.2e-6, size, 0.12)
+    ring = measure.step_overshoot(time, value, 0.65 + size, 1.2e-6, (1.1e-6, 1.2e-6), (1.5e-6, 1.6e-6))
+    assert ring == pytest.approx(12.0, abs=0.1)
+
+
+def test_step_without_overshoot_reads_zero():
+    time = np.linspace(0, 1.6e-6, 16001)
+    value = 0.65 + 0.05 * (1 - np.exp(-np.clip(time - 1.2e-6, 0, None) / 20e-9))
+    assert measure.step_overshoot(time, value, 0.7, 1.2e-6, (1.1e-6, 1.2e-6), (1.5e-6, 1.6e-6)) == 0.0
+
+
+def test_stuck_or_latched_node_gives_no_figure():
+    time = np.linspace(0, 1.6e-6, 16001)
+    stuck = np.full(time.size, 0.65)
+    with pytest.raises(MeasurementError, match="stuck"):
+        measure.step_overshoot(time, stuck, 0.65, 1.2e-6, (1.1e-6, 1.2e-6), (1.5e-6, 1.6e-6))
+    latched = damped_step(time, 1.2e-6, 0.05, 0.05, start_level=1.2)
+    with pytest.raises(MeasurementError, match="latched"):
+        measure.step_overshoot(time, latched, 0.65, 1.2e-6, (1.1e-6, 1.2e-6), (1.5e-6, 1.6e-6))
+
+
+@pytest.mark.parametrize("time, value", [
+    (None, None),
+    (np.linspace(0, 1e-6, 100), np.ones(100)),
+    (np.linspace(0, 1.6e-6, 100), np.append(np.ones(99), np.nan)),
+    (np.linspace(1.6e-6, 0, 100), np.ones(100)),
+])
+def test_step_overshoot_fails_on_garbled_record(time, value):
+    with pytest.raises(MeasurementError):
+        measure.step_overshoot(time, value, 0.65, 1.2e-6, (1.1e-6, 1.2e-6), (1.5e-6, 1.6e-6))

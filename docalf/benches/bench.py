@@ -13,6 +13,10 @@ TOP = ROOT / "spice" / "docalf.sp"
 TRIM_PINS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 MID_WORD = 32
 
+# V2I input gate: W 5 um, L 7.4 um gives 250 fF at vcm (tt), and its length scales the load
+V2I_FF = 250.0
+V2I_LENGTH_UM = 7.4
+
 VDDF_RANGE = (0.9, 1.6)
 VCM_RANGE = (0.4, 0.9)
 
@@ -35,6 +39,7 @@ class Environment:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.v2i_ff = float(os.environ.get("SIGNOFF_V2I_FF", V2I_FF))
         for path in (self.header, self.netlist, TOP):
             if not path.is_file():
                 raise SimulationError(f"there is no file {path}")
@@ -50,6 +55,12 @@ def word_bits(word):
 
 # BENCH CIRCUIT
 
+def load_length(farads_ff):
+    if not 100 <= farads_ff <= 500:
+        raise SimulationError(f"a V2I load of {farads_ff:g} fF is outside 100 to 500 fF")
+    return V2I_LENGTH_UM * farads_ff / V2I_FF
+
+
 def circuit(environment, dac, supply="dc {vdd}", narrow=0, word=MID_WORD):
     """The filter between the DAC source and its loads, as deck lines.
 
@@ -64,10 +75,10 @@ def circuit(environment, dac, supply="dc {vdd}", narrow=0, word=MID_WORD):
         "* SUPPLY",
         f"vdd vdd 0 {supply}",
         "",
-        "* DAC, 50 OHM PER SIDE",
+        "* DAC, 50 OHM PER SIDE OF RES_HIGH_PO",
         *dac,
-        "rsourcep dacp inp 50",
-        "rsourcen dacn inn 50",
+        "xsourcep dacp inp 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15",
+        "xsourcen dacn inn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15",
         "",
         "* MODE AND WORD",
         f"vnarrow narrow 0 dc {'{vdd}' if narrow else 0}",
@@ -78,9 +89,11 @@ def circuit(environment, dac, supply="dc {vdd}", narrow=0, word=MID_WORD):
         "",
         "xdut inp inn outp outn vcm narrow " + " ".join(TRIM_PINS) + " vdd 0 docalf",
         "",
-        "* V2I INPUT LOAD",
-        "xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
-        "xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+        "* V2I INPUT LOAD, NFET GATE AT VCM",
+        f"xloadp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=5 l={load_length(environment.v2i_ff):.4g} "
+        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        f"xloadn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={load_length(environment.v2i_ff):.4g} "
+        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
     ]
     return "\n".join(lines) + "\n"
 

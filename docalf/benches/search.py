@@ -13,12 +13,31 @@ POINTS_PER_DECADE = 200  # about 0.02% of edge error and 0.01 dB of ripple on th
 START_HZ = 1e6
 
 
+SECTION_NAMES = ["rc", "one", "two"]
+
+
 class ModeResult(NamedTuple):
     mode: str
     choice: measure.WordChoice
     edges: np.ndarray
     frequency: np.ndarray
     gain: np.ndarray  # dB, at the chosen word
+    sections: dict    # fitted measure.Section of the RC pole and each biquad, at the chosen word
+
+
+def fit_sections(environment, mode, word):
+    """Each section's own response at one word (its output over its input), fitted up to the edge."""
+    columns = ["frequency"]
+    for name in SECTION_NAMES:
+        columns += [f"{name}_re", f"{name}_im"]
+    frequency, *parts = bench.read_columns(environment, f"sections_{mode}_{word}.txt", columns)
+    limit = MODES[mode]["target"]
+    responses = {name: parts[2 * index] + 1j * parts[2 * index + 1] for index, name in enumerate(SECTION_NAMES)}
+    return {
+        "rc": measure.fit_pole(frequency, responses["rc"], limit),
+        "one": measure.fit_biquad(frequency, responses["one"], limit),
+        "two": measure.fit_biquad(frequency, responses["two"], limit),
+    }
 
 
 def sweep_lines(environment, mode, word):
@@ -33,6 +52,16 @@ def sweep_lines(environment, mode, word):
         f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {stop:g}",
         "let gain = db(v(outp) - v(outn))",
         f"wrdata ac_{label}.txt gain",
+        "let rc = (v(xdut.rcp) - v(xdut.rcn)) / (v(dacp) - v(dacn))",
+        "let one = (v(xdut.b1p) - v(xdut.b1n)) / (v(xdut.rcp) - v(xdut.rcn))",
+        "let two = (v(outp) - v(outn)) / (v(xdut.b1p) - v(xdut.b1n))",
+        "let rc_re = real(rc)",
+        "let rc_im = imag(rc)",
+        "let one_re = real(one)",
+        "let one_im = imag(one)",
+        "let two_re = real(two)",
+        "let two_im = imag(two)",
+        f"wrdata sections_{label}.txt rc_re rc_im one_re one_im two_re two_im",
         "destroy all",
     ]
     return lines
@@ -44,8 +73,10 @@ def search(environment, modes=("wide", "narrow")):
     lines = []
     for mode, word in labels:
         lines += sweep_lines(environment, mode, word)
-    deck = "* Docalf trim search\n" + bench.circuit(environment, bench.AC_DAC) + \
-        "\n.save v(outp) v(outn) v(xdut.vddf) v(vcm)\n" + bench.control(lines) + ".end\n"
+    saves = ".save v(outp) v(outn) v(xdut.vddf) v(vcm) v(dacp) v(dacn) " \
+        "v(xdut.rcp) v(xdut.rcn) v(xdut.b1p) v(xdut.b1n)\n"
+    deck = "* Docalf trim search\n" + bench.circuit(environment, bench.AC_DAC) + "\n" + saves + \
+        bench.control(lines) + ".end\n"
     output = bench.run(environment, "search", deck)
 
     points = bench.operating_points(output)
@@ -63,12 +94,26 @@ def search(environment, modes=("wide", "narrow")):
             responses[word] = (frequency, gain)
         choice = measure.best_word(edges, MODES[mode]["target"])
         frequency, gain = responses[choice.word]
-        results[mode] = ModeResult(mode, choice, edges, frequency, gain)
+        results[mode] = ModeResult(mode, choice, edges, frequency, gain,
+                                   fit_sections(environment, mode, choice.word))
         with open(environment.folder / f"edges_{mode}.txt", "w") as table:
             table.write("word edge_mhz\n")
             for word, edge in enumerate(edges):
                 table.write(f"{word} {edge / 1e6:.4f}\n")
     return results
+
+
+def section_figures(result):
+    """Pole frequencies in MHz and the two biquads' Q, fitted at the chosen word."""
+    mode = result.mode
+    rc, one, two = (result.sections[name] for name in SECTION_NAMES)
+    return {
+        f"f0_rc_{mode}_mhz": rc.f0 / 1e6,
+        f"f0_1_{mode}_mhz": one.f0 / 1e6,
+        f"q1_{mode}": one.q,
+        f"f0_2_{mode}_mhz": two.f0 / 1e6,
+        f"q2_{mode}": two.q,
+    }
 
 
 def word_figures(result):

@@ -10,6 +10,7 @@ def measure_corner(environment):
         figures[f"ripple_{mode}_db"] = measure.ripple(result.frequency, result.gain, settings["band"])
         figures[f"atten_{mode}_db"] = measure.attenuation(result.frequency, result.gain, settings["stopband"])
         figures.update(search.word_figures(result))
+        figures.update(search.section_figures(result))
     return figures
 
 
