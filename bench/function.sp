@@ -6,6 +6,7 @@
 vdd vdd 0 pwl(0 0 50n {vdd})
 
 * DAC STAIRCASE, 50 OHM PER SIDE
+* The DAC's 50 ohm is res_high_po on the same die, so it tracks the RC pole's resistor.
 * 3 cycles in 32 samples of 1.894 ns with 100 ps edges, 150 mV peak differential
 vdacp dacp vcm pwl(
 + 0.000000n -41.6678m 0.100000n 0m 1.893939n 0m 1.993939n 41.6678m
@@ -45,8 +46,8 @@ vdacn dacn vcm pwl(
 + 56.818182n 73.5589m 56.918182n 69.2910m 58.712121n 69.2910m 58.812121n 41.6678m
 + 60.606061n 41.6678m
 + ) r=0
-rsourcep dacp inp 50
-rsourcen dacn inn 50
+xsourcep dacp inp 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcen dacn inn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
 
 * WIDE MODE, WORD 32
 vnarrow narrow 0 dc 0
@@ -60,8 +61,10 @@ vtrim0 trim0 0 dc 0
 xdut inp inn outp outn vcm narrow trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 docalf
 
 * V2I INPUT LOAD
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* An nfet_01v8 gate at vcm, 250 fF per side at tt (v2i_ff scales it for the load-tolerance runs)
+.param v2i_ff=250
+xloadp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .save v(outp) v(outn) v(dacp) v(dacn) v(xdut.vddf) v(vcm)
 

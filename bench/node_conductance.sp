@@ -17,9 +17,9 @@ vwide wide 0 dc 0
 vnarrow narrow 0 dc {vdd}
 
 * NODES UNDER TEST
-* Each node is built from the biquad's own halves. The other node of the pair sits on 1 F, so it keeps its
-* operating point and is held at 1 MHz. gm2's inputs follow n1 through 1 H and sit on 1 F, so they are
-* held too and n1 reads the conductance of its drains alone.
+* Biquad 1's nodes are built from its own halves, and biquad 2's from its ports. The other node of the
+* pair sits on 1 F, so it keeps its operating point and is held at 1 MHz. gm2's inputs follow n1 through
+* 1 H and sit on 1 F, so they are held too and n1 reads the conductance of its drains alone.
 
 * WIDE MODE
 xtunew vddfw vcmw vdd 0 gmtune
@@ -45,24 +45,22 @@ xloadw1b w1b2p w1b2n w1blp w1bln enw enbw vddfw 0 nauta      $ gm1 of biquad 2
 chw1blp w1blp 0 1
 chw1bln w1bln 0 1
 
-xn1w2a vcmw vcmw w2a1p w2a1n w2a2p w2a2n w2a1pd w2a1nd enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2_n1
+xbq2wa vcmw vcmw w2a2p w2a2n w2a1p w2a1n w2a1pd w2a1nd enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2
 ln1w2ap w2a1p w2a1pd 1
 ln1w2an w2a1n w2a1nd 1
 cn1w2ap w2a1pd 0 1
 cn1w2an w2a1nd 0 1
-xn2w2a w2a1p w2a1n w2a2p w2a2n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2_n2
 chw2ap w2a2p 0 1
 chw2an w2a2n 0 1
 iiw2ap 0 w2a1p dc 0 ac 0.5
 iiw2an 0 w2a1n dc 0 ac -0.5
-xn1w2b vcmw vcmw w2b1p w2b1n w2b2p w2b2n w2b1p w2b1n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2_n1
-xn2w2b w2b1p w2b1n w2b2p w2b2n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2_n2
+xbq2wb vcmw vcmw w2b2p w2b2n w2b1p w2b1n w2b1p w2b1n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2
 chw2bp w2b1p 0 1
 chw2bn w2b1n 0 1
 iiw2bp 0 w2b2p dc 0 ac 0.5
 iiw2bn 0 w2b2n dc 0 ac -0.5
-xloadw2bp w2b2p 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadw2bn w2b2n 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xloadw2bp 0 w2b2p 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadw2bn 0 w2b2n 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * NARROW MODE
 xtunen vddfn vcmn vdd 0 gmtune
@@ -88,24 +86,22 @@ xloadn1b n1b2p n1b2n n1blp n1bln enn enbn vddfn 0 nauta      $ gm1 of biquad 2
 chn1blp n1blp 0 1
 chn1bln n1bln 0 1
 
-xn1n2a vcmn vcmn n2a1p n2a1n n2a2p n2a2n n2a1pd n2a1nd enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2_n1
+xbq2na vcmn vcmn n2a2p n2a2n n2a1p n2a1n n2a1pd n2a1nd enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2
 ln1n2ap n2a1p n2a1pd 1
 ln1n2an n2a1n n2a1nd 1
 cn1n2ap n2a1pd 0 1
 cn1n2an n2a1nd 0 1
-xn2n2a n2a1p n2a1n n2a2p n2a2n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2_n2
 chn2ap n2a2p 0 1
 chn2an n2a2n 0 1
 iin2ap 0 n2a1p dc 0 ac 0.5
 iin2an 0 n2a1n dc 0 ac -0.5
-xn1n2b vcmn vcmn n2b1p n2b1n n2b2p n2b2n n2b1p n2b1n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2_n1
-xn2n2b n2b1p n2b1n n2b2p n2b2n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2_n2
+xbq2nb vcmn vcmn n2b2p n2b2n n2b1p n2b1n n2b1p n2b1n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2
 chn2bp n2b1p 0 1
 chn2bn n2b1n 0 1
 iin2bp 0 n2b2p dc 0 ac 0.5
 iin2bn 0 n2b2n dc 0 ac -0.5
-xloadn2bp n2b2p 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadn2bn n2b2n 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xloadn2bp 0 n2b2p 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadn2bn 0 n2b2n 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 set num_threads=1

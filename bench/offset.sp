@@ -17,21 +17,21 @@ vtrim0 trim0 0 dc 0
 vnarroww narroww 0 dc 0
 vdacpw dacpw vcmw dc 0
 vdacnw dacnw vcmw dc 0
-rsourcepw dacpw inpw 50
-rsourcenw dacnw innw 50
+xsourcepw dacpw inpw 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcenw dacnw innw 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
 xwide inpw innw outpw outnw vcmw narroww trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 docalf
-xloadpw outpw 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadnw outnw 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xloadpw 0 outpw 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadnw 0 outnw 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * NARROW MODE
 vnarrown narrown 0 dc {vdd}
 vdacpn dacpn vcmn dc 0
 vdacnn dacnn vcmn dc 0
-rsourcepn dacpn inpn 50
-rsourcenn dacnn innn 50
+xsourcepn dacpn inpn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcenn dacnn innn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
 xnarrow inpn innn outpn outnn vcmn narrown trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 docalf
-xloadpn outpn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadnn outnn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xloadpn 0 outpn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadnn 0 outnn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .save v(outpw) v(outnw) v(outpn) v(outnn)
 

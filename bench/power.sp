@@ -6,10 +6,11 @@
 vdd vdd 0 pwl(0 0 50n {vdd})
 
 * DAC AT REST, 50 OHM PER SIDE
+* The DAC's 50 ohm is res_high_po on the same die, so it tracks the RC pole's resistor.
 vdacp dacp vcm dc 0
 vdacn dacn vcm dc 0
-rsourcep dacp inp 50
-rsourcen dacn inn 50
+xsourcep dacp inp 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcen dacn inn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
 
 * WIDE MODE, WORD 32
 vnarrow narrow 0 dc 0
@@ -23,8 +24,10 @@ vtrim0 trim0 0 dc 0
 xdut inp inn outp outn vcm narrow trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 docalf
 
 * V2I INPUT LOAD
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* An nfet_01v8 gate at vcm, 250 fF per side at tt (v2i_ff scales it for the load-tolerance runs)
+.param v2i_ff=250
+xloadp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .save v(vdd) i(vdd)
 

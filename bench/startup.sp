@@ -6,17 +6,18 @@
 vdd vdd 0 pwl(0 0 50n {vdd})
 
 * DAC KICK, 50 OHM PER SIDE
+* The DAC's 50 ohm is res_high_po on the same die, so it tracks the RC pole's resistor.
 * 600 mV differential (twice full scale) from 0.8 to 1.2 us, then back to zero for the read
 * window 1.8 to 2.0 us, where a clean filter sits at its offset and a latched biquad at a rail.
 .param kick=0.3
 vdacpw dacpw vcmw pwl(0 0 0.8u 0 0.8001u {kick} 1.2u {kick} 1.2001u 0)
 vdacnw dacnw vcmw pwl(0 0 0.8u 0 0.8001u {-kick} 1.2u {-kick} 1.2001u 0)
-rsourcepw dacpw inpw 50
-rsourcenw dacnw innw 50
+xsourcepw dacpw inpw 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcenw dacnw innw 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
 vdacpn dacpn vcmn pwl(0 0 0.8u 0 0.8001u {kick} 1.2u {kick} 1.2001u 0)
 vdacnn dacnn vcmn pwl(0 0 0.8u 0 0.8001u {-kick} 1.2u {-kick} 1.2001u 0)
-rsourcepn dacpn inpn 50
-rsourcenn dacnn innn 50
+xsourcepn dacpn inpn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcenn dacnn innn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
 
 * WORD 32 AND BOTH MODES
 vtrim5 trim5 0 pwl(0 0 50n {vdd})
@@ -32,10 +33,12 @@ xwide inpw innw outpw outnw vcmw wide trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 
 xnarrow inpn innn outpn outnn vcmn narrow trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 docalf
 
 * V2I INPUT LOAD
-xloadpw outpw 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadnw outnw 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadpn outpn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadnn outnn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* An nfet_01v8 gate at vcm, 250 fF per side at tt (v2i_ff scales it for the load-tolerance runs)
+.param v2i_ff=250
+xloadpw 0 outpw 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadnw 0 outnw 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadpn 0 outpn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadnn 0 outnn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .save v(outpw) v(outnw) v(outpn) v(outnn)
 .save v(xwide.xtune.sensep) v(xwide.xtune.sensen) v(xwide.xtune.refp) v(xwide.xtune.refn)

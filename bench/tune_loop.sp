@@ -9,10 +9,11 @@
 vdd vdd 0 dc {vdd}
 
 * DAC AT REST, 50 OHM PER SIDE
+* The DAC's 50 ohm is res_high_po on the same die, so it tracks the RC pole's resistor.
 vdacp dacp vcm dc 0
 vdacn dacn vcm dc 0
-rsourcep dacp inp 50
-rsourcen dacn inn 50
+xsourcep dacp inp 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcen dacn inn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
 
 * MODE AND WORD 32
 vnarrow narrow 0 dc {vdd*narrow_mode}
@@ -36,9 +37,11 @@ xreg ampp ampn vddf vdd 0 gmtune_regulator
 * FILTER ON VDDF, AS IN THE TOP LEVEL
 xmode narrow en en_b vdd 0 modebuf
 xrc inp inn rcp rcn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 rcpole
-xbq1 rcp rcn b1p b1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf 0 biquad1
-xbq2 b1p b1n outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf 0 biquad2
+xbq1 rcp rcn b1p b1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf1 0 biquad1
+xbq2 b1p b1n outp outn q2n1p q2n1n q2n1p q2n1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf2 0 biquad2
 cwvddf vddf 0 0.2p
+rwvddf1 vddf vddf1 0.15
+rwvddf2 vddf vddf2 0.3
 cwen en 0 60f
 cwenb en_b 0 60f
 cwrc1 rcp 0 15f
@@ -47,8 +50,10 @@ cwb1p b1p 0 15f
 cwb1n b1n 0 15f
 
 * V2I INPUT LOAD
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* An nfet_01v8 gate at vcm, 250 fF per side at tt (v2i_ff scales it for the load-tolerance runs)
+.param v2i_ff=250
+xloadp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * A crossing that is not found leaves its measure failed, and the run fails with it.
 .control
@@ -56,7 +61,7 @@ set num_threads=1
 
 op
 let vddf_wide = v(vddf)
-echo wide mode, vddf $&vddf_wide V
+echo vddf_v = $&vddf_wide
 ac dec 40 1k 10g
 let loop = -(v(sensep) - v(sensen)) / (v(ampp) - v(ampn))
 let loop_db = db(loop)
@@ -70,7 +75,7 @@ alterparam narrow_mode=1
 reset
 op
 let vddf_narrow = v(vddf)
-echo narrow mode, vddf $&vddf_narrow V
+echo vddf_v = $&vddf_narrow
 ac dec 40 1k 10g
 let loop = -(v(sensep) - v(sensen)) / (v(ampp) - v(ampn))
 let loop_db = db(loop)

@@ -233,3 +233,225 @@ target at each corner (0.275 mS at tt, scaled by 1/R of res_high_po), interpolat
 The nMOS carries most of the gm (its gm/ID is about twice the pMOS's), and both devices keep at least 80 mV of
 overdrive at slow_cold, so the inverter stays out of weak inversion at every corner. The pMOS overdrive at fast_hot
 is large, which costs gm/ID but not headroom, since the rail is lowest there.
+
+Q of the biquads over the corners
+---------------------------------
+
+Biquad 2 is damped by only 22% of gm, so every conductance on its nodes that drifts with the corners moves its Q.
+On the first circuit the trim search set every w0 correctly but Q fell from 4.57 at tt to 3.69 at fast_hot. We
+looked at the drains first, then at elements that could cancel their drift, and at what each choice does to the
+common-mode loop. The figures come from two places, named in each table:
+
+- the unit inverter's table (``python3 -m docalf.gmid inverter`` after ``make gmid``), which is interpolated from
+  the gm/ID sweeps,
+- block benches of the schematic under ``build/`` (not kept in the project): one cell or one element between two
+  nodes held at vcm, with vddf and vcm from gmtune, and biquad 1 driving biquad 2 with the V2I gate on its output,
+  fitted for f0 and Q at the word that puts biquad 2 near 270 MHz at each condition.
+
+Drains on the nodes
+~~~~~~~~~~~~~~~~~~~
+
+After impedance scaling (20 units per cell) n1 of biquad 2 carries the drains of gm1 and gm4 (20 main and 15.3
+control units each) and of gm2, about 72 units, and n2 carries gm3's 35 units. The unit's intrinsic gain sets what
+they add:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - gm/gds, table
+     - gm/gds, block bench
+     - net output conductance of one cell (% of its gm)
+     - damping that holds Q2, first circuit (change in % of gm)
+   * - tt
+     - 37.2
+     - 37.3
+     - 1.06
+     - 0
+   * - slow_cold
+     - 40.6
+     - 40.8
+     - 0.54
+     - +1.8
+   * - fast_hot
+     - 28.1
+     - 27.2
+     - 2.70
+     - -5.4
+   * - ss_cold_low
+     - 40.0
+     - 40.3
+     - 0.63
+     - +1.4
+   * - ss_hot_low
+     - 35.9
+     - 35.9
+     - 1.18
+     - +0.1
+   * - ff_hot_lowv
+     - 28.1
+     - 27.2
+     - 2.70
+     - -5.3
+   * - ff_cold_high
+     - 36.1
+     - 36.0
+     - 1.29
+     - -0.9
+
+The net output conductance includes each cell's diode less its cross-coupled pair, with the inputs held. Three cells
+sit on the two nodes, so the drains alone move the damping by +4.9% of gm at fast_hot. The last column is
+1/Q(tt) - 1/Q at each condition for the first circuit, which is what a compensating element would have to supply.
+It follows the drains at the two fast and hot conditions and departs from them elsewhere by up to 1.5% of gm.
+
+Candidate elements
+~~~~~~~~~~~~~~~~~~
+
+Each element's conductance as a fraction of the unit's gm, against its tt value (block bench, %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - slow_cold
+     - fast_hot
+     - ss_cold_low
+     - ss_hot_low
+     - ff_hot_lowv
+     - ff_cold_high
+   * - n+ diffusion resistor (res_generic_nd, W 1 um)
+     - +13.7
+     - -16.7
+     - +4.1
+     - -5.1
+     - -16.6
+     - -0.6
+   * - long inverter (L 1 um, n and p), gm
+     - +7.1
+     - -5.3
+     - +2.4
+     - -0.9
+     - -5.3
+     - -0.7
+   * - low-VT nMOS triode, gate on vddf
+     - +89
+     - -48
+     - +100
+     - +20
+     - -48
+     - -48
+   * - low-VT pMOS triode, gate on vss
+     - -80
+     - +126
+     - -78
+     - +13
+     - +126
+     - +36
+   * - standard-VT inverter, gm
+     - -14
+     - +45
+     - +16
+     - +73
+     - +45
+     - -37
+   * - standard-VT nMOS with the low-VT pMOS, gm
+     - -0.8
+     - +10.7
+     - +8.0
+     - +23.4
+     - +10.5
+     - -13.5
+   * - res_generic_po
+     - -5.9
+     - -0.2
+     - -6.9
+     - -11.4
+     - -0.1
+     - +5.5
+
+No element has the drains' shape, which rises only where fast transistors meet heat. The n+ diffusion resistor comes
+closest: its temperature coefficient is larger than that of the res_high_po that gm tracks, so as damping it falls
+against gm at the hot corners. It also rises at slow_cold, where the drains fall less, and a linear programme over
+the seven conditions (both modes, Q set at tt between the extremes) gives a least residual of 1.1% of gm with 0.18
+of gm in diffusion, against 3.8% with none. A triode gated by vddf follows the rail and overshoots the slow
+conditions by a factor of five. The standard-VT inverters follow temperature, not the fast corner.
+
+The long inverters were meant for the control inverters, as the plan proposed. A control unit of nMOS W 2.6 L 0.5
+and pMOS W 7.2 L 0.7 gives 1.06 of the short unit's gm and an intrinsic gain of 54 (tt) and 43 (fast_hot) against
+37 and 27, which halves the drift of the control drains. It costs 2.35 times the gate area, and on n1 of biquad 2
+the cells alone then reached 0.66 of C(32), above the 0.60 that the array's range needs, so the control inverters
+stay on the short unit. gm2 of biquad 2 uses the long unit (``nauta_long``), where it is 0.02 of gm. Biquad 1's
+gm2 stays on the short unit, because the long unit trips 5 to 15 mV lower, and at 0.6 of gm it pulled the node
+common modes far enough from gm1's and gm4's inputs to cost 0.3 dB of DC gain in each biquad.
+
+Common-mode loop
+~~~~~~~~~~~~~~~~
+
+The common-mode loop round a biquad is (gm/g_cm1)(gm/g_cm2). With the rail and vcm held (block bench), one cell's
+common-mode transconductance is 0.98 of its differential gm and its common-mode output conductance 0.82, at every
+condition within 1%. Biquad 2 then has a loop gain of 0.70 at tt (0.68 to 0.71 over the seven conditions) and
+biquad 1, whose gm2 adds 0.60 of gm in control inverters to n1, 0.52. The diffusion damping is floating between p
+and n, so it adds no common-mode conductance and leaves these figures as they are. Long control inverters would have
+left them within 2%, since their gm tracks the unit's.
+
+Choice and result
+~~~~~~~~~~~~~~~~~
+
+Both biquads take 0.18 (biquad 2) and 0.21 (biquad 1) of gm as n+ diffusion between n1p and n1n, half of it switched
+off in narrow mode, and gm2 supplies the rest. Q2 over the seven conditions at the fitted words (block bench, wide):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Q2 at tt
+     - Q2 range against tt
+   * - First circuit
+     - 4.57
+     - -19.7% to +9.1%
+   * - Diffusion damping, 4 um path switch
+     - 4.87
+     - -11.2% to +14.4%
+   * - Diffusion damping, 40 um path switch (chosen, before gm2 raised Q2 at tt)
+     - 4.81
+     - -9.9% to +4.3%
+   * - Twice the diffusion damping, more cross-coupled gm2
+     - 5.32
+     - -13.9% to +32.5%
+   * - 0.27 of gm in diffusion and a standard-VT diode
+     - 5.05
+     - -9.0% to +19.8%
+   * - Final netlist (chosen design with gm2 raising Q2 at tt)
+     - 4.88
+     - -9.4% to +4.7%
+
+The residual is 1.7% of gm in 1/Q against the 0.44% allowed, so the 2% Q allocation is not met at the crossings.
+Q1 of the final netlist stays within -2.2% and +1.4% of its tt value over the seven conditions. Against design,
+Q2 reads 4.43 at both fast and hot conditions and 5.03 and 5.11 at the two slow crossings with passives low.
+gm2 of biquad 2 then set Q2 7% above design at tt, so that fast_hot, 9% below tt, keeps about the same distance
+from the ripple limit as tt. The trim bench on the schematic (``signoff sim signoff/docalf.toml trim --corner C``,
+the run without mismatch at each corner) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q2, wide and narrow
+     - Q1, wide
+     - Ripple, wide and narrow (dB)
+     - Word, wide and narrow
+   * - tt
+     - 4.87, 4.85
+     - 1.196
+     - 0.77, 0.86
+     - 31, 31
+   * - slow_cold
+     - 4.66, 4.66
+     - 1.169
+     - 0.69, 0.72
+     - 17, 16
+   * - fast_hot
+     - 4.42, 4.35
+     - 1.176
+     - 0.84, 0.84
+     - 51, 52

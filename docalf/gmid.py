@@ -13,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "docalf.limits.toml"
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 DEVICES = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"]
@@ -28,8 +29,15 @@ UNIT = {"nfet": ("nfet_01v8_lvt", 2.0, 0.35), "pfet": ("pfet_01v8_lvt", 4.0, 0.5
 UNIT_GM_TT = 0.275e-3
 
 
-def corners():
-    return tomllib.loads(LIMITS.read_text())["corner"]
+def corners(names=None):
+    """The sign-off corners, then the crossings, or only those named."""
+    found = tomllib.loads(LIMITS.read_text())["corner"] + tomllib.loads(CROSSINGS.read_text())["corner"]
+    if not names:
+        return found
+    unknown = set(names) - {corner["name"] for corner in found}
+    if unknown:
+        raise ValueError(f"unknown corner {', '.join(sorted(unknown))}")
+    return [corner for corner in found if corner["name"] in names]
 
 
 def shortest_length(device):
@@ -84,9 +92,9 @@ def sweep_one(job):
     }
 
 
-def sweep(out, workers):
+def sweep(out, workers, names=None):
     jobs = [(corner, device, length, out / "runs" / f"{corner['name']}_{device}_{length}")
-            for corner in corners() for device in DEVICES for length in LENGTHS_UM if length >= shortest_length(device)]
+            for corner in corners(names) for device in DEVICES for length in LENGTHS_UM if length >= shortest_length(device)]
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         for (corner, device, length, _), table in zip(jobs, pool.map(sweep_one, jobs)):
             np.savez(out / f"{corner['name']}_{device}_L{length}.npz", **table)
@@ -114,10 +122,10 @@ def sheet_factor(corner):
     return sheet / 325.0 * heat(corner["temp"]) / heat(27)
 
 
-def inverter(out):
-    """Trip point of the unit inverter on the rail that gives the loop's gm at each corner."""
+def inverter(out, names=None):
+    """Trip point, gm/ID and intrinsic gain of the unit inverter on the rail that gives the loop's gm."""
     rows = []
-    for corner in corners():
+    for corner in corners(names):
         n_device, n_width, n_length = UNIT["nfet"]
         p_device, p_width, p_length = UNIT["pfet"]
         nfet = table(out, corner["name"], n_device, n_length)
@@ -143,27 +151,117 @@ def inverter(out):
             rail = (low + high) / 2
             low, high = (rail, high) if gm(rail)[0] < target else (low, rail)
         value, vin, current = gm(rail)
+        drains = lookup(nfet, "gds_id", vin, vin) + lookup(pfet, "gds_id", rail - vin, rail - vin)
+        slope = (gm(rail + 0.005)[0] - gm(rail - 0.005)[0]) / 0.01 / value
         rows.append({
             "corner": corner["name"], "vddf": rail, "trip": vin, "id_ua": current * 1e6, "gm_ms": value * 1e3,
             "gm_id_n": lookup(nfet, "gm_id", vin, vin), "gm_id_p": lookup(pfet, "gm_id", rail - vin, rail - vin),
             "vov_n": vin - lookup(nfet, "vth", vin, vin), "vov_p": rail - vin - lookup(pfet, "vth", rail - vin, rail - vin),
+            "gain": value / (current * drains), "slope_pct_mv": slope / 10,
         })
-    print("| Corner | vddf (V) | Trip (V) | ID (uA) | gm (mS) | gm/ID n | gm/ID p | Vov n (mV) | Vov p (mV) |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    lines = ["| Corner | vddf (V) | Trip (V) | ID (uA) | gm (mS) | gm/ID (1/V) | gm/ID n | gm/ID p | gm/gds | "
+             "Vov n (mV) | Vov p (mV) | gm against vddf (%/mV) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        print(f"| {row['corner']} | {row['vddf']:.3f} | {row['trip']:.3f} | {row['id_ua']:.1f} | {row['gm_ms']:.3f} | "
-              f"{row['gm_id_n']:.1f} | {row['gm_id_p']:.1f} | {row['vov_n'] * 1e3:.0f} | {row['vov_p'] * 1e3:.0f} |")
+        lines.append(f"| {row['corner']} | {row['vddf']:.3f} | {row['trip']:.3f} | {row['id_ua']:.1f} | {row['gm_ms']:.3f} | "
+                     f"{row['gm_ms'] / row['id_ua'] * 1e3:.1f} | {row['gm_id_n']:.1f} | {row['gm_id_p']:.1f} | "
+                     f"{row['gain']:.1f} | {row['vov_n'] * 1e3:.0f} | {row['vov_p'] * 1e3:.0f} | {row['slope_pct_mv']:.3f} |")
+    print("\n".join(lines))
+    (out / "inverter.md").write_text("\n".join(lines) + "\n")
     return rows
+
+
+DRIVES_MV = [57, 80, 100, 150]
+
+
+def drive_deck(corner, rail, trip):
+    """Eight units at the lock rail, each output held where the loop's reference resistors put it."""
+    steps = " ".join(f"{drive / 1000:g}" for drive in [1] + DRIVES_MV)
+    return f"""* large-signal gm of eight unit inverters at {corner['name']}
+.lib {KIT_LIBRARY} {corner['process']}
+.temp {corner['temp']}
+vrail vddf 0 {rail:.4f}
+vin in 0 {trip:.4f}
+vout out 0 {trip:.4f}
+xn out in 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp out in vddf vddf sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+.control
+set num_threads=1
+dc vin {trip - 0.1:.4f} {trip + 0.1:.4f} 0.0005
+let current = i(vout)
+meas dc crossing when current=0
+set trip = $&crossing
+foreach drive {steps}
+  let high = $trip + $drive
+  let low = $trip - $drive
+  set high = $&high
+  set low = $&low
+  alter vin dc = $high
+  alter vout dc = $low
+  op
+  set sink = $&i(vout)
+  alter vin dc = $low
+  alter vout dc = $high
+  op
+  let conductance = ($sink - i(vout)) / (2 * $drive)
+  echo drive $drive conductance $&conductance
+end
+quit
+.endc
+.end
+"""
+
+
+def relative_drive(conductances, reference="tt"):
+    """Large-signal gm at each drive over its small-signal value, relative to the reference corner, in %."""
+    if reference not in conductances:
+        raise ValueError(f"no {reference} corner among {sorted(conductances)}")
+    ratios = {}
+    for name, values in conductances.items():
+        if len(values) != len(DRIVES_MV) + 1 or not values[0]:
+            raise ValueError(f"{name}: {len(values)} drive points, expected {len(DRIVES_MV) + 1}")
+        ratios[name] = [value / values[0] for value in values[1:]]
+    return {name: [100 * (ratio / base - 1) for ratio, base in zip(ratios[name], ratios[reference])]
+            for name in ratios}
+
+
+def drive(out, names=None):
+    """How far the replica's large-signal gm departs from the cells' small-signal gm over the corners."""
+    rows = {row["corner"]: row for row in inverter(out, names)}
+    conductances = {}
+    for corner in corners(names):
+        folder = out / "runs" / f"drive_{corner['name']}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        (folder / "drive.sp").write_text(drive_deck(corner, rows[corner["name"]]["vddf"], rows[corner["name"]]["trip"]))
+        done = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+        (folder / "drive.log").write_text(done.stdout + done.stderr)
+        found = re.findall(r"^drive \S+ conductance (\S+)", done.stdout, re.M)
+        if done.returncode or not found:
+            raise RuntimeError(f"ngspice failed for the drive sweep at {corner['name']}; see {folder}/drive.log")
+        conductances[corner["name"]] = [float(value) for value in found]
+    table_rows = relative_drive(conductances)
+    lines = ["| Corner | " + " | ".join(f"{drive_mv} mV (%)" for drive_mv in DRIVES_MV) + " |",
+             "|---|" + "---|" * len(DRIVES_MV)]
+    lines += [f"| {name} | " + " | ".join(f"{value:+.2f}" for value in values) + " |" for name, values in table_rows.items()]
+    print("\n".join(lines))
+    (out / "drive.md").write_text("\n".join(lines) + "\n")
+    return table_rows
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", choices=["sweep", "inverter"])
+    parser.add_argument("action", choices=["sweep", "inverter", "drive"])
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "gmid")
     parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--corners", nargs="+", help="corner names (default: the sign-off corners and the crossings)")
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
-    sweep(args.out, args.workers) if args.action == "sweep" else inverter(args.out)
+    if args.action == "sweep":
+        sweep(args.out, args.workers, args.corners)
+    elif args.action == "inverter":
+        inverter(args.out, args.corners)
+    else:
+        drive(args.out, args.corners)
 
 
 if __name__ == "__main__":

@@ -2,48 +2,63 @@
 
 * N1 SIDE: gm1 in, gm2 damping, gm4 feedback, n1 array
 .subckt biquad1_n1 inp inn n1p n1n n2p n2n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
-xgm1 inp inn n1p n1n en en_b vddf vss nauta                              $ 12 units, 3.24 mS, gm1 = gm4 for unity gain
-xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=4.87 mainf=5 diode=1.8 diodef=2 cross=1.95 crossf=2   $ gm/Q of 2.75 mS plus the Cgd lag that both modes share, less what gm1, gm4 and n2 leave
-xgm4 n2p n2n n1n n1p en en_b vddf vss nauta                              $ 12 units, outputs crossed for negative feedback
-xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=21 sw=7 fixed=78.7   $ 2.78 pF per side at word 32, 1.68 pF at word 0
+xgm1 inp inn n1p n1n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ 20 units, 5.4 mS, 1.67 times the first cut for noise; gm1 = gm4 for unity gain
+xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=6.2 mainf=4 diode=3 diodef=2 cross=3.25 crossf=2   $ gm/Q less the drifting damping, Q 1.18 at tt; the short unit, whose trip matches gm1's and gm4's input common mode
+xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ outputs crossed for negative feedback
+xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=35 sw=11.7 fixed=56   $ 4.65 pF per side at word 32, 0.61 of it at word 0 and 1.38 at word 63
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This bit, on in narrow mode, puts it back.
-xmp n1p mbp sky130_fd_pr__cap_mim_m3_1 w={sqrt(118)-0.15} l={sqrt(118)-0.15}     $ 191 fF per side that n1 loses in narrow mode
-xmn n1n mbn sky130_fd_pr__cap_mim_m3_1 w={sqrt(118)-0.15} l={sqrt(118)-0.15}
-xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=39.5 l=0.15 ad=11.5 as=11.5 pd=79.58 ps=79.58   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=19.8 l=0.15 ad=5.73 as=5.73 pd=40.08 ps=40.08   $ half the series switch, only holds the mid-point at vss
-xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=19.8 l=0.15 ad=5.73 as=5.73 pd=40.08 ps=40.08
+xmp n1p mbp sky130_fd_pr__cap_mim_m3_1 w=10.504 l=10.504   $ 227 fF per side
+xmn n1n mbn sky130_fd_pr__cap_mim_m3_1 w=10.504 l=10.504
+xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=37.9 l=0.15 ad=11 as=11 pd=76.38 ps=76.38   $ same RC as the array bits
+xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58   $ half the series switch, only holds the mid-point at vss
+xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
 
 * WIDE-MODE DAMPING
-* Half B's Cgd vanishes in narrow mode, so the integrators lag by 2.9% of a radian in wide mode and by 1.8%
-* in narrow mode. This resistor adds the difference, 70 uS, in wide mode only. It is res_high_po, so it
-* tracks gm through the tuning loop.
-xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=26          $ 14.7 kohm, half of 2/70 uS
-xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum width, about 1 kohm on against the 29 kohm it switches
-xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=26
+* Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference, 117 uS, in
+* wide mode only. It is res_high_po, so it tracks gm through the tuning loop.
+xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=15.1   $ 8.6 kohm, half of 2/117 uS
+xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 150 ohm on at slow_cold, 1% of the 17 kohm it switches
+xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=15.1
 
-* ESTIMATED WIRE LOADS
-cw1 n1p vss 15f
-cw2 n1n vss 15f
+* DRIFTING DAMPING
+* n+ diffusion falls against gm where the drains' conductance rises (see biquad 2). It sets 0.21 of gm, and
+* path b is on in wide mode only, so the share holds when gm halves.
+xra1 n1p ra vss sky130_fd_pr__res_generic_nd w=1 l=15   $ 1.7 kohm
+xra2 ra n1n vss sky130_fd_pr__res_generic_nd w=1 l=15
+xrb1 n1p rb1 vss sky130_fd_pr__res_generic_nd w=1 l=15
+xsb rb1 en rb2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 60 ohm on at slow_cold, 2% of the path; a narrower switch drifted Q by several percent
+xrb2 rb2 n1n vss sky130_fd_pr__res_generic_nd w=1 l=15
+
+* MOS LOAD
+* Gate capacitance in place of 0.4 pF of fixed MIM, so this node carries the same share of MOS capacitance
+* as biquad 2's and follows it over the corners (biquad 2 has no room for more MIM). On n1 it also stands in
+* for the larger gate area that a long-unit gm2 would have.
+xmnlp vss n1p vss vss sky130_fd_pr__nfet_01v8_lvt w=53 l=0.5 ad=15.4 as=15.4 pd=106.6 ps=106.6   $ inverted at vcm, 0.2 pF
+xmplp vddf n1p vddf vddf sky130_fd_pr__pfet_01v8_lvt w=148 l=0.5 ad=42.9 as=42.9 pd=296.6 ps=296.6   $ 0.6 pF, the cells' n to p gate ratio
+xmnln vss n1n vss vss sky130_fd_pr__nfet_01v8_lvt w=53 l=0.5 ad=15.4 as=15.4 pd=106.6 ps=106.6
+xmpln vddf n1n vddf vddf sky130_fd_pr__pfet_01v8_lvt w=148 l=0.5 ad=42.9 as=42.9 pd=296.6 ps=296.6
 .ends biquad1_n1
 
 * N2 SIDE: gm3 and n2 array
 .subckt biquad1_n2 n1p n1n n2p n2n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
-xgm3 n1p n1n n2p n2n en en_b vddf vss nauta                              $ 12 units, gm3 = gm4
-xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=21 sw=7 fixed=143.7  $ tops n2 up to n1
+xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ gm3 = gm4
+xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=35 sw=11.7 fixed=177   $ tops n2 up to n1
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This bit, on in narrow mode, puts it back.
-xmp n2p mbp sky130_fd_pr__cap_mim_m3_1 w={sqrt(135)-0.15} l={sqrt(135)-0.15}     $ 145 fF per side that n2 loses in narrow mode, and the Miller part of biquad 2's input
-xmn n2n mbn sky130_fd_pr__cap_mim_m3_1 w={sqrt(135)-0.15} l={sqrt(135)-0.15}
-xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.1 as=13.1 pd=90.58 ps=90.58   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58   $ half the series switch, only holds the mid-point at vss
-xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58
-
-* ESTIMATED WIRE LOADS
-cw1 n2p vss 15f
-cw2 n2n vss 15f
+xmp n2p mbp sky130_fd_pr__cap_mim_m3_1 w=14.649 l=14.649   $ 438 fF per side, with the Miller part of biquad 2's input
+xmn n2n mbn sky130_fd_pr__cap_mim_m3_1 w=14.649 l=14.649
+xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=73.2 l=0.15 ad=21.2 as=21.2 pd=147 ps=147   $ same RC as the array bits
+xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=36.6 l=0.15 ad=10.6 as=10.6 pd=73.79 ps=73.79   $ half the series switch, only holds the mid-point at vss
+xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=36.6 l=0.15 ad=10.6 as=10.6 pd=73.79 ps=73.79
+* MOS LOAD
+* As on n1
+xmnlp vss n2p vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmplp vddf n2p vddf vddf sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6
+xmnln vss n2n vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmpln vddf n2n vddf vddf sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6
 .ends biquad1_n2
 
 .subckt biquad1 inp inn outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
@@ -52,5 +67,11 @@ xn1 inp inn n1p n1n outp outn n1p n1n en en_b trim5 trim4 trim3 trim2 trim1 trim
 xn2 n1p n1n outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss biquad1_n2
 
 * ESTIMATED WIRE LOADS
-* The node wires sit in biquad1_n1 and biquad1_n2.
+* Strap 15 fF, array top plates 10 fF, 4 fF for each cell output and 3 fF for each cell input on the node
+cwn1p n1p vss 40f
+cwn1n n1n vss 40f
+cwn2p outp vss 32f
+cwn2n outn vss 32f
+cwinp inp vss 3f
+cwinn inn vss 3f
 .ends biquad1

@@ -2,55 +2,72 @@
 
 * N1 SIDE: gm1 in, gm2 damping, gm4 feedback, n1 array
 .subckt biquad2_n1 inp inn n1p n1n n2p n2n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
-xgm1 inp inn n1p n1n en en_b vddf vss nauta                              $ 12 units, 3.24 mS, gm1 = gm4 for unity gain
-xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=1.19 mainf=1 diode=0.44 diodef=1 cross=0.48 crossf=1   $ gm/Q of 0.71 mS plus the Cgd lag that both modes share, less the 0.13 mS that gm1, gm4 and n2 leave
-xgm4 n2p n2n n1n n1p en en_b vddf vss nauta                              $ 12 units, outputs crossed for negative feedback
-xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=14.4 sw=4.8 fixed=31.1   $ 1.90 pF per side at word 32, 1.15 pF at word 0
+xgm1 inp inn n1p n1n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ 20 units, 5.4 mS, 1.67 times the first cut for noise; gm1 = gm4 for unity gain
+xgm2 dampp dampn n1n n1p en en_b vddf vss nauta_long main=0.2 mainf=1 diode=0.17 diodef=1 cross=0.2 crossf=1   $ sets Q2 to 4.87 at tt, 7% above design, so that fast_hot (4.42) and tt keep about the same margin to the ripple limit; near the smallest long unit that has a model bin
+xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ outputs crossed for negative feedback
+xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=25.1 sw=8.4 fixed=4   $ 3.20 pF per side at word 32, 0.59 of it at word 0 and 1.40 at word 63
+
+* V2I GATE REPLICA
+* The same gate as the load on n2, so C1 = C2 holds over the corners
+xl1p vss n1p vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xl1n vss n1n vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This bit, on in narrow mode, puts it back.
-xmp n1p mbp sky130_fd_pr__cap_mim_m3_1 w={sqrt(92.5)-0.15} l={sqrt(92.5)-0.15}     $ 145 fF per side that n1 loses in narrow mode
-xmn n1n mbn sky130_fd_pr__cap_mim_m3_1 w={sqrt(92.5)-0.15} l={sqrt(92.5)-0.15}
-xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ half the series switch, only holds the mid-point at vss
-xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmp n1p mbp sky130_fd_pr__cap_mim_m3_1 w=11.447 l=11.447   $ n1 within 0.2% of its wide-mode C at words 0, 32 and 63
+xmn n1n mbn sky130_fd_pr__cap_mim_m3_1 w=11.447 l=11.447
+xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.1 as=13.1 pd=90.6 ps=90.6   $ same RC as the array bits
+xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.59 ps=45.59   $ half the series switch, only holds the mid-point at vss
+xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.59 ps=45.59
 
 * WIDE-MODE DAMPING
-* Half B's Cgd vanishes in narrow mode, so the integrators lag by 2.9% of a radian in wide mode and by 1.8%
-* in narrow mode. This resistor adds the difference, 70 uS, in wide mode only. It is res_high_po, so it
-* tracks gm through the tuning loop.
-xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=26          $ 14.7 kohm, half of 2/70 uS
-xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum width, about 1 kohm on against the 29 kohm it switches
-xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=26
+* Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference, 110 uS, in
+* wide mode only. It is res_high_po, so it tracks gm through the tuning loop.
+xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=16.1   $ 9.1 kohm, half of 2/110 uS
+xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 150 ohm on at slow_cold, 1% of the 18 kohm it switches; 1 um moved Q at 1.71 V
+xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=16.1
 
-* ESTIMATED WIRE LOADS
-cw1 n1p vss 15f
-cw2 n1n vss 15f
+* DRIFTING DAMPING
+* n+ diffusion has a larger temperature coefficient than the res_high_po that gm tracks, so this damping falls
+* against gm where the drains' conductance rises (17% less of gm at fast_hot, 14% more at slow_cold). It sets
+* 0.18 of gm, most of the damping. Path b is on in wide mode only, so the share holds when gm halves.
+xra1 n1p ra vss sky130_fd_pr__res_generic_nd w=1 l=17.5   $ 2.0 kohm
+xra2 ra n1n vss sky130_fd_pr__res_generic_nd w=1 l=17.5
+xrb1 n1p rb1 vss sky130_fd_pr__res_generic_nd w=1 l=17.5
+xsb rb1 en rb2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 60 ohm on at slow_cold, 1.5% of the path; at 4 um the modes' Q differed by 11% at 1.71 V
+xrb2 rb2 n1n vss sky130_fd_pr__res_generic_nd w=1 l=17.5
 .ends biquad2_n1
 
 * N2 SIDE: gm3 and n2 array
 .subckt biquad2_n2 n1p n1n n2p n2n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
-xgm3 n1p n1n n2p n2n en en_b vddf vss nauta                              $ 12 units, gm3 = gm4
-xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=14.4 sw=4.8 fixed=37.2  $ tops n2 up to n1
+xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ gm3 = gm4
+xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=25.1 sw=8.4 fixed=101.5   $ fixed MIM tops n2 up to n1 within 0.3% at every word
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This bit, on in narrow mode, puts it back.
-xmp n2p mbp sky130_fd_pr__cap_mim_m3_1 w={sqrt(60)-0.15} l={sqrt(60)-0.15}     $ 93 fF per side that n2 loses in narrow mode
-xmn n2n mbn sky130_fd_pr__cap_mim_m3_1 w={sqrt(60)-0.15} l={sqrt(60)-0.15}
-xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=19.3 l=0.15 ad=5.6 as=5.6 pd=39.18 ps=39.18   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=9.65 l=0.15 ad=2.8 as=2.8 pd=19.88 ps=19.88   $ half the series switch, only holds the mid-point at vss
-xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=9.65 l=0.15 ad=2.8 as=2.8 pd=19.88 ps=19.88
-
-* ESTIMATED WIRE LOADS
-cw1 n2p vss 15f
-cw2 n2n vss 15f
+xmp n2p mbp sky130_fd_pr__cap_mim_m3_1 w=9.520 l=9.520   $ n2 within 0.1% of its wide-mode C
+xmn n2n mbn sky130_fd_pr__cap_mim_m3_1 w=9.520 l=9.520
+xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=31.3 l=0.15 ad=9.07 as=9.07 pd=63.16 ps=63.16   $ same RC as the array bits
+xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=0.15 ad=4.54 as=4.54 pd=31.87 ps=31.87   $ half the series switch, only holds the mid-point at vss
+xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=0.15 ad=4.54 as=4.54 pd=31.87 ps=31.87
 .ends biquad2_n2
 
-.subckt biquad2 inp inn outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
-* gm2's inputs are ports of the n1 side so that a testbench can hold them
-xn1 inp inn n1p n1n outp outn n1p n1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss biquad2_n1
+.subckt biquad2 inp inn outp outn n1p n1n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
+* n1 and gm2's inputs are brought out, so that a testbench of the drawn block can hold gm2's inputs
+* apart from n1. The level above ties dampp to n1p and dampn to n1n.
+xn1 inp inn n1p n1n outp outn dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss biquad2_n1
 xn2 n1p n1n outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss biquad2_n2
 
 * ESTIMATED WIRE LOADS
-* The node wires sit in biquad2_n1 and biquad2_n2.
+* Plain capacitors for the wires of the schematic, removed once the block is extracted. Each node carries its
+* strap (15 fF), the array's top plates (10 fF), 4 fF for each cell output and 3 fF for each cell input on it.
+* The cells' inner rails get none, because their header and footer junctions are ten times larger.
+cwn1p n1p vss 40f
+cwn1n n1n vss 40f
+cwn2p outp vss 32f
+cwn2n outn vss 32f
+cwdp dampp vss 3f
+cwdn dampn vss 3f
+cwinp inp vss 3f
+cwinn inn vss 3f
 .ends biquad2

@@ -2,31 +2,39 @@
 
 .subckt rcpole inp inn outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
-* WIDE SEGMENT, 832 OHM WITH THE 50 OHM SOURCE AND THE BYPASS GATE
-* res_high_po at w 2.85 um reads 143 ohm of heads plus 113.9 ohm/um at tt.
-xr1p inp midp vss sky130_fd_pr__res_high_po w=2.85 l=5.2      $ 735 ohm, 832 less the source and the gate's 47 ohm
-xr1n inn midn vss sky130_fd_pr__res_high_po w=2.85 l=5.2
+* WIDE SEGMENT, 499 OHM WITH THE 50 OHM SOURCE AND THE BYPASS GATE
+* res_high_po at w 4.75 um reads 86 ohm of heads plus 68.3 ohm/um at tt.
+xr1p inp midp vss sky130_fd_pr__res_high_po w=4.75 l=5.16      $ 438 ohm, 499 less the DAC's 50 ohm and the gate's 11 ohm
+xr1n inn midn vss sky130_fd_pr__res_high_po w=4.75 l=5.16
 
 * NARROW SEGMENT, BYPASSED IN WIDE MODE
-xr2p midp outp vss sky130_fd_pr__res_high_po w=2.85 l=7.43    $ 989 ohm, puts the narrow pole at half the wide one (simulated at tt)
-xr2n midn outn vss sky130_fd_pr__res_high_po w=2.85 l=7.43
+xr2p midp outp vss sky130_fd_pr__res_high_po w=4.75 l=7.75    $ 615 ohm, puts the narrow pole at half the wide one with the gate's channel gone
+xr2n midn outn vss sky130_fd_pr__res_high_po w=4.75 l=7.75
 
-* The pMOS of the gate is weak at vcm (|VGS| 0.65 V), so the nMOS sets the 47 ohm on-resistance.
-xgnp midp en outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6     $ 47 ohm with the pMOS, 6% of the segment
-xgpp midp en_b outp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xgnn midn en outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xgpn midn en_b outn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* The pMOS of the gate is weak at vcm (|VGS| 0.65 V), so the nMOS sets the on-resistance. It is wide because
+* its resistance rises by half at slow_cold, which moved the wide pole 5% against the narrow one at 67 um.
+xgnp midp en outp vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6     $ 11 ohm at tt, 2% of the segment
+xgpp midp en_b outp vdd sky130_fd_pr__pfet_01v8 w=66.7 l=0.15 ad=19.3 as=19.3 pd=134 ps=134
+xgnn midn en outn vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
+xgpn midn en_b outn vdd sky130_fd_pr__pfet_01v8 w=66.7 l=0.15 ad=19.3 as=19.3 pd=134 ps=134
 
-* POLE CAPACITANCE, 2.0 PF PER SIDE AT WORD 32 WITH BIQUAD 1 ATTACHED
-* The fixed MIM leaves room for biquad 1's input gates, the gates' junctions and the resistor bodies.
-xcap outp outn trim5 trim4 trim3 trim2 trim1 trim0 vss capbank lsb=14.8 fixed=128 sw=4
+* POLE CAPACITANCE, 3.4 PF PER SIDE AT WORD 32 WITH BIQUAD 1 ATTACHED
+xcap outp outn trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=24.7 fixed=30 sw=6.7   $ array 1.67 times the first cut, with R 1/1.67, for noise
+
+* MOS LOAD
+* Gate capacitance in place of most of the fixed MIM, so the pole node carries the biquads' share of MOS
+* capacitance and the RC pole follows them over the corners within 1%.
+xmnlp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 ad=11.3 as=11.3 pd=78.58 ps=78.58   $ inverted at vcm, 0.16 pF
+xmplp vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.5 pd=210.6 ps=210.6   $ 0.45 pF, the cells' n to p gate ratio
+xmnln vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 ad=11.3 as=11.3 pd=78.58 ps=78.58
+xmpln vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.5 pd=210.6 ps=210.6
 
 * ESTIMATED WIRE LOADS
 cwinp inp vss 10f
 cwinn inn vss 10f
 cwmidp midp vss 8f
 cwmidn midn vss 8f
-cwoutp outp vss 15f
-cwoutn outn vss 15f
+cwoutp outp vss 25f       $ strap and the array's top plates
+cwoutn outn vss 25f
 
 .ends rcpole

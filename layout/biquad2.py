@@ -1,0 +1,1056 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+# SIZES
+# These mirror spice/nauta.sp, spice/capbank.sp and spice/biquad2.sp, and must be kept equal to them.
+# Nauta sizes are units per half and fingers per half, for the subcircuit named; header and footer are um
+# per unit.
+UNIT = {                    # (nMOS W, L), (pMOS W, L) of one unit
+    "nauta": ((2.0, 0.35), (4.0, 0.5)),
+    "nauta_long": ((2.6, 0.5), (7.2, 0.7)),
+}
+NAUTA = {
+    "gm": {"subckt": "nauta", "main": (10, 10), "diode": (3.667, 2), "cross": (4, 2)},
+    "gm2": {"subckt": "nauta_long", "main": (0.2, 1), "diode": (0.17, 1), "cross": (0.2, 1)},
+}
+HEADER_PER_UNIT = 50.0
+FOOTER_PER_UNIT = 24.0
+BANKS = {                   # unit and fixed MIM areas in um2, switch width per unit in um, narrow-mode bit
+    "c1": {"unit": 25.1, "fixed": 4.0, "sw": 8.4, "narrow_side": 11.447, "narrow_switch": 45.0, "narrow_pull": 22.5},
+    "c2": {"unit": 25.1, "fixed": 101.5, "sw": 8.4, "narrow_side": 9.52, "narrow_switch": 31.3, "narrow_pull": 15.6},
+}
+DAMPING = {"width": 0.69, "length": 16.1, "switch": 10.0}    # res_high_po pair, switched on in wide mode
+DRIFT = {"width": 1.0, "length": 17.5, "switch": 40.0}       # res_generic_nd pairs, the second switched
+V2I = {"width": 5.0, "length": 7.4}                          # replica of the V2I gate on n1
+
+GRID = 0.005
+
+# GDS LAYERS
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13), "diffres": (65, 13), "boundary": (235, 4),
+}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+
+# CUTS BETWEEN METALS
+# cut layer, size, space, enclosure by the lower metal, enclosure by the upper metal (the larger,
+# adjacent-edge value is used on every side)
+CUT = {
+    ("li", "met1"): ("mcon", 0.17, 0.19, 0.0, 0.06),
+    ("met1", "met2"): ("via", 0.15, 0.17, 0.085, 0.085),
+    ("met2", "met3"): ("via2", 0.20, 0.20, 0.085, 0.065),
+    ("met3", "met4"): ("via3", 0.20, 0.20, 0.09, 0.065),
+    ("met4", "met5"): ("via4", 0.80, 0.80, 0.19, 0.31),
+}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    """One gdstk cell with rectangle, cut and label helpers."""
+
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < GRID / 2 or y1 - y0 < GRID / 2:
+            raise ValueError(f"empty {layer} rectangle at {x0}, {y0}")
+        number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """Centred array of square cuts inside a box; returns the count."""
+        columns = int(math.floor((x1 - x0 + space) / (size + space) + 1e-9))
+        rows = int(math.floor((y1 - y0 + space) / (size + space) + 1e-9))
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no room for a {layer} cut in {x1 - x0:.3f} x {y1 - y0:.3f}")
+        pitch = size + space
+        left = snap((x0 + x1 - columns * pitch + space) / 2)
+        bottom = snap((y0 + y1 - rows * pitch + space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                cx = left + column * pitch
+                cy = bottom + row * pitch
+                self.rect(layer, cx, cy, cx + size, cy + size)
+        return columns * rows
+
+    def stack(self, low, high, x0, y0, x1, y1):
+        """Metal on every layer from low to high over one box, with cut arrays between; returns cut counts."""
+        first, last = METALS.index(low), METALS.index(high)
+        counts = {}
+        for index in range(first, last + 1):
+            self.rect(METALS[index], x0, y0, x1, y1)
+        for index in range(first, last):
+            pair = (METALS[index], METALS[index + 1])
+            layer, size, space, lower, upper = CUT[pair]
+            margin = max(lower, upper)
+            counts[layer] = self.cuts(layer, x0 + margin, y0 + margin, x1 - margin, y1 - margin, size, space)
+        return counts
+
+    def label(self, metal, text, x, y):
+        number, texttype = LABEL[metal]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+
+# MOS STRIP
+# Fingers of one device type share one gate bar above the diffusion. Every diffusion column is
+# strapped in met1 down to met2 tracks below the strip, one track a net.
+CONTACT = 0.17
+GATE_SPACE = 0.06          # licon to gate
+DIFF_END = 0.06            # diffusion beyond the last licon
+STUB = 0.26                # met1 stub width, so a via fits with 0.055 at the sides
+TRACK_SPACE = 0.3
+BAR_GAP = 0.35             # diffusion top to gate bar
+BAR = 0.35                 # gate bar height
+
+
+def strip_width(fingers, length):
+    return 2 * DIFF_END + (fingers + 1) * CONTACT + fingers * (length + 2 * GATE_SPACE)
+
+
+def draw_strip(canvas, x0, y0, kind, width, length, nets, gate, tracks, track_height, lvt=True, dummies=False,
+               track_top=None):
+    """Draw fingers at (x0, y0), diffusion bottom-left. nets has one entry a diffusion column.
+
+    With dummies, the outer finger at each end has its gate tied to its diffusion, whose two
+    columns must then carry the same net, so that LVS drops it as a shorted device.
+
+    tracks is the order of the met2 tracks below the strip, top first. Returns the geometry that
+    the caller routes to: track boxes by net, the gate wire box and the strip's extent.
+    """
+    fingers = len(nets) - 1
+    pitch = CONTACT + 2 * GATE_SPACE + length
+    total = strip_width(fingers, length)
+    x1 = x0 + total
+    canvas.rect("diff", x0, y0, x1, y0 + width)
+    implant = "nsdm" if kind == "n" else "psdm"
+    canvas.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
+    if lvt:
+        canvas.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + width + 0.18)
+
+    # tracks below the strip
+    track_box = {}
+    top = y0 - 0.13 - 0.25 if track_top is None else min(track_top, y0 - 0.38)
+    for net in tracks:
+        track_box[net] = (top - track_height, top)
+        top -= track_height + TRACK_SPACE
+    bottom = top + TRACK_SPACE
+
+    # diffusion columns
+    licon_rows = int(math.floor((width - 2 * 0.06 + 0.17) / 0.34 + 1e-9))
+    licon_span = licon_rows * 0.34 - 0.17
+    licon_bottom = snap(y0 + (width - licon_span) / 2)
+    li_bottom = licon_bottom - 0.08
+    li_top = licon_bottom + licon_span + 0.08
+    via_count = {}
+    for index, net in enumerate(nets):
+        cx = x0 + DIFF_END + index * pitch
+        for row in range(licon_rows):
+            cy = licon_bottom + row * 0.34
+            canvas.rect("licon", cx, cy, cx + CONTACT, cy + CONTACT)
+        canvas.rect("li", cx, li_bottom, cx + CONTACT, li_top)
+        canvas.cuts("mcon", cx, li_bottom, cx + CONTACT, li_top, 0.17, 0.19)
+        stub_left = cx + CONTACT / 2 - STUB / 2
+        track_low, track_high = track_box[net]
+        canvas.rect("met1", stub_left, track_low, stub_left + STUB, li_top + 0.06)
+        via_count[net] = via_count.get(net, 0) + canvas.cuts(
+            "via", stub_left + 0.055, track_low + 0.085, stub_left + STUB - 0.055, track_high - 0.085, 0.15, 0.17)
+
+    # gates and bar
+    bar_low = y0 + width + BAR_GAP
+    bar_high = bar_low + BAR
+    first_gate = x0 + DIFF_END + CONTACT + GATE_SPACE
+    ends = (0, fingers - 1) if dummies else ()
+    for finger in range(fingers):
+        gx = first_gate + finger * pitch
+        if finger in ends:
+            column = finger if finger == 0 else finger + 1
+            draw_dummy_tie(canvas, gx, length, y0, width, x0 + DIFF_END + column * pitch)
+        else:
+            canvas.rect("poly", gx, y0 - 0.13, gx + length, bar_high)
+    first_gate += pitch if dummies else 0
+    fingers -= 2 if dummies else 0
+    last_gate = first_gate + (fingers - 1) * pitch + length
+    contact_left = first_gate + 0.08
+    contact_right = last_gate - 0.08
+    if contact_right - contact_left < CONTACT:
+        contact_left = (first_gate + last_gate) / 2 - CONTACT / 2
+        contact_right = contact_left + CONTACT
+    bar_left = min(first_gate, contact_left - 0.08)
+    bar_right = max(last_gate, contact_right + 0.08)
+    canvas.rect("poly", bar_left, bar_low, bar_right, bar_high)
+    canvas.cuts("licon", contact_left, bar_low + 0.09, contact_right, bar_high - 0.09, 0.17, 0.17)
+    canvas.rect("npc", bar_left - 0.02, bar_low - 0.01, bar_right + 0.02, bar_high + 0.01)
+    canvas.rect("li", bar_left, bar_low + 0.01, bar_right, bar_high - 0.01)
+    canvas.cuts("mcon", bar_left, bar_low + 0.09, bar_right, bar_high - 0.09, 0.17, 0.19)
+    gate_box = (bar_low + 0.03, bar_high - 0.03)
+    canvas.rect("met1", bar_left, gate_box[0], bar_right, gate_box[1])
+
+    return {
+        "x0": min(x0, bar_left), "x1": max(x1, bar_right), "tracks": track_box, "gate": gate_box, "gate_net": gate,
+        "bottom": bottom, "top": bar_high + 0.01, "vias": via_count,
+    }
+
+
+def draw_dummy_tie(canvas, gx, length, y0, width, column_x):
+    """Dummy gate tied down to the outer diffusion column in li, below the diffusion."""
+    centre = gx + length / 2
+    pad_left = min(gx, centre - 0.135)
+    pad_right = max(gx + length, centre + 0.135)
+    canvas.rect("poly", gx, y0 - 0.43, gx + length, y0 + width + 0.13)
+    canvas.rect("poly", pad_left, y0 - 0.75, pad_right, y0 - 0.43)
+    canvas.rect("licon", centre - 0.085, y0 - 0.675, centre + 0.085, y0 - 0.505)
+    canvas.rect("npc", pad_left - 0.05, y0 - 0.8, pad_right + 0.05, y0 - 0.38)
+    left = min(column_x, centre - 0.085)
+    right = max(column_x + CONTACT, centre + 0.085)
+    canvas.rect("li", column_x, y0 - 0.755, column_x + CONTACT, y0 + 0.2)
+    canvas.rect("li", left, y0 - 0.755, right, y0 - 0.425)
+
+
+def draw_tap(canvas, kind, x0, y0, x1, y1):
+    """Substrate (kind "p") or well (kind "n") tap strapped up to met1 over its whole box."""
+    canvas.rect("tap", x0, y0, x1, y1)
+    implant = "psdm" if kind == "p" else "nsdm"
+    canvas.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    canvas.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+    canvas.rect("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+    canvas.cuts("mcon", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.17, 0.19)
+    canvas.rect("met1", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+
+
+# NAUTA CELL
+# Left of the spine sit the outn side's strips, right of it the mirror image for outp. Every inverter
+# strip holds both halves, interdigitated, with a dummy at each end. Headers and footers are one row
+# each, half A's device left of half B's.
+BUS = 1.0
+BUS_SPACE = 0.4
+TRACK = 0.8
+ROW_GAP = 0.75
+SUPPLY_FINGER = 20.0       # header and footer fingers, tall to keep the extracted netlist small
+SUPPLY_TRACK = 1.6
+
+
+def interleave(count, drain, source_a, source_b):
+    """Diffusion nets of one device's two halves, count fingers each, with end dummies."""
+    sources = [source_a if index % 2 == 0 else source_b for index in range(count + 1)]
+    nets = []
+    for index in range(count):
+        nets += [sources[index], drain]
+    nets.append(sources[-1])
+    return [sources[0]] + nets + [sources[-1]]
+
+
+def alternate(count, first, second):
+    return [first if index % 2 == 0 else second for index in range(count + 1)]
+
+
+def draw_nauta(lib, name, size):
+    cell = lib.new_cell(name)
+    canvas = Canvas(cell)
+
+    # spine and outer buses, left to right
+    spine = ["outn", "inp", "vssa", "vdda", "vss", "vddf", "en", "en_b", "vddb", "vssb", "inn", "outp"]
+    wide = {"vss": 3.0, "vddf": 3.0}
+    widths = [wide.get(net, BUS) for net in spine]
+    spine_width = sum(widths) + BUS_SPACE * (len(spine) + 1)
+    buses = []
+    x = -spine_width / 2 + BUS_SPACE
+    for net, width in zip(spine, widths):
+        buses.append((net, x, x + width))
+        x += width + BUS_SPACE
+
+    # inverter strips
+    devices = []
+    for side, kind, source_a, source_b in ((0, "n", "vssa", "vssb"), (1, "p", "vdda", "vddb")):
+        for role, gate_left, gate_right, drain_left, drain_right in (
+                ("main", "inp", "inn", "outn", "outp"),
+                ("diode", "outn", "outp", "outn", "outp"),
+                ("cross", "outp", "outn", "outn", "outp")):
+            units, fingers = size[role]
+            width_per_unit, length = UNIT[size["subckt"]][side]
+            devices.append({
+                "kind": kind, "role": role, "width": snap(width_per_unit * units / fingers), "length": length,
+                "fingers": fingers, "source": (source_a, source_b), "gate": (gate_left, gate_right),
+                "drain": (drain_left, drain_right)})
+    half = max(strip_width(device["fingers"] * 2 + 2, device["length"]) for device in devices)
+    left_edge = -spine_width / 2 - half - 2 * BUS_SPACE - BUS
+    right_edge = -left_edge
+    outer = {"outp": (left_edge, left_edge + BUS), "outn": (right_edge - BUS, right_edge)}
+
+    def tracks_height(count):
+        return 0.38 + count * (TRACK + TRACK_SPACE)
+
+    def pick_bus(net, side):
+        """The leftmost bus of a net for the left strips, the rightmost for the right ones."""
+        boxes = [(bx0, bx1) for bus_net, bx0, bx1 in buses if bus_net == net]
+        if net in outer:
+            boxes.append(outer[net])
+        return max(boxes) if side == "right" else min(boxes)
+
+    def stack_to_bus(net, low_layer, y0, y1, side=None):
+        bx0, bx1 = pick_bus(net, side)
+        return canvas.stack(low_layer, "met3", bx0, y0, bx1, y1)
+
+    def bus_reach(net, side):
+        """x of the far edge of a net's bus, seen from the left or right strip."""
+        bx0, bx1 = pick_bus(net, side)
+        return bx1 if side == "left" else bx0
+
+    def route(strip, side):
+        for net, (ty0, ty1) in strip["tracks"].items():
+            reach = bus_reach(net, side)
+            canvas.rect("met2", min(strip["x0"], reach), ty0, max(strip["x1"], reach), ty1)
+            stack_to_bus(net, "met2", ty0, ty1, side)
+        gy0, gy1 = strip["gate"]
+        net = strip["gate_net"]
+        reach = bus_reach(net, side)
+        canvas.rect("met1", min(strip["x0"], reach), gy0, max(strip["x1"], reach), gy1)
+        stack_to_bus(net, "met1", gy0 - 0.1, gy1 + 0.1, side)
+
+    def tap_row(kind, y, net):
+        draw_tap(canvas, kind, left_edge, y, right_edge, y + 0.71)
+        stack_to_bus(net, "met1", y, y + 0.71)
+        return y + 0.71
+
+    def supply_row(y, kind, total, source, half_a, half_b):
+        """Header or footer: half A's device left of half B's, both on tall fingers."""
+        fingers = math.ceil(total / SUPPLY_FINGER - 1e-9)
+        width = snap(total / fingers)
+        y0 = y + ROW_GAP + 0.38 + 3 * (SUPPLY_TRACK + TRACK_SPACE)
+        tracks = [source, half_a[1], half_b[1]]
+        split = (pick_bus(half_a[0], None)[1] + pick_bus(half_b[0], None)[0]) / 2
+        span = strip_width(fingers, 0.15)
+        strips = []
+        for (gate, drain), x0, side in ((half_a, split - 0.5 - span, "left"), (half_b, split + 0.5, "right")):
+            nets = alternate(fingers, source, drain)
+            strip = draw_strip(canvas, x0, y0, kind, width, 0.15, nets, gate, tracks, SUPPLY_TRACK, lvt=False)
+            gy0, gy1 = strip["gate"]
+            reach = bus_reach(gate, side)
+            canvas.rect("met1", min(strip["x0"], reach), gy0, max(strip["x1"], reach), gy1)
+            stack_to_bus(gate, "met1", gy0 - 0.1, gy1 + 0.1, side)
+            ty0, ty1 = strip["tracks"][drain]
+            reach = bus_reach(drain, side)
+            canvas.rect("met2", min(strip["x0"], reach), ty0, max(strip["x1"], reach), ty1)
+            stack_to_bus(drain, "met2", ty0, ty1, side)
+            strips.append(strip)
+        ty0, ty1 = strips[0]["tracks"][source]
+        canvas.rect("met2", left_edge, ty0, right_edge, ty1)
+        counts = stack_to_bus(source, "met2", ty0, ty1)
+        return {"bottom": strips[0]["bottom"], "top": strips[0]["top"], "strips": strips, "source": (ty0, ty1),
+                "source_via2": counts["via2"]}
+
+    y = 0.0
+    top = tap_row("p", y, "vss")
+    rows = {}
+
+    def inverter_row(y, device):
+        count = device["fingers"]
+        y0 = y + ROW_GAP + tracks_height(3)
+        width = strip_width(count * 2 + 2, device["length"])
+        sides = {}
+        for side, index in (("left", 0), ("right", 1)):
+            nets = interleave(count, device["drain"][index], *device["source"])
+            x0 = -spine_width / 2 - width - BUS_SPACE if side == "left" else spine_width / 2 + BUS_SPACE
+            if side == "right":
+                nets = nets[::-1]
+            strip = draw_strip(canvas, x0, y0, device["kind"], device["width"], device["length"], nets,
+                               device["gate"][index],
+                               [device["drain"][index], device["source"][0], device["source"][1]], TRACK,
+                               dummies=True)
+            route(strip, side)
+            sides[side] = strip
+        return sides
+
+    for device in devices[:3]:
+        rows["n_" + device["role"]] = inverter_row(top, device)
+        top = tap_row("p", rows["n_" + device["role"]]["left"]["top"] + 0.6, "vss")
+    # the footers sit last, under the block's vss strap
+    rows["footer"] = supply_row(top, "n", size["footer"], "vss", ("vddf", "vssa"), ("en", "vssb"))
+    top = tap_row("p", rows["footer"]["top"] + 0.6, "vss")
+
+    # nwell from here up
+    well_bottom = top + 0.6
+    top = tap_row("n", well_bottom + 0.3, "vddf")
+    for device in devices[3:]:
+        rows["p_" + device["role"]] = inverter_row(top, device)
+        top = tap_row("n", rows["p_" + device["role"]]["left"]["top"] + 0.6, "vddf")
+    rows["header"] = supply_row(top, "p", size["header"], "vddf", ("vss", "vdda"), ("en_b", "vddb"))
+    top = tap_row("n", rows["header"]["top"] + 0.6, "vddf")
+    canvas.rect("nwell", left_edge - 0.3, well_bottom, right_edge + 0.3, top + 0.3)
+    height = top + 0.6
+
+    for net, bx0, bx1 in buses:
+        canvas.rect("met3", bx0, 0, bx1, height)
+    for net, (bx0, bx1) in outer.items():
+        canvas.rect("met3", bx0, 0, bx1, height)
+    bus_list = buses + [(net, bx0, bx1) for net, (bx0, bx1) in outer.items()]
+    return {"cell": cell, "buses": bus_list, "width": right_edge - left_edge + 0.6, "height": height,
+            "left": left_edge - 0.3, "rows": rows}
+
+
+# CAPACITOR BANK
+# Unit MIMs of both sides sit in two mirrored 8 x 8 grids, p left and n right. Each unit's bottom plate
+# has a tab that drops a via2 on its bit's met2 track under the row, and the tracks run to met3 buses in
+# the centre column, which carry on down to the switch rows. The top plates share one met4 plane a side.
+MARGIN = 0.2               # met3 bottom plate beyond capm
+TAB = 0.8                  # bottom-plate tab for the via2
+PLATE_SPACE = 1.2          # between bottom plates, and from them to other met3
+GRID_SIZE = 8
+SWITCH_FINGER = 10.0       # widest switch finger
+
+
+def centroid_map(bits):
+    """Bit of every grid slot, (column, row) -> bit or None for the dummy.
+
+    Slots pair up through the centre, and pair q of 1..31 goes to the bit set by its trailing zeros, so
+    every bit but the LSB has its centroid at the centre. The LSB and the dummy share the centre pair.
+    """
+    half = [(column, row) for row in range(GRID_SIZE // 2) for column in range(GRID_SIZE)]
+    centre = (GRID_SIZE // 2 - 1, GRID_SIZE // 2 - 1)
+    half.remove(centre)
+    order = [centre] + half[::3] + half[1::3] + half[2::3]
+    slots = {}
+    for pair, (column, row) in enumerate(order):
+        mirror = (GRID_SIZE - 1 - column, GRID_SIZE - 1 - row)
+        if pair == 0:
+            slots[(column, row)] = 0
+            slots[mirror] = None
+            continue
+        zeros = (pair & -pair).bit_length() - 1
+        bit = len(bits) - 1 - zeros
+        slots[(column, row)] = bit
+        slots[mirror] = bit
+    return slots
+
+
+def draw_mim(canvas, x, y, side, tab_side):
+    """Square MIM with capm at (x, y); returns the via3 count and the bottom plate's tab box."""
+    canvas.rect("capm", x, y, x + side, y + side)
+    vias = canvas.cuts("via3", x + 0.14, y + 0.14, x + side - 0.14, y + side - 0.14, 0.2, 0.2)
+    canvas.rect("met4", x, y, x + side, y + side)
+    if tab_side == "left":
+        tab = (x - MARGIN - TAB, y - MARGIN, x - MARGIN, y + side + MARGIN)
+        canvas.rect("met3", tab[0], y - MARGIN, x + side + MARGIN, y + side + MARGIN)
+    else:
+        tab = (x + side + MARGIN, y - MARGIN, x + side + MARGIN + TAB, y + side + MARGIN)
+        canvas.rect("met3", x - MARGIN, y - MARGIN, tab[2], y + side + MARGIN)
+    return vias, tab
+
+
+def split_fingers(width):
+    fingers = max(1, math.ceil(width / SWITCH_FINGER - 1e-9))
+    return fingers, snap(width / fingers)
+
+
+def draw_capbank(lib, name, bank):
+    """bank: as in BANKS, with row_height, the height of the row of extra MIMs under the grid."""
+    cell = lib.new_cell(name)
+    canvas = Canvas(cell)
+    bits = [32, 16, 8, 4, 2, 1]
+    side = snap(math.sqrt(bank["unit"]) - 0.15)
+    pitch_x = side + 2 * MARGIN + TAB + PLATE_SPACE
+    pitch_y = side + 2 * MARGIN + PLATE_SPACE
+    track_pitch = 0.6
+
+    # centre column buses
+    p_nets = [f"mp{index}" for index in range(5, -1, -1)] + ["mbp"]
+    n_nets = ["mbn"] + [f"mn{index}" for index in range(6)]
+    column = p_nets + ["vss"] + n_nets
+    column_width = len(column) * (BUS + BUS_SPACE) + BUS_SPACE
+    buses = {}
+    x = -column_width / 2 + BUS_SPACE
+    for net in column:
+        buses[net] = (x, x + BUS)
+        x += BUS + BUS_SPACE
+    array_width = GRID_SIZE * pitch_x - PLATE_SPACE
+    p_right = -column_width / 2 - PLATE_SPACE
+    p_left = p_right - array_width
+    n_left = -p_right
+    n_right = -p_left
+
+    slots = centroid_map(bits)
+    grid_top = 0.0
+    channels = []
+    counts = {"p": 0, "n": 0}          # MIM contacts under each side's plane
+    for row in range(GRID_SIZE):
+        plate_bottom = grid_top - (row + 1) * pitch_y + PLATE_SPACE
+        y = plate_bottom + MARGIN
+        channels.append(plate_bottom - PLATE_SPACE / 2)
+        for side_name, tab_side in (("p", "left"), ("n", "right")):
+            for index in range(len(bits)):
+                net = f"m{side_name}{5 - index}"
+                ty = plate_bottom + 0.1 + index * track_pitch
+                bx0, bx1 = buses[net]
+                if side_name == "p":
+                    canvas.rect("met2", p_left - MARGIN, ty, bx1, ty + 0.4)
+                else:
+                    canvas.rect("met2", bx0, ty, n_right + MARGIN, ty + 0.4)
+                canvas.stack("met2", "met3", bx0, ty, bx1, ty + 0.4)
+            for column_index in range(GRID_SIZE):
+                if side_name == "p":
+                    x = p_left + TAB + MARGIN + column_index * pitch_x
+                else:
+                    x = n_right - TAB - MARGIN - side - column_index * pitch_x
+                vias, tab = draw_mim(canvas, x, y, side, tab_side)
+                counts[side_name] += vias
+                bit = slots[(column_index, row)]
+                centre_x = (tab[0] + tab[2]) / 2
+                if bit is None:
+                    # dummy: bottom plate tied to the top plate's met4 plane
+                    canvas.stack("met3", "met4", tab[0], tab[1] + 0.5, tab[2], tab[3] - 0.5)
+                    continue
+                ty = plate_bottom + 0.1 + (5 - bit) * track_pitch
+                canvas.rect("via2", centre_x - 0.1, ty + 0.1, centre_x + 0.1, ty + 0.3)
+    grid_bottom = grid_top - GRID_SIZE * pitch_y + PLATE_SPACE
+
+    # extra MIMs: narrow-mode bit on each side, and the fixed MIM from p to n below the p grid
+    narrow_side = snap(bank["narrow_side"])
+    fixed_side = snap(math.sqrt(bank["fixed"]) - 0.15)
+    extra_top = grid_bottom - PLATE_SPACE
+    extra_bottom = extra_top - bank["row_height"]
+    narrow_y = extra_top - MARGIN - narrow_side
+    for side_name in ("p", "n"):
+        if side_name == "p":
+            x = p_right - TAB - MARGIN - narrow_side
+            vias, tab = draw_mim(canvas, x, narrow_y, narrow_side, "right")
+        else:
+            x = n_left + TAB + MARGIN
+            vias, tab = draw_mim(canvas, x, narrow_y, narrow_side, "left")
+        counts[side_name] += vias
+        canvas.rect("met4", x, narrow_y, x + narrow_side, extra_top)
+        bx0, bx1 = buses["mb" + side_name]
+        ty = narrow_y + narrow_side / 2 - 0.2
+        canvas.rect("met2", min(tab[0], bx0), ty, max(tab[2], bx1), ty + 0.4)
+        canvas.cuts("via2", tab[0] + 0.2, ty + 0.1, tab[2] - 0.2, ty + 0.3, 0.2, 0.2)
+        canvas.stack("met2", "met3", bx0, ty, bx1, ty + 0.4)
+
+    fixed_x = p_left + MARGIN
+    fixed_y = extra_top - MARGIN - fixed_side
+    canvas.rect("capm", fixed_x, fixed_y, fixed_x + fixed_side, fixed_y + fixed_side)
+    counts["p"] += canvas.cuts("via3", fixed_x + 0.14, fixed_y + 0.14, fixed_x + fixed_side - 0.14,
+                               fixed_y + fixed_side - 0.14, 0.2, 0.2)
+    canvas.rect("met4", fixed_x, fixed_y, fixed_x + fixed_side, extra_top)
+    tab_left = fixed_x + fixed_side + 0.7
+    tab_right = tab_left + 1.2
+    canvas.rect("met3", fixed_x - MARGIN, fixed_y - MARGIN, tab_right, fixed_y + fixed_side + MARGIN)
+    canvas.stack("met3", "met4", tab_left, fixed_y - MARGIN, tab_right, extra_top - 0.5)
+    tongue = (extra_bottom, extra_bottom + 1.5)
+    canvas.rect("met4", tab_left, tongue[0], tab_right, extra_top - 0.5)
+    canvas.rect("met4", tab_left, tongue[0], n_right, tongue[1])
+    canvas.rect("met4", n_right - 2.0, tongue[0], n_right, extra_top)
+
+    # met4 planes, each down over its side's gap below the grid
+    plane = {"p": (p_left, extra_top, p_right, grid_top), "n": (n_left, extra_top, n_right, grid_top)}
+    for box in plane.values():
+        canvas.rect("met4", *box)
+
+    # switch rows, one a bit and one for the narrow-mode bit
+    left, right = p_left - MARGIN, n_right + MARGIN
+    rows = []
+    for index, count in enumerate(bits):
+        bit = 5 - index
+        rows.append((f"trim{bit}", f"mp{bit}", f"mn{bit}", count * bank["sw"], count * bank["sw"] / 2))
+    rows.append(("en_b", "mbp", "mbn", bank["narrow_switch"], bank["narrow_pull"]))
+    y = extra_bottom - 0.6
+    gates = {}
+    for gate, p_net, n_net, series, pull in rows:
+        y -= 0.71
+        draw_tap(canvas, "p", left, y, right, y + 0.71)
+        canvas.stack("met1", "met3", buses["vss"][0], y, buses["vss"][1], y + 0.71)
+        specs = [(pull, ["vss", p_net]), (series, [p_net, n_net]), (pull, [n_net, "vss"])]
+        shapes = []
+        for width, pair in specs:
+            fingers, finger_width = split_fingers(width)
+            shapes.append((fingers, finger_width, alternate(fingers, *pair)))
+        tallest = max(finger_width for _, finger_width, _ in shapes)
+        bar_high = y - 0.6
+        bar_low = bar_high - BAR
+        track_top = bar_low - BAR_GAP - tallest - 0.38
+        total = sum(strip_width(fingers, 0.15) for fingers, _, _ in shapes) + 2 * 1.0
+        x = -total / 2
+        for fingers, finger_width, nets in shapes:
+            y0 = bar_low - BAR_GAP - finger_width
+            strip = draw_strip(canvas, x, y0, "n", finger_width, 0.15, nets, gate, [p_net, n_net, "vss"], TRACK,
+                               lvt=False, track_top=track_top)
+            x = strip["x1"] + 1.0
+        for net, (ty0, ty1) in strip["tracks"].items():
+            canvas.rect("met2", left, ty0, right, ty1)
+            canvas.stack("met2", "met3", buses[net][0], ty0, buses[net][1], ty1)
+        gy0, gy1 = strip["gate"]
+        canvas.rect("met1", left, gy0, right, gy1)
+        gates[gate] = (gy0, gy1)
+        y = strip["bottom"] - 0.3
+    y -= 0.71
+    draw_tap(canvas, "p", left, y, right, y + 0.71)
+    canvas.stack("met1", "met3", buses["vss"][0], y, buses["vss"][1], y + 0.71)
+    for bx0, bx1 in buses.values():
+        canvas.rect("met3", bx0, y, bx1, grid_top)
+    return {"cell": cell, "buses": buses, "plane": plane, "left": left, "right": right, "bottom": y - 0.3,
+            "gates": gates, "counts": counts, "channels": channels, "pitch_y": pitch_y}
+
+
+# RESISTOR
+def draw_res(canvas, centre, bottom, width, length):
+    """res_high_po, vertical, body from bottom to bottom + length; returns the two heads' met1 boxes."""
+    half = width / 2
+    canvas.rect("poly", centre - half, bottom - 2.08, centre + half, bottom + length + 2.08)
+    canvas.rect("polyres", centre - half, bottom, centre + half, bottom + length)
+    canvas.rect("rpm", centre - half - 0.29, bottom - 2.28, centre + half + 0.29, bottom + length + 2.28)
+    canvas.rect("psdm", centre - half - 0.29, bottom - 2.28, centre + half + 0.29, bottom + length + 2.28)
+    canvas.rect("npc", centre - half - 0.095, bottom - 2.175, centre + half + 0.095, bottom + length + 2.175)
+    heads = []
+    for low in (bottom - 2.0, bottom + length):
+        canvas.rect("licon", centre - 0.095, low, centre + 0.095, low + 2.0)
+        canvas.rect("li", centre - half, low - 0.08, centre + half, low + 2.08)
+        canvas.cuts("mcon", centre - half, low, centre + half, low + 2.0, 0.17, 0.19)
+        box = (centre - half + 0.05, low - 0.055, centre + half - 0.05, low + 2.055)
+        canvas.rect("met1", *box)
+        heads.append(box)
+    return heads
+
+
+# DIFFUSION RESISTOR
+def draw_diff_res(canvas, centre, bottom, width, length):
+    """res_generic_nd, vertical, body from bottom to bottom + length; returns the two heads' met1 boxes."""
+    half = width / 2
+    canvas.rect("diff", centre - half, bottom - 0.515, centre + half, bottom + length + 0.515)
+    canvas.rect("diffres", centre - half, bottom, centre + half, bottom + length)
+    canvas.rect("nsdm", centre - half - 0.125, bottom - 0.64, centre + half + 0.125, bottom + length + 0.64)
+    heads = []
+    for row in (bottom - 0.455, bottom + length + 0.285):
+        canvas.cuts("licon", centre - half + 0.07, row, centre + half - 0.07, row + 0.17, 0.17, 0.17)
+        canvas.rect("li", centre - half, row - 0.08, centre + half, row + 0.25)
+        canvas.cuts("mcon", centre - half + 0.06, row, centre + half - 0.06, row + 0.17, 0.17, 0.19)
+        box = (centre - half - 0.1, row - 0.215, centre + half + 0.1, row + 0.385)
+        canvas.rect("met1", *box)
+        heads.append(box)
+    return heads
+
+
+# BIQUAD 2
+# gm3 sits over the n1 bank's centre and gm4 over the n2 bank's, so the inputs that sense each node tap
+# its strap right where a met5 drop goes down to the array. Only the part of a node that carries both
+# the capacitor current and the sensed voltage adds loss, and that part is the drop and the array.
+CELL_NETS = {               # cell port -> block net, for each transconductor
+    "gm1": {"inp": "inp", "inn": "inn", "outp": "n1p", "outn": "n1n"},
+    "gm2": {"inp": "dampp", "inn": "dampn", "outp": "n1n", "outn": "n1p"},
+    "gm4": {"inp": "outp", "inn": "outn", "outp": "n1n", "outn": "n1p"},
+    "gm3": {"inp": "n1p", "inn": "n1n", "outp": "outp", "outn": "outn"},
+}
+NODE_STRAPS = ["n1p", "n1n", "outp", "outn"]
+SIGNAL_STRAPS = ["inp", "inn", "dampp", "dampn", "en", "en_b"]
+NODE_STRAP = 5.0
+STRAP = 3.0
+STRAP_SPACE = 0.6
+VSS_STRAP = 20.0
+MISC = 25.0                 # column left of everything for n1's damping, the V2I replica and risers
+ROW_BASE = 3.0              # transconductor row above the banks' planes
+DROP_SENSE = {"n1p": ("gm3", "inp", "c1", "p"), "n1n": ("gm3", "inn", "c1", "n"),
+              "outp": ("gm4", "inp", "c2", "p"), "outn": ("gm4", "inn", "c2", "n")}
+
+
+def draw_damping(canvas, straps):
+    """Resistors from n1p and n1n hang from y = 1 in the left column, heads up to the straps in met3.
+
+    Below them sit the two switches, the V2I gate replicas and substrate taps, all tied to vss through
+    the met5 riser at x 0.5 to 6.5.
+    """
+    top = 1.0
+    en_riser = (18.6, 19.6)
+    upper, lower = {}, {}
+    places = [("hr1", "n1p", 2.0), ("hr2", "n1n", 4.5), ("ra1", "n1p", 9.0), ("ra2", "n1n", 11.5),
+              ("rb1", "n1p", 14.0), ("rb2", "n1n", 16.5)]
+    for name, net, centre in places:
+        if name.startswith("h"):
+            bottom = top - 2.055 - DAMPING["length"]
+            low, high = draw_res(canvas, centre, bottom, DAMPING["width"], DAMPING["length"])
+        else:
+            bottom = top - 0.67 - DRIFT["length"]
+            low, high = draw_diff_res(canvas, centre, bottom, DRIFT["width"], DRIFT["length"])
+        upper[name], lower[name] = high, low
+        hx0, hy0, hx1, hy1 = high
+        canvas.stack("met1", "met3", *high)
+        sy0, sy1 = straps[net]
+        canvas.rect("met3", hx0, hy0, hx1, sy1)
+        canvas.stack("met3", "met4", hx0, sy0, hx1, sy1)
+
+    # ra: the two always-on diffusion resistors meet in met1
+    canvas.rect("met1", lower["ra1"][0], lower["ra1"][1], lower["ra2"][2], lower["ra1"][3])
+
+    def switch(left, right, width, bar_top):
+        """Switch between two heads: its tracks run below it, and met2 climbs to each head beside it."""
+        fingers, finger_width = split_fingers(width)
+        nets = alternate(fingers, "a", "b")
+        span = strip_width(fingers, 0.15)
+        centre = (left[0] + right[2]) / 2
+        y0 = bar_top - BAR - BAR_GAP - finger_width
+        strip = draw_strip(canvas, centre - span / 2, y0, "n", finger_width, 0.15, nets, "en", ["a", "b"], TRACK,
+                           lvt=False)
+        climbs = {"a": min(left[0], strip["x0"] - 0.7), "b": max(right[2], strip["x1"] + 0.7) - 0.4}
+        for net, head in (("a", left), ("b", right)):
+            ty0, ty1 = strip["tracks"][net]
+            hx0, hy0, hx1, hy1 = head
+            climb = climbs[net]
+            canvas.rect("met2", min(climb, strip["x0"]), ty0, max(climb + 0.4, strip["x1"]), ty1)
+            canvas.rect("met2", climb, ty0, climb + 0.4, hy1)
+            canvas.rect("met2", min(climb, hx0), hy0, max(climb + 0.4, hx1), hy1)
+            canvas.stack("met1", "met2", hx0, hy0, hx1, hy1)
+        gy0, gy1 = strip["gate"]
+        canvas.rect("met1", strip["x0"], gy0, en_riser[1], gy1)
+        canvas.stack("met1", "met3", en_riser[0], gy0 - 0.1, en_riser[1], gy1 + 0.1)
+        return strip
+
+    # both gate bars on one line, 3 um below the diffusion resistors, which Magic reads as resistor area
+    bar_top = min(box[1] for box in lower.values()) - 2.7
+    first = switch(lower["hr1"], lower["hr2"], DAMPING["switch"], bar_top)
+    last = switch(lower["rb1"], lower["rb2"], DRIFT["switch"], bar_top)
+    canvas.rect("met3", en_riser[0], last["gate"][0] - 0.1, en_riser[1], straps["en"][1])
+    canvas.stack("met3", "met4", en_riser[0], straps["en"][0], en_riser[1], straps["en"][1])
+
+    def tap_to_vss(y):
+        draw_tap(canvas, "p", 1.0, y, 17.5, y + 0.71)
+        canvas.stack("met1", "met5", 0.5, y - 0.4, 6.5, y + 1.11)
+
+    middle = snap(min(first["bottom"], last["bottom"]) - 2.0)
+    tap_to_vss(middle)
+    # li column up to the resistors' tops, so no diffusion sits 15 um from a tap
+    canvas.rect("tap", 6.6, middle + 0.71, 7.2, top - 0.5)
+    canvas.rect("psdm", 6.475, middle + 0.71, 7.325, top - 0.375)
+    canvas.cuts("licon", 6.6 + 0.12, middle + 1.0, 7.2 - 0.12, top - 0.7, 0.17, 0.17)
+    canvas.rect("li", 6.64, middle + 0.5, 7.16, top - 0.54)
+
+    # V2I gate replicas, gates up the met3 of ra1 (n1p) and ra2 (n1n)
+    bar_top = middle - 1.5
+    y0 = bar_top - BAR - BAR_GAP - V2I["width"]
+    risers = {}
+    for net, x0, stub in (("n1p", 1.0, "ra1"), ("n1n", 12.0, "ra2")):
+        strip = draw_strip(canvas, x0, y0, "n", V2I["width"], V2I["length"], ["vss", "vss"], net, ["vss"], TRACK,
+                           lvt=False)
+        sx0, sy0, sx1, sy1 = upper[stub]
+        gy0, gy1 = strip["gate"]
+        canvas.rect("met1", min(strip["x0"], sx0), gy0, max(strip["x1"], sx1), gy1)
+        canvas.stack("met1", "met3", sx0, gy0 - 0.1, sx1, gy1 + 0.1)
+        canvas.rect("met3", sx0, gy0 - 0.1, sx1, sy0)
+        risers[net] = (sx1 - sx0, sy0 - gy0)
+        ty0, ty1 = strip["tracks"]["vss"]
+        canvas.rect("met2", 0.5, ty0, strip["x1"], ty1)
+    canvas.stack("met2", "met5", 0.5, ty0 - 0.35, 6.5, ty1 + 0.35)
+    tap_to_vss(snap(strip["bottom"] - 2.5))
+    return {"v2i_riser": risers, "bottom": strip["bottom"] - 2.5}
+
+
+def nauta_size(name):
+    size = dict(NAUTA[name])
+    units = sum(size[role][0] for role in ("main", "diode", "cross"))
+    size["header"] = HEADER_PER_UNIT * units
+    size["footer"] = FOOTER_PER_UNIT * units
+    return size
+
+
+def build():
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = lib.new_cell("biquad2")
+    canvas = Canvas(top)
+    report = {}
+
+    # capacitor banks side by side, planes' top at y = 0
+    sides = [max(math.sqrt(bank["fixed"]) - 0.15, bank["narrow_side"]) for bank in BANKS.values()]
+    row_height = snap(max(sides) + 2.6)
+    banks = {}
+    x = MISC
+    for name, bank in BANKS.items():
+        info = draw_capbank(lib, "capbank_" + name, dict(bank, row_height=row_height))
+        origin = snap(x - info["left"])
+        top.add(gdstk.Reference(info["cell"], (origin, 0)))
+        banks[name] = dict(info, origin=origin)
+        x = origin + info["right"] + 4.0
+    right_edge = x - 4.0
+
+    # transconductors: gm3 over the n1 bank, gm4 over the n2 bank, gm2 left of gm3, gm1 between
+    shapes = {name: draw_nauta(lib, "nauta_" + name, nauta_size(name)) for name in ("gm", "gm2")}
+    centre_1 = banks["c1"]["origin"]
+    centre_2 = banks["c2"]["origin"]
+    gm2_shape = shapes["gm2"]
+    gm_shape = shapes["gm"]
+    gm3_left = centre_1 + gm_shape["left"]
+    origins = {
+        "gm3": centre_1,
+        "gm4": centre_2,
+        "gm1": snap((centre_1 + centre_2) / 2),
+        "gm2": snap(gm3_left - 2.0 - (gm2_shape["left"] + gm2_shape["width"])),
+    }
+    if origins["gm2"] + gm2_shape["left"] < MISC:
+        raise ValueError("gm2 runs into the left column")
+    cells = {}
+    for name, origin in origins.items():
+        shape = gm2_shape if name == "gm2" else gm_shape
+        top.add(gdstk.Reference(shape["cell"], (origin, ROW_BASE)))
+        cells[name] = dict(shape, origin=origin)
+    cell_top = ROW_BASE + max(shape["height"] for shape in shapes.values())
+    header_bottom = ROW_BASE + min(shape["rows"]["header"]["bottom"] for shape in shapes.values())
+
+    # horizontal met4 straps over the row
+    straps = {}
+    y = ROW_BASE
+    for net in NODE_STRAPS:
+        straps[net] = (y, y + NODE_STRAP)
+        y += NODE_STRAP + STRAP_SPACE
+    y += 1.4                # met5 of the drops clears the rail's met5
+    straps["vss"] = (y, y + VSS_STRAP)
+    y += VSS_STRAP + STRAP_SPACE
+    for net in SIGNAL_STRAPS:
+        straps[net] = (y, y + STRAP)
+        y += STRAP + STRAP_SPACE
+    straps["vddf"] = (header_bottom, cell_top)
+    if y > header_bottom:
+        raise ValueError("straps do not fit below the headers")
+    for net, (y0, y1) in straps.items():
+        canvas.rect("met4", 0, y0, right_edge, y1)
+        canvas.label("met4", net, PIN_X, (y0 + y1) / 2)
+
+    # rails carry met5 over their met4, joined all along
+    for net in ("vddf", "vss"):
+        y0, y1 = straps[net]
+        canvas.rect("met5", 0, y0, right_edge, y1)
+        canvas.cuts("via4", 0.31, y0 + 0.31, right_edge - 0.31, y1 - 0.31, 0.8, 0.8)
+
+    # cell buses onto the straps
+    taps = {}
+    for name, cell in cells.items():
+        nets = CELL_NETS[name]
+        for port, bx0, bx1 in cell["buses"]:
+            net = nets.get(port, port)
+            if net not in straps:
+                continue
+            y0, y1 = straps[net]
+            counts = canvas.stack("met3", "met4", cell["origin"] + bx0, y0, cell["origin"] + bx1, y1)
+            taps.setdefault((name, port), []).append(
+                {"net": net, "x0": cell["origin"] + bx0, "x1": cell["origin"] + bx1, "via3": counts["via3"]})
+
+    # met5 drops: from each node strap at the sensing input's bus down to a plate over the array's plane
+    drops = {}
+    for net, (cell_name, port, bank_name, side) in DROP_SENSE.items():
+        bank = banks[bank_name]
+        bus = taps[(cell_name, port)][0]
+        px0, py0, px1, py1 = bank["plane"][side]
+        px0, px1 = px0 + bank["origin"], px1 + bank["origin"]
+        if side == "p":
+            x0, x1 = px0, max(px1, bus["x1"] + 1.0)
+        else:
+            x0, x1 = min(px0, bus["x0"] - 1.0), px1
+        sy0, sy1 = straps[net]
+        canvas.rect("met5", x0, py0 - 0.5, x1, sy1)
+        strap_via4 = canvas.cuts("via4", x0 + 0.31, sy0 + 0.31, x1 - 0.31, sy1 - 0.31, 0.8, 0.8)
+        # via4 only in the channels between unit rows: Magic cannot stack a via4 on a MIM contact
+        plane_via4 = 0
+        for channel in bank["channels"]:
+            plane_via4 += canvas.cuts("via4", px0 + 0.31, channel - 0.45, px1 - 0.31, channel + 0.45, 0.8, 0.8)
+        drops[net] = {"x0": x0, "x1": x1, "plate": (px0, py0, px1, py1), "strap": (sy0, sy1),
+                      "strap_via4": strap_via4, "plane_via4": plane_via4, "bank": bank_name,
+                      "mimcc": bank["counts"][side], "pitch_y": bank["pitch_y"],
+                      "rows": len(bank["channels"])}
+
+    # trim and narrow-mode gates run through both banks
+    first, second = banks["c1"], banks["c2"]
+    for gate, (gy0, gy1) in first["gates"].items():
+        canvas.rect("met1", first["origin"] + first["right"], gy0, second["origin"] + second["left"], gy1)
+        if gate.startswith("trim"):
+            canvas.label("met1", gate, first["origin"] + first["left"] + 0.3, (gy0 + gy1) / 2)
+
+    # banks' vss: a met4 strap over the lowest switch rows, up to the row's vss strap by a met5 riser
+    bank_bottom = min(bank["bottom"] for bank in banks.values())
+    bank_vss = (bank_bottom + 1.0, bank_bottom + 7.0)
+    canvas.rect("met4", 0, bank_vss[0], right_edge, bank_vss[1])
+    for bank in banks.values():
+        bx0, bx1 = bank["buses"]["vss"]
+        canvas.stack("met3", "met4", bank["origin"] + bx0, bank_vss[0], bank["origin"] + bx1, bank_vss[1])
+    riser = (0.5, 6.5)
+    canvas.rect("met5", riser[0], bank_vss[0], riser[1], straps["vss"][1])
+    canvas.cuts("via4", riser[0] + 0.31, bank_vss[0] + 0.31, riser[1] - 0.31, bank_vss[1] - 0.31, 0.8, 0.8)
+
+    # en_b from the straps down to the narrow-mode switch rows
+    gy0, gy1 = first["gates"]["en_b"]
+    enb_x = (20.6, 21.6)
+    canvas.rect("met1", enb_x[0], gy0, first["origin"] + first["left"], gy1)
+    canvas.stack("met1", "met3", enb_x[0], gy0 - 0.1, enb_x[1], gy1 + 0.1)
+    canvas.rect("met3", enb_x[0], gy0 - 0.1, enb_x[1], straps["en_b"][1])
+    canvas.stack("met3", "met4", enb_x[0], straps["en_b"][0], enb_x[1], straps["en_b"][1])
+
+    # n1's damping and V2I gate replica, in the left column
+    column = draw_damping(canvas, straps)
+    report["v2i_riser"] = column["v2i_riser"]
+
+    # where each cell's rails meet its header and footer tracks
+    supply = {}
+    for name, cell in cells.items():
+        for rail, row in (("vss", "footer"), ("vddf", "header")):
+            ty0, ty1 = cell["rows"][row]["source"]
+            supply[(name, rail)] = {"track": (ROW_BASE + ty0, ROW_BASE + ty1),
+                                    "via2": cell["rows"][row]["source_via2"]}
+    report.update({"straps": straps, "taps": taps, "drops": drops, "right_edge": right_edge, "supply": supply})
+    return lib, top, canvas, banks, cells, straps, report
+
+
+# RESISTANCE REPORT
+# Sheet resistance in ohms per square and resistance per cut in ohms, from the extraction section of the
+# sky130A Magic technology file.
+SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
+CUT_OHMS = {"mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41, "mimcc": 4.5, "via4": 0.38}
+
+# Wide-mode supply current of each cell in mA on vddf and on vss, from an ngspice operating point of the
+# schematic at tt: the four cells of spice/biquad2.sp wired as in biquad2, on gmtune's rail (1.305 V),
+# inputs at vcm, each cell fed through its own 0 V source. Cells trade current through the shared nodes,
+# so the two rails differ cell by cell.
+CELL_CURRENT = {"gm1": (0.950, 0.937), "gm2": (0.038, 0.033), "gm3": (0.946, 0.946), "gm4": (0.939, 0.957)}
+PIN_X = 1.0
+NODE_LIMIT_OHMS = 0.1
+RAIL_LIMIT_MV = 1.0
+
+
+def rail_drops(pin_x, taps, sheet, height):
+    """Drop in mV at each tap of a strap fed at pin_x.
+
+    taps: (name, x, current in mA, cut resistance in ohms). Every tap lies on one side of the pin.
+    """
+    if any(current < 0 for _, _, current, _ in taps):
+        raise ValueError("negative tap current")
+    ordered = sorted(taps, key=lambda tap: abs(tap[1] - pin_x))
+    drops = {}
+    position, wire = pin_x, 0.0
+    for index, (name, x, current, cut) in enumerate(ordered):
+        downstream = sum(tap[2] for tap in ordered[index:])
+        wire += sheet * abs(x - position) / height * downstream
+        position = x
+        drops[name] = wire + cut * current
+    return drops
+
+
+def node_path(drop):
+    """Series resistance in ohms of one node's capacitor path, term by term."""
+    x0, x1 = drop["x0"], drop["x1"]
+    px0, py0, px1, py1 = drop["plate"]
+    sy0, sy1 = drop["strap"]
+    terms = {
+        "strap_via4": CUT_OHMS["via4"] / drop["strap_via4"],
+        "met5_drop": SHEET["met5"] * ((sy0 + sy1) / 2 - py1) / (x1 - x0),
+        # a sheet fed along one edge with its load spread evenly acts as a third of its squares
+        "met5_plate": SHEET["met5"] * (py1 - py0) / (px1 - px0) / 3,
+        "plane_via4": CUT_OHMS["via4"] / drop["plane_via4"],
+        "met4_plane": SHEET["met4"] * (drop["pitch_y"] / 2) / (px1 - px0) / drop["rows"],
+        "mimcc": CUT_OHMS["mimcc"] / drop["mimcc"],
+    }
+    terms["total"] = sum(terms.values())
+    return terms
+
+
+def format_report(report):
+    lines = []
+    for net in NODE_STRAPS:
+        terms = node_path(report["drops"][net])
+        detail = ", ".join(f"{name} {value:.4f}" for name, value in terms.items() if name != "total")
+        lines.append(f"node_{net}_ohm = {terms['total']:.4f}    ({detail})")
+    for rail, index in (("vddf", 0), ("vss", 1)):
+        y0, y1 = report["straps"][rail]
+        taps = []
+        for (cell, port), entries in report["taps"].items():
+            if port != rail:
+                continue
+            entry = entries[0]
+            # into the cell: via3, the bus down to the supply row's source track if the strap misses it, via2
+            ty0, ty1 = report["supply"][(cell, rail)]["track"]
+            gap = max(0.0, y0 - ty1, ty0 - y1)
+            inside = (CUT_OHMS["via3"] / entry["via3"] + SHEET["met3"] * gap / (entry["x1"] - entry["x0"])
+                      + CUT_OHMS["via2"] / report["supply"][(cell, rail)]["via2"])
+            taps.append((cell, (entry["x0"] + entry["x1"]) / 2, CELL_CURRENT[cell][index], inside))
+        sheet = 1 / (1 / SHEET["met4"] + 1 / SHEET["met5"])
+        for cell, drop in sorted(rail_drops(PIN_X, taps, sheet, y1 - y0).items()):
+            lines.append(f"drop_{rail}_{cell}_mv = {drop:.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_report(text):
+    """Figures of a report, checked for completeness: node resistances in ohms and rail drops in mV."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, separator, rest = line.partition("=")
+        words = rest.split()
+        if not separator or not words:
+            raise ValueError(f"no figure in report line: {line!r}")
+        figures[name.strip()] = float(words[0])
+    expected = [f"node_{net}_ohm" for net in NODE_STRAPS]
+    expected += [f"drop_{rail}_{cell}_mv" for rail in ("vddf", "vss") for cell in CELL_NETS]
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise ValueError(f"report lacks {', '.join(missing)}")
+    return figures
+
+
+# PICTURE
+PICTURE_LAYERS = [        # drawn bottom up, cuts left out
+    ("nwell", "#d8d8a0"), ("diff", "#40a040"), ("tap", "#207020"), ("poly", "#c03030"), ("li", "#8060c0"),
+    ("met1", "#3060e0"), ("met2", "#e040e0"), ("met3", "#40c0c0"), ("capm", "#806040"), ("met4", "#e0a020"),
+    ("met5", "#909090"),
+]
+
+
+def draw_picture(top, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    flat = top.copy("picture")
+    flat.flatten()
+    figure, axes = plt.subplots(figsize=(10, 8), dpi=110)
+    for name, colour in PICTURE_LAYERS:
+        number, datatype = LAYER[name]
+        shapes = [polygon.points for polygon in flat.polygons
+                  if polygon.layer == number and polygon.datatype == datatype]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.35, label=name))
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    axes.set_xlim(x0 - 2, x1 + 2)
+    axes.set_ylim(y0 - 2, y1 + 2)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(loc="upper right", fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw biquad 2 into a GDS file.")
+    parser.add_argument("--out", default="build/gds/biquad2.gds")
+    parser.add_argument("--png", help="also write a picture of the layout here")
+    parser.add_argument("--report", action="store_true",
+                        help="print the capacitor-path resistance of each node and the rail drops")
+    args = parser.parse_args(argv)
+    lib, top, canvas, banks, cells, straps, report = build()
+    if args.report:
+        sys.stdout.write(format_report(report))
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(args.out)
+    if args.png:
+        draw_picture(top, args.png, "Biquad 2 layout, generated by layout/biquad2.py (python3 layout/biquad2.py "
+                     "--png doc/layout_biquad2.png)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -54,6 +54,39 @@ three recorded attempts are marked as such in `signoff/pending`.
   Fix: gm2 of biquad 1 to 4.87 units per half and of biquad 2 to 1.19, which gave Q = 1.186 and 4.566 (wide) and a
   ripple of 0.64 dB (wide) and 0.59 dB (narrow) at tt.
 
+- **Long-L control inverters overfilled n1.** Control inverters of nMOS W 2.6 L 0.5 and pMOS W 7.2 L 0.7 raise the
+  intrinsic gain from 37 to 54 at tt, but they carry 2.35 times the gate area, and n1 of biquad 2 then held
+  2.4 pF with no fixed MIM, 0.66 of C(32) against the 0.60 that the array's range needs. Fix: the control inverters
+  stay on the short unit, and only gm2 uses the long unit (nauta_long).
+- **Neutralizing dummies did not move Q.** Half-width dummies, off at zero VGS, from each input to the output of
+  the same side, meant to cancel the main inverters' Cgd, changed Q2 by 1% at tt and not at all across the
+  corners. The lag that raises Q is not the Cgd feed-forward. The dummies were removed.
+- **Narrow switches of the damping paths set Q at slow transistors and 1.71 V.** With a 4 um switch in the wide-only
+  diffusion path and a 1 um switch in the wide-only res_high_po path, Q2 read 5.57 in wide mode and 5.02 in narrow
+  mode at ss, 0 C, 1.71 V, passives low, against 4.87 and 4.80 at tt. The switches sit at vcm, so at 1.71 V on
+  slow transistors their resistance is a large part of the path. Fix: 40 um and 10 um, which bring the modes
+  within 1.4% at every condition.
+- **Twice the diffusion damping overshot the slow crossings.** 0.36 of gm in diffusion, with the cross-coupled part
+  of gm2 taking back the extra at tt, held Q2 within 6% at fast_hot but raised it by 32% at both ss crossings, where
+  passives low raise the diffusion's conductance less than gm. Fix: 0.18 of gm.
+- **A standard-VT diode did not help either.** 0.064 of gm in diodes with a standard-VT nMOS, plus 0.27 of gm in
+  diffusion, gave Q2 from -9% to +20% against tt (wide), because the shorter diffusion path made its switch a
+  larger share again. Not kept.
+- **RC pole and biquad 1 left biquad 2 at slow_cold after scaling.** The trim bench read 1.34 dB of ripple at
+  slow_cold, with biquad 2's w0 2.1% high against biquad 1's and the RC pole 3.2% low. The V2I gate pair and the
+  cells make most of biquad 2's capacitance, whereas the RC node and biquad 1 carried more fixed MIM, which follows
+  the capacitor corner alone. Fix: 0.4 pF of fixed MIM on each node of biquad 1 and most of the RC node's fixed MIM
+  replaced by low-VT gate capacitance, which gave 0.72 dB at slow_cold.
+- **A long-unit gm2 in biquad 1 cost 0.3 dB of DC gain in each biquad.** The long unit trips 5 to 15 mV below the
+  short one, and biquad 1's gm2 carries 12 long units of diode and cross-coupled inverters a side on n1, which
+  pulled the node common modes away from the trip point of gm1 and gm4. gm1 and gm4 then differed by 3.7%, the
+  biquads read -0.31 and -0.32 dB at DC, and the function bench's 49.5 MHz tone fell to -1.06 dB. Fix: biquad 1's
+  gm2 on the short unit, with gate loads on n1 for the capacitance it had, which gives -0.06 and -0.12 dB. Biquad
+  2's gm2 keeps the long unit, because it is 0.02 of gm.
+- **The RC bypass gate moved the wide pole at slow_cold.** At 67 um the gate's resistance rose by about half at ss,
+  0 C, 1.71 V, and the wide RC pole sat 7% low against the narrow one. Fix: a 200 um nMOS (11 ohm at tt) with the
+  segments re-trimmed.
+
 ## gm tuning loop
 
 - **Zero-current latch.** Without a start-up path the pass gate floats high with vddf at 0 V and the loop never
@@ -68,6 +101,33 @@ three recorded attempts are marked as such in `signoff/pending`.
   are binned by width. Fix: fingers of the unit's width (nf = 8).
 - **50 degrees of phase margin in narrow mode at slow_cold.** With 40 pF on vddf and no gate capacitor the second
   pole came in. Fix: a 1 pF MIM from the pass gate to vdd.
+- **gm error of 5% at one sigma.** Eight fixed-seed samples at tt spread vddf from 1.277 to 1.331 V. The replica had
+  two units a side driven 57 mV either side of the trip point, and a unit's trip offset is about 5 mV, so the
+  offset between the sides alone gave 4.4% of gm. Fix: 32 units a side as fingers, and the reference resistors as
+  16 parallel instances.
+- **Larger replica left the amplifier's offset in front.** With 16 units a side and the first amplifier, vddf spread
+  7.0 mV at one sigma (2.1% of gm) on 30 samples, and the loop error alone spread 1.2%. Fix: a W 320 / L 4 pair at
+  20 uA and a W 64 / L 3 mirror, which leave 0.35% (design bench of gmtune alone with 600 diode-connected units on
+  vddf, not kept in the project).
+- **Loop out of regulation at the ss crossings.** With a load of twice the first filter's current, the W 200 um pass
+  device ran out of gate drive at ss, 1.71 V and passives low. vddf stopped at 1.475 V with a loop error of -6.9%
+  at 0 C (-11% with the larger replica). Fix: W 600 um, which regulates at 1.496 V with the gate at 0.47 V.
+- **Mirror pole cut the phase margin to 51 degrees.** A W 200 / L 8 mirror, sized for its offset, put 27 pF on mir
+  and a pole near 0.4 MHz. Fix: W 64 / L 3 at 10 uA, whose pole sits near 6 MHz.
+- **Phase margin of 39 degrees at a 7 MHz crossing.** Doubling the tail and removing the mirror pole raised the loop
+  gain fourfold against the 1 pF gate capacitor (narrow mode, tt). Fix: 7.4 pF from the pass gate to vdd, which
+  gave 76 degrees at tt, 72 at slow_cold and 82 at fast_hot.
+- **A larger drive detunes the loop over the corners.** The unit's nMOS runs in moderate inversion (overdrive 77 to
+  175 mV), so its large-signal gm is not linear past about 60 mV. At 100 mV of drive the lock moves from -2.3% to
+  +2.3% of gm against tt over the corners and crossings, and at 150 mV from -5.2% to +4.4% (`python3 -m docalf.gmid
+  drive`), against -0.7% to +0.8% at 57 mV. The drive was kept at 57 mV.
+- **Loop accuracy of 1.5% of gm at 3 sigma (attempt 1).** 16 units a side with the first amplifier gave 2.2% at one
+  sigma (6.6% at 3 sigma), from a vddf spread of 7.0 mV on 30 samples at tt (design bench of gmtune alone).
+- **Loop accuracy (attempt 2).** 16 units a side, the trip reference dropped and the larger amplifier gave 1.5% at
+  one sigma (4.6% at 3 sigma), from a vddf spread of 4.8 mV on the same bench.
+- **Loop accuracy (attempt 3).** 32 units a side gave 1.21% at one sigma and 3.6% at 3 sigma in the whole filter on
+  30 samples at tt (`make tune-mismatch`, schematic, in `doc/mismatch.md`). At 57 mV of drive the target needs about
+  250 units a side, about 10 mA more from vddf at tt, and a larger drive detunes the corners (entry above).
 
 ## Filter-level benches
 
@@ -75,6 +135,11 @@ three recorded attempts are marked as such in `signoff/pending`.
   recorded after 0.7 us at a 40 ps step. Steps of 10, 20 and 40 ps gave the same IM3 within 0.001 dB.
 - **Function transient about 8 minutes a corner.** A 1.74 us run at a 20 ps step. Fix: 0.94 us at a 100 ps step;
   against a 50 ps step, gain moves 0.0004 dB and the image 0.2 dB.
+- **Second-order section fits read biquad 2's Q 9% low.** A fit of 1/H to a plain biquad over the band gave
+  q2_wide = 4.15 at tt where the response showed 0.67 dB of ripple, and the figure moved from 3.85 to 4.70 as the
+  fit's upper frequency went from 150 to 400 MHz. Each cell's Cgd feeds its input forward to its output, which puts
+  a right-half-plane zero in the section. Fix: a fit with one zero and three poles, weighted by the response
+  (Sanathanan-Koerner), which reads Q = 4.568 at 270.1 MHz for any upper frequency from 200 to 600 MHz.
 - **A measure on a node pair found no vector.** `meas avg v(a,b)` inside `.control` failed with "no such vector".
   Fix: the difference is formed with `let` first.
 
@@ -114,3 +179,48 @@ figure.
   own common-mode path, and both capacitors were put back. Fix to try next: a common-mode model of each biquad
   (gm1 feed-forward into n1, the n1 and n2 loop through gm3 and gm4, and the control inverters' common-mode
   conductance) to find which pole and zero give the overshoot.
+- **Ripple at fast_hot (attempt 2).** Both biquads were scaled to 20 units a cell for noise, n1 of biquad 2 took a
+  gate like the V2I load, 0.18 (biquad 2) and 0.21 (biquad 1) of gm of damping moved into n+ diffusion resistors whose
+  conductance falls against gm at the hot corners, the mode switches of the damping paths were widened, and the RC
+  node and biquad 1 took gate capacitance in place of fixed MIM to follow biquad 2 over the capacitor corners. The
+  trim bench (schematic) reads 0.77 and 0.86 dB (wide, narrow) at tt, 0.69 and 0.72 dB at slow_cold and 0.84 and
+  0.84 dB at fast_hot, with Q2 of 4.87, 4.66 and 4.42 in wide mode, so the three corners are met. Q2 still falls
+  by 9% from tt to fast_hot, and over the four crossings the block bench spans -10% to +4% against tt (before the
+  last gm2 change), against the 2% allowed. Under mismatch (10 samples at tt) two samples exceed 1.0 dB in each mode,
+  1.22 dB (wide) and 1.29 dB (narrow) at worst, because Q2 spreads by 2.8% at one sigma and sits 7% above design at
+  tt to hold fast_hot. Fix to try next: a damping element with the drains' own shape, which none of the kit's
+  passives has, and more gate area in the control inverters for the spread.
+- **Offset at tt (attempt 2).** Scaling every cell to 20 units and moving most of the damping out of gm2 gave, on 30
+  fixed-seed samples at tt, mean plus and minus 3 sigma of -13.0 to 9.9 mV in wide mode (sigma 3.8 mV), which meets
+  15 mV, and -25.2 to 25.4 mV in narrow mode (sigma 8.4 mV), which does not. The narrow figure is 2.2 times the wide
+  one where the half of each cell that stays on would explain 1.4 times, and the cause of the rest is not found yet.
+  The run used a copy of the offset deck with the V2I load's length parameter defined, because the committed deck
+  stops on it. Fix to try next: hold each cell's inputs in a narrow-mode block bench with mismatch and find which
+  half-A devices or which off half-B devices set the difference.
+- **Common-mode ringing at slow_cold (attempt 3).** A common-mode AC bench of the whole filter, driven from the DAC's
+  common mode, shows every node's response within 2% of its DC value up to 2 GHz, and the biquads' common-mode loop
+  gains are 0.70 and 0.52 with the rail held (block bench), so the biquads' own loops do not ring. In the step
+  transient vcm, which sits near half of vddf, falls by 8.7 mV and recovers over about 200 ns. Holding the biquads'
+  rail at its value from 1.0 us (a sample-and-hold in a design copy of the top level, same cells and gm loop)
+  takes the ring at slow_cold from 17.7% to 0.5% (the final netlist reads 17.5% with the real rail). The overshoot is the rail's large-signal answer to the change of
+  supply current that the 50 mV step makes in the cells. It grew from 11.9% on the first circuit to 17.7% with
+  1.67 times the cell current and the present gm loop (25.6% while biquad 1's gm2 used the long unit). The first gm
+  loop's small-signal output impedance peaks near 32 ohm at 6 to 7 MHz at slow_cold, and a 100 ohm and 20 pF snubber
+  on the rail did not change it. Fix to try next: a stiffer rail from the gm loop, which is outside the biquads.
+
+## Layout of biquad 2
+
+- **Dummy fingers kept by LVS.** End dummies that shared the strip's gate bar, with both diffusions on the source
+  net, were extracted as real transistors and failed the device count. Fix: each dummy's gate is tied down to its
+  own diffusion in li, so the device is shorted on every terminal and LVS drops it.
+- **Magic could not stack via4 on the MIM contacts.** Via4 drawn over the unit capacitors cut the via3 contacts on
+  capm into slivers, which Magic flagged as MiM cap contacts under 0.32 um at every unit beside a via4 edge. Fix: the
+  met5 plate over each array reaches its met4 plane only through via4 rows in the channels between unit rows.
+- **Extracted block too large to simulate.** With headers, footers and switches drawn on 2.5 to 5 um fingers, the
+  extracted block held about 2,100 transistors, and the node conductance bench (four copies of the block) needed
+  6.3 GB for each corner and had no answer after 3.5 CPU minutes. Fix: headers and footers on fingers near 20 um
+  and switches on fingers up to 10 um, which leaves about 1,100 devices; the bench then needs 1.9 GB and about a
+  minute at tt.
+- **vss drop of 1.09 mV at gm4.** The first vss strap, 10 um of met4 fed from the left end, dropped 1.09 mV to the
+  far cell at wide-mode current (layout script report). Fix: both rails are 20 um or more of met4 with met5 over it,
+  and the footers sit under the vss strap, so the current leaves the strap straight into each footer's source track.
