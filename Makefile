@@ -21,8 +21,10 @@ inverter: gmid
 test:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations, whole; crossings.toml serves the runs outside CI
 signoff:
 	signoff run signoff/docalf.toml
+	signoff run signoff/biquad2.toml
 
 # biquad 2 drawn from layers, for the configurations that read its layout
 .PHONY: layout
@@ -51,7 +53,11 @@ CROSSINGS = ss_cold_low ss_hot_low ff_hot_lowv ff_cold_high
 CROSSING_BENCHES = node_conductance tune_loop startup cm_step trim
 CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/sim/crossings/$(corner).$(bench).log))
 
-.PHONY: tune-mismatch crossings
+.PHONY: tune-mismatch crossings v2i-load
+
+# ripple with the V2I gate at both ends of its 10% tolerance
+v2i-load:
+	signoff sim signoff/docalf.toml trim --corner tt --samples 0 --at v2i_ff=225,275 -j 2 --out build/sim/v2i_load
 
 # 0.315 %/mV is gm's slope against vddf at tt in the unit inverter's table (make inverter)
 tune-mismatch:

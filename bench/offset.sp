@@ -13,6 +13,10 @@ vtrim2 trim2 0 dc 0
 vtrim1 trim1 0 dc 0
 vtrim0 trim0 0 dc 0
 
+* V2I INPUT LOADS
+* An nfet_01v8 gate at vcm, 250 fF per side at tt (v2i_ff scales it for the load-tolerance runs)
+.param v2i_ff=250
+
 * WIDE MODE
 vnarroww narroww 0 dc 0
 vdacpw dacpw vcmw dc 0

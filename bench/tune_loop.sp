@@ -46,8 +46,12 @@ cwen en 0 60f
 cwenb en_b 0 60f
 cwrc1 rcp 0 15f
 cwrc2 rcn 0 15f
-cwb1p b1p 0 15f
-cwb1n b1n 0 15f
+cwb1p b1p 0 18f
+cwb1n b1n 0 18f
+cwq2n1p q2n1p 0 43f
+cwq2n1n q2n1n 0 43f
+cwoutp outp 0 32f
+cwoutn outn 0 32f
 
 * V2I INPUT LOAD
 * An nfet_01v8 gate at vcm, 250 fF per side at tt (v2i_ff scales it for the load-tolerance runs)

@@ -181,25 +181,29 @@ def fit_poles(frequency, response, f_max, numerator_order, denominator_order):
 def fit_pole(frequency, response, f_max):
     """The lowest real pole of a section, from a fit with one zero and two poles up to f_max."""
     poles, gain = fit_poles(frequency, response, f_max, 1, 2)
-    real = [abs(pole) for pole in poles if abs(pole.imag) <= 1e-9 * abs(pole) and pole.real < 0]
-    if len(real) < len(poles) or np.any(poles.real >= 0):
-        raise MeasurementError("the response is not a stable section with real poles")
-    return Section(float(min(real)), 0.5, gain)
+    real = [pole for pole in poles if abs(pole.imag) <= 1e-9 * abs(pole)]
+    if len(real) < len(poles):
+        raise MeasurementError("the response has complex poles")
+    pole = min(real, key=abs)
+    if pole.real >= 0:
+        raise MeasurementError("the response is not a stable section")
+    return Section(float(abs(pole)), 0.5, gain)
 
 
 def fit_biquad(frequency, response, f_max):
     """The lowest complex pole pair of a section, from a fit with one zero and three poles up to f_max.
 
     The zero and the third pole take the cells' feed-forward and excess phase, which bias Q
-    by several percent in a plain second-order fit.
+    by several percent in a plain second-order fit. Only the pair is judged: the third pole lies
+    far beyond the fit and can land on either side of the axis, as a zero's partner.
     """
     poles, gain = fit_poles(frequency, response, f_max, 1, 3)
-    if np.any(poles.real >= 0):
-        raise MeasurementError("the response is not a stable section")
     pairs = [pole for pole in poles if pole.imag > 1e-9 * abs(pole)]
     if not pairs:
         raise MeasurementError("the response has no complex pole pair")
     pair = min(pairs, key=abs)
+    if pair.real >= 0:
+        raise MeasurementError("the response is not a stable section")
     return Section(float(abs(pair)), float(abs(pair) / (-2 * pair.real)), gain)
 
 

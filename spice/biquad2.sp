@@ -58,16 +58,4 @@ xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=0.15 ad=4.54 as=4.54 pd=3
 xn1 inp inn n1p n1n outp outn dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss biquad2_n1
 xn2 n1p n1n outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss biquad2_n2
 
-* ESTIMATED WIRE LOADS
-* Plain capacitors for the wires of the schematic, removed once the block is extracted. Each node carries its
-* strap (15 fF), the array's top plates (10 fF), 4 fF for each cell output and 3 fF for each cell input on it.
-* The cells' inner rails get none, because their header and footer junctions are ten times larger.
-cwn1p n1p vss 40f
-cwn1n n1n vss 40f
-cwn2p outp vss 32f
-cwn2n outn vss 32f
-cwdp dampp vss 3f
-cwdn dampn vss 3f
-cwinp inp vss 3f
-cwinn inn vss 3f
 .ends biquad2

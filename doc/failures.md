@@ -140,6 +140,17 @@ three recorded attempts are marked as such in `signoff/pending`.
   fit's upper frequency went from 150 to 400 MHz. Each cell's Cgd feeds its input forward to its output, which puts
   a right-half-plane zero in the section. Fix: a fit with one zero and three poles, weighted by the response
   (Sanathanan-Koerner), which reads Q = 4.568 at 270.1 MHz for any upper frequency from 200 to 600 MHz.
+- **Section fit stopped the trim bench on mismatch samples.** In narrow mode the fit's third pole, which lies far
+  beyond the 139.8 MHz fit limit, landed in the right half-plane as the partner of the feed-forward zero, and the
+  fit refused the whole section, so 4 of 10 mismatch samples gave no ripple figure. Fix: only the pole pair (or the
+  lowest real pole) that the fit reports must be stable. Every word of the ten samples then fits in both modes.
+- **Whole filter too slow on the extracted biquad 2.** With biquad 2's C-only extraction in the whole filter
+  (1,116 MOSFETs, since every drawn finger is its own device, 262 MIM units and 922 wire capacitors), one .ac run of
+  the trim search took about 15 s against 2 s on the schematic, so a trim search took about 30 minutes a corner, and
+  the transients slowed alike. With 13 trim searches, the noise and IM3 searches and 30 offset transients, a whole
+  run would pass two hours on 8 cores. Fix for now: the whole-filter rows simulate biquad 2's schematic, with its
+  node wires as estimated loads in the top level, and the drawn block is judged on its extraction in its own
+  configuration. Merging the extraction's parallel fingers before simulation is the next step.
 - **A measure on a node pair found no vector.** `meas avg v(a,b)` inside `.control` failed with "no such vector".
   Fix: the difference is formed with `let` first.
 
