@@ -232,6 +232,16 @@ figure.
   6.3 GB for each corner and had no answer after 3.5 CPU minutes. Fix: headers and footers on fingers near 20 um
   and switches on fingers up to 10 um, which leaves about 1,100 devices; the bench then needs 1.9 GB and about a
   minute at tt.
+- **Drawn wiring adds a quarter to each node's capacitance.** The trim bench at tt on the whole filter with biquad 2
+  from its C-only extraction (`signoff sim signoff/docalf.toml trim --corner tt --samples 0`, with biquad 2's layout
+  key) gave 7.37 dB of ripple in wide mode and 7.52 dB in narrow mode. At the chosen word 15 the section fits put
+  biquad 2 at 244.1 MHz (Q 5.09) while the RC pole and biquad 1 sat at 119.1 and 215.4 MHz, so biquad 2 runs about
+  23% slow against the rest. The extraction carries 875 and 912 fF of wire capacitance on n1p and n1n and 677 and
+  690 fF on outp and outn, against the 40 and 32 fF that the schematic estimated. Most of it is the met4 and met5
+  planes that join the unit MIMs' top plates over each array. n1 already has only 4 um2 of fixed MIM, so the
+  fixed capacitance cannot give it back. Fix to try next: join the top plates with narrow met4 fingers in place of
+  full planes, move the node straps off the arrays, and balance n1 against n2 with the fixed MIMs once the
+  extracted figures are known. Until then the whole-filter rows stay on the schematic.
 - **vss drop of 1.09 mV at gm4.** The first vss strap, 10 um of met4 fed from the left end, dropped 1.09 mV to the
   far cell at wide-mode current (layout script report). Fix: both rails are 20 um or more of met4 with met5 over it,
   and the footers sit under the vss strap, so the current leaves the strap straight into each footer's source track.
