@@ -1,10 +1,7 @@
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from docalf import measure
+from docalf.benches import post
 
 SAMPLE_HZ = 528e6
 SAMPLES = 32
@@ -18,19 +15,8 @@ VCM_RANGE = (0.4, 0.9)
 
 
 def read_record(path):
-    if not path.is_file():
-        raise measure.MeasurementError(f"the function bench wrote no {path}")
-    lines = path.read_text().splitlines()
-    header = lines[0].split() if lines else []
-    if header != COLUMNS:
-        raise measure.MeasurementError(f"{path} does not hold {', '.join(COLUMNS)}")
-    try:
-        table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise measure.MeasurementError(f"{path} is garbled") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(COLUMNS):
-        raise measure.MeasurementError(f"{path} holds no record")
-    return table.T
+    record = post.read_table(path, COLUMNS, "function")
+    return [record[name] for name in COLUMNS]
 
 
 def figures(path):
@@ -53,16 +39,5 @@ def figures(path):
     }
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        result = figures(folder / "function.txt")
-    except (KeyError, measure.MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    post.main(figures, "function.txt")

@@ -21,7 +21,41 @@ corners than a fixed Q-enhancement ratio allows.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/docalf.toml` on the schematic netlists (biquad 2 included, see below), at tt
+(1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows that
+use the best trim word take it from the 64-word search at each corner. Offset comes from 30 fixed-seed mismatch
+samples at tt, and the mismatch ripple rows from 10.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 281.8 | 280.6 | 282.1 | met |
+| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 141.1 | 140.8 | 141.0 | met |
+| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.77 | 0.69 | 0.84 | met |
+| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.86 | 0.72 | 0.84 | met |
+| Ripple, wide, 10 mismatch samples (dB) | every one at most 1.0 | 0.59 to 1.22 | | | missed (2 of 10) |
+| Ripple, narrow, 10 mismatch samples (dB) | every one at most 1.0 | 0.78 to 1.29 | | | missed (2 of 10) |
+| Q of biquad 2, wide (design 4.545, printed only) | | 4.87 | 4.66 | 4.42 | |
+| Attenuation at 600 MHz, wide (dB) | at least 40 | 48.2 | 48.1 | 47.6 | met |
+| Attenuation at 300 MHz, narrow (dB) | at least 40 | 48.1 | 47.7 | 47.4 | met |
+| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -42.5 | -40.5 | -45.8 | met, stretch missed |
+| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 342 | 332 | 335 | met, stretch met |
+| Offset, wide, mean and 3 sigma (mV) | within 15 | -13.0 to 9.9 | | | met |
+| Offset, narrow, mean and 3 sigma (mV) | within 15 | -25.2 to 25.4 | | | missed |
+| Power, wide (mW) | at most 20 | 14.1 | | | met |
+| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -56.7 | | | met |
+| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.63 | -0.67 | -0.69 | met |
+| Least net node conductance (uS) | at least 0 | 25.1 | 7.9 | 85.3 | met |
+| Common-mode ringing (%) | at most 10 | 12.6 | 17.5 | 6.7 | missed at tt and slow_cold |
+| Biquad 2 output after the kick (mV) | at most 20 | 0 | 0 | 0 | met |
+| gm tuning loop error (%) | -5 to 5 | 0.89 | 0.58 | 1.36 | met |
+| gm tuning loop phase margin (deg) | at least 45 | 75.8 | 72.3 | 81.7 | met |
+| Model cutoff against transistors (%) | -3 to 3 | | | | model not built |
+
+Biquad 2 drawn, `signoff run signoff/biquad2.toml` (extracted):
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Least net node conductance of biquad 2 (uS) | at least 0 | 24.9 | 8.2 | 86.6 | met |
 
 ![Frequency response at tt](doc/response_tt.png)
 
@@ -31,10 +65,14 @@ mode, with the ideal 0.5 dB Chebyshev response (`make plots`, which runs the tri
 
 Biquad 2 is drawn by `layout/biquad2.py` and signed off in its own configuration, `signoff run
 signoff/biquad2.toml`: zero DRC errors in Magic and KLayout, an LVS match in netgen, and its node conductance row
-on the C-only extraction (EXTRACTED_FIGURES). The script's own report gives 0.017 to 0.025 ohm in each integrating
+on the C-only extraction (table above). The script's own report gives 0.017 to 0.025 ohm in each integrating
 node's capacitor path against 0.1 ohm, and at most 0.26 mV of drop on vddf and 0.54 mV on vss at wide-mode current
 against 1 mV. The whole-filter rows above still simulate biquad 2's schematic, with its node wires as estimated loads
-in the top level, because on its extraction a whole run would take more than two hours (see `doc/failures.md`).
+in the top level. The extraction is not ready to stand in for it. Its drawn wiring adds 0.68 to 0.91 pF to each
+integrating node where the schematic estimated 32 to 40 fF, so the trim bench at tt with biquad 2 extracted gave
+7.4 dB of ripple (`signoff sim signoff/docalf.toml trim --corner tt --samples 0` with the layout key, biquad 2 at
+244 MHz against the rest), and every drawn finger is its own device, so a whole run on it would take more than two
+hours. Both are open in `signoff/pending` and `doc/failures.md`.
 
 ![Biquad 2 layout](doc/layout_biquad2.png)
 

@@ -118,11 +118,12 @@ of gm, so their random mismatch moves Q directly, while the RC pole moves with t
 capacitor. Each sample's section fit keeps the two apart.
 
 The figures below come from one run of the trim bench on 10 fixed-seed mismatch samples at tt, on the schematic
-(`signoff sim signoff/docalf.toml trim --corner tt --samples 10 -j 3`). The bench's own section fit stopped on
-four samples with "the response is not a stable section" (biquad 2 in narrow mode on samples 1, 4, 5 and 7, and in
-wide mode on sample 4), so the table applies the bench's word rule to each sample's stored responses and fits each
-section's response with a second-order fit (two poles and two zeros, real coefficients) from half to one and a half
-times its nominal f0. Where the bench's fit ran, the two agree within 0.1% on Q2.
+(`signoff sim signoff/docalf.toml trim --corner tt --samples 10 -j 3`). At the time of that run the bench's own
+section fit refused biquad 2 on four samples, because the fit's far third pole landed in the right half-plane, so the
+table applies the bench's word rule to each sample's stored responses and fits each section's response with a
+second-order fit (two poles and two zeros, real coefficients) from half to one and a half times its nominal f0. The
+bench's fit has since been mended, and the whole sign-off run (`signoff run signoff/docalf.toml`) gave the same
+ripple on the same 10 samples: 0.59 to 1.22 dB in wide mode and 0.78 to 1.29 dB in narrow mode.
 
 | Sample | Word | Ripple (dB) | RC pole (MHz) | f0 biquad 1 (MHz) | Q1 | f0 biquad 2 (MHz) | Q2 | Ripple narrow (dB) | Q2 narrow |
 |---|---|---|---|---|---|---|---|---|---|
