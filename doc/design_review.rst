@@ -115,7 +115,8 @@ in the same way. These are the findings of that reading.
      - likely misses ripple
      - The drawn capacitor paths of n1 and n2 are kept under 0.1 ohm per side by wide straps and many vias. The
        layout script computes the figure from the drawn geometry.
-     - The layout script's report, held by ``tests/test_layout.py``; the ripple rows on the extracted biquad 2.
+     - The layout script's report, held by ``tests/test_layout.py``. The ripple rows do not run on the extracted
+       biquad 2 yet (listed in ``signoff/pending``).
    * - 13
      - A fixed Q-enhancement ratio cannot follow the drains' output conductance. The first circuit confirmed it:
        biquad 2's Q fell to 3.69 at fast_hot and the ripple reached 1.68 dB.
