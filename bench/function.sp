@@ -46,8 +46,8 @@ vdacn dacn vcm pwl(
 + 56.818182n 73.5589m 56.918182n 69.2910m 58.712121n 69.2910m 58.812121n 41.6678m
 + 60.606061n 41.6678m
 + ) r=0
-xsourcep dacp inp 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
-xsourcen dacn inn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcep dacp inp 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
+xsourcen dacn inn 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
 
 * WIDE MODE, WORD 32
 vnarrow narrow 0 dc 0

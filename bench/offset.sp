@@ -21,8 +21,8 @@ vtrim0 trim0 0 dc 0
 vnarroww narroww 0 dc 0
 vdacpw dacpw vcmw dc 0
 vdacnw dacnw vcmw dc 0
-xsourcepw dacpw inpw 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
-xsourcenw dacnw innw 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcepw dacpw inpw 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
+xsourcenw dacnw innw 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
 xwide inpw innw outpw outnw vcmw narroww trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 docalf
 xloadpw 0 outpw 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
 xloadnw 0 outnw 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -31,8 +31,8 @@ xloadnw 0 outnw 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.
 vnarrown narrown 0 dc {vdd}
 vdacpn dacpn vcmn dc 0
 vdacnn dacnn vcmn dc 0
-xsourcepn dacpn inpn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
-xsourcenn dacnn innn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcepn dacpn inpn 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
+xsourcenn dacnn innn 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
 xnarrow inpn innn outpn outnn vcmn narrown trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 docalf
 xloadpn 0 outpn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
 xloadnn 0 outnn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58

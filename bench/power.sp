@@ -9,8 +9,8 @@ vdd vdd 0 pwl(0 0 50n {vdd})
 * The DAC's 50 ohm is res_high_po on the same die, so it tracks the RC pole's resistor.
 vdacp dacp vcm dc 0
 vdacn dacn vcm dc 0
-xsourcep dacp inp 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
-xsourcen dacn inn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcep dacp inp 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
+xsourcen dacn inn 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
 
 * WIDE MODE, WORD 32
 vnarrow narrow 0 dc 0

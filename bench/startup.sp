@@ -12,12 +12,12 @@ vdd vdd 0 pwl(0 0 50n {vdd})
 .param kick=0.3
 vdacpw dacpw vcmw pwl(0 0 0.8u 0 0.8001u {kick} 1.2u {kick} 1.2001u 0)
 vdacnw dacnw vcmw pwl(0 0 0.8u 0 0.8001u {-kick} 1.2u {-kick} 1.2001u 0)
-xsourcepw dacpw inpw 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
-xsourcenw dacnw innw 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcepw dacpw inpw 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
+xsourcenw dacnw innw 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
 vdacpn dacpn vcmn pwl(0 0 0.8u 0 0.8001u {kick} 1.2u {kick} 1.2001u 0)
 vdacnn dacnn vcmn pwl(0 0 0.8u 0 0.8001u {-kick} 1.2u {-kick} 1.2001u 0)
-xsourcepn dacpn inpn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
-xsourcenn dacnn innn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcepn dacpn inpn 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
+xsourcenn dacnn innn 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
 
 * WORD 32 AND BOTH MODES
 vtrim5 trim5 0 pwl(0 0 50n {vdd})

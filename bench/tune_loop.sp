@@ -12,8 +12,8 @@ vdd vdd 0 dc {vdd}
 * The DAC's 50 ohm is res_high_po on the same die, so it tracks the RC pole's resistor.
 vdacp dacp vcm dc 0
 vdacn dacn vcm dc 0
-xsourcep dacp inp 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
-xsourcen dacn inn 0 sky130_fd_pr__res_high_po w=2.85 l=5.33 m=15
+xsourcep dacp inp 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
+xsourcen dacn inn 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
 
 * MODE AND WORD 32
 vnarrow narrow 0 dc {vdd*narrow_mode}
@@ -48,10 +48,6 @@ cwrc1 rcp 0 15f
 cwrc2 rcn 0 15f
 cwb1p b1p 0 18f
 cwb1n b1n 0 18f
-cwq2n1p q2n1p 0 43f
-cwq2n1n q2n1n 0 43f
-cwoutp outp 0 32f
-cwoutn outn 0 32f
 
 * V2I INPUT LOAD
 * An nfet_01v8 gate at vcm, 250 fF per side at tt (v2i_ff scales it for the load-tolerance runs)

@@ -20,8 +20,8 @@ NAUTA = {
 HEADER_PER_UNIT = 50.0
 FOOTER_PER_UNIT = 24.0
 BANKS = {                   # unit and fixed MIM areas in um2, switch width per unit in um, narrow-mode bit
-    "c1": {"unit": 25.1, "fixed": 4.0, "sw": 8.4, "narrow_side": 11.447, "narrow_switch": 45.0, "narrow_pull": 22.5},
-    "c2": {"unit": 25.1, "fixed": 101.5, "sw": 8.4, "narrow_side": 9.52, "narrow_switch": 31.3, "narrow_pull": 15.6},
+    "c1": {"unit": 21.0, "fixed": 14.75, "sw": 7.03, "narrow_side": 11.64, "narrow_switch": 46.5, "narrow_pull": 23.3},
+    "c2": {"unit": 21.0, "fixed": 148.0, "sw": 7.03, "narrow_side": 10.28, "narrow_switch": 36.5, "narrow_pull": 18.2},
 }
 DAMPING = {"width": 0.69, "length": 16.1, "switch": 10.0}    # res_high_po pair, switched on in wide mode
 DRIFT = {"width": 1.0, "length": 17.5, "switch": 40.0}       # res_generic_nd pairs, the second switched
@@ -121,7 +121,7 @@ def strip_width(fingers, length):
 
 
 def draw_strip(canvas, x0, y0, kind, width, length, nets, gate, tracks, track_height, lvt=True, dummies=False,
-               track_top=None):
+               track_top=None, first_space=TRACK_SPACE):
     """Draw fingers at (x0, y0), diffusion bottom-left. nets has one entry a diffusion column.
 
     With dummies, the outer finger at each end has its gate tied to its diffusion, whose two
@@ -143,9 +143,9 @@ def draw_strip(canvas, x0, y0, kind, width, length, nets, gate, tracks, track_he
     # tracks below the strip
     track_box = {}
     top = y0 - 0.13 - 0.25 if track_top is None else min(track_top, y0 - 0.38)
-    for net in tracks:
+    for index, net in enumerate(tracks):
         track_box[net] = (top - track_height, top)
-        top -= track_height + TRACK_SPACE
+        top -= track_height + (first_space if index == 0 else TRACK_SPACE)
     bottom = top + TRACK_SPACE
 
     # diffusion columns
@@ -240,6 +240,10 @@ TRACK = 0.8
 ROW_GAP = 0.75
 SUPPLY_FINGER = 20.0       # header and footer fingers, tall to keep the extracted netlist small
 SUPPLY_TRACK = 1.6
+INPUT_SPACE = 4.0
+DRAIN_SPACE = 1.3           # output track to the first source track, against their coupling
+HOLE = 1.5                  # vss strap's met4 kept this far from a node bus below it
+SIGNAL_PORTS = ("outn", "outp", "inp", "inn")
 
 
 def interleave(count, drain, source_a, source_b):
@@ -264,12 +268,16 @@ def draw_nauta(lib, name, size):
     spine = ["outn", "inp", "vssa", "vdda", "vss", "vddf", "en", "en_b", "vddb", "vssb", "inn", "outp"]
     wide = {"vss": 3.0, "vddf": 3.0}
     widths = [wide.get(net, BUS) for net in spine]
-    spine_width = sum(widths) + BUS_SPACE * (len(spine) + 1)
+    # gm3 and gm4 sense one integrating node and drive the other, so each input bus is kept away from the
+    # buses beside it
+    spaces = [BUS_SPACE] + [INPUT_SPACE if {"inp", "inn"} & set(pair) else BUS_SPACE
+                            for pair in zip(spine, spine[1:])] + [BUS_SPACE]
+    spine_width = sum(widths) + sum(spaces)
     buses = []
-    x = -spine_width / 2 + BUS_SPACE
-    for net, width in zip(spine, widths):
+    x = -spine_width / 2 + spaces[0]
+    for net, width, space in zip(spine, widths, spaces[1:]):
         buses.append((net, x, x + width))
-        x += width + BUS_SPACE
+        x += width + space
 
     # inverter strips
     devices = []
@@ -289,6 +297,8 @@ def draw_nauta(lib, name, size):
     right_edge = -left_edge
     outer = {"outp": (left_edge, left_edge + BUS), "outn": (right_edge - BUS, right_edge)}
 
+    tops = {}
+
     def tracks_height(count):
         return 0.38 + count * (TRACK + TRACK_SPACE)
 
@@ -301,6 +311,7 @@ def draw_nauta(lib, name, size):
 
     def stack_to_bus(net, low_layer, y0, y1, side=None):
         bx0, bx1 = pick_bus(net, side)
+        tops[(net, bx0)] = max(tops.get((net, bx0), 0.0), y1)
         return canvas.stack(low_layer, "met3", bx0, y0, bx1, y1)
 
     def bus_reach(net, side):
@@ -357,7 +368,7 @@ def draw_nauta(lib, name, size):
 
     def inverter_row(y, device):
         count = device["fingers"]
-        y0 = y + ROW_GAP + tracks_height(3)
+        y0 = y + ROW_GAP + tracks_height(3) + DRAIN_SPACE - TRACK_SPACE
         width = strip_width(count * 2 + 2, device["length"])
         sides = {}
         for side, index in (("left", 0), ("right", 1)):
@@ -368,7 +379,7 @@ def draw_nauta(lib, name, size):
             strip = draw_strip(canvas, x0, y0, device["kind"], device["width"], device["length"], nets,
                                device["gate"][index],
                                [device["drain"][index], device["source"][0], device["source"][1]], TRACK,
-                               dummies=True)
+                               dummies=True, first_space=DRAIN_SPACE)
             route(strip, side)
             sides[side] = strip
         return sides
@@ -391,13 +402,14 @@ def draw_nauta(lib, name, size):
     canvas.rect("nwell", left_edge - 0.3, well_bottom, right_edge + 0.3, top + 0.3)
     height = top + 0.6
 
-    for net, bx0, bx1 in buses:
-        canvas.rect("met3", bx0, 0, bx1, height)
-    for net, (bx0, bx1) in outer.items():
-        canvas.rect("met3", bx0, 0, bx1, height)
+    # signal buses stop at their last tap, clear of the rails' straps above
     bus_list = buses + [(net, bx0, bx1) for net, (bx0, bx1) in outer.items()]
-    return {"cell": cell, "buses": bus_list, "width": right_edge - left_edge + 0.6, "height": height,
-            "left": left_edge - 0.3, "rows": rows}
+    reach = {}
+    for net, bx0, bx1 in bus_list:
+        reach[(net, bx0)] = tops[(net, bx0)] if net in SIGNAL_PORTS else height
+        canvas.rect("met3", bx0, 0, bx1, reach[(net, bx0)])
+    return {"cell": cell, "buses": bus_list, "reach": reach, "width": right_edge - left_edge + 0.6,
+            "height": height, "left": left_edge - 0.3, "rows": rows}
 
 
 # CAPACITOR BANK
@@ -409,6 +421,7 @@ TAB = 0.8                  # bottom-plate tab for the via2
 PLATE_SPACE = 1.2          # between bottom plates, and from them to other met3
 GRID_SIZE = 8
 SWITCH_FINGER = 10.0       # widest switch finger
+BANK_BUS_SPACE = 1.2       # bottom-plate buses, apart against their coupling
 
 
 def centroid_map(bits):
@@ -462,18 +475,18 @@ def draw_capbank(lib, name, bank):
     side = snap(math.sqrt(bank["unit"]) - 0.15)
     pitch_x = side + 2 * MARGIN + TAB + PLATE_SPACE
     pitch_y = side + 2 * MARGIN + PLATE_SPACE
-    track_pitch = 0.6
+    track_pitch = 0.86                 # the widest that keeps every via2 on its tab
 
     # centre column buses
     p_nets = [f"mp{index}" for index in range(5, -1, -1)] + ["mbp"]
     n_nets = ["mbn"] + [f"mn{index}" for index in range(6)]
     column = p_nets + ["vss"] + n_nets
-    column_width = len(column) * (BUS + BUS_SPACE) + BUS_SPACE
+    column_width = len(column) * (BUS + BANK_BUS_SPACE) + BANK_BUS_SPACE
     buses = {}
-    x = -column_width / 2 + BUS_SPACE
+    x = -column_width / 2 + BANK_BUS_SPACE
     for net in column:
         buses[net] = (x, x + BUS)
-        x += BUS + BUS_SPACE
+        x += BUS + BANK_BUS_SPACE
     array_width = GRID_SIZE * pitch_x - PLATE_SPACE
     p_right = -column_width / 2 - PLATE_SPACE
     p_left = p_right - array_width
@@ -482,21 +495,25 @@ def draw_capbank(lib, name, bank):
 
     slots = centroid_map(bits)
     grid_top = 0.0
-    channels = []
     counts = {"p": 0, "n": 0}          # MIM contacts under each side's plane
     for row in range(GRID_SIZE):
         plate_bottom = grid_top - (row + 1) * pitch_y + PLATE_SPACE
         y = plate_bottom + MARGIN
-        channels.append(plate_bottom - PLATE_SPACE / 2)
         for side_name, tab_side in (("p", "left"), ("n", "right")):
+            # each bit's track stops at its outermost unit in the row, since a floating bit's bottom plate
+            # couples to its neighbours' and makes the word's steps unequal
             for index in range(len(bits)):
+                columns = [column for column in range(GRID_SIZE) if slots[(column, row)] == 5 - index]
+                if not columns:
+                    continue
                 net = f"m{side_name}{5 - index}"
                 ty = plate_bottom + 0.1 + index * track_pitch
                 bx0, bx1 = buses[net]
+                reach = min(columns) * pitch_x - MARGIN
                 if side_name == "p":
-                    canvas.rect("met2", p_left - MARGIN, ty, bx1, ty + 0.4)
+                    canvas.rect("met2", p_left + reach, ty, bx1, ty + 0.4)
                 else:
-                    canvas.rect("met2", bx0, ty, n_right + MARGIN, ty + 0.4)
+                    canvas.rect("met2", bx0, ty, n_right - reach, ty + 0.4)
                 canvas.stack("met2", "met3", bx0, ty, bx1, ty + 0.4)
             for column_index in range(GRID_SIZE):
                 if side_name == "p":
@@ -536,7 +553,9 @@ def draw_capbank(lib, name, bank):
         canvas.cuts("via2", tab[0] + 0.2, ty + 0.1, tab[2] - 0.2, ty + 0.3, 0.2, 0.2)
         canvas.stack("met2", "met3", bx0, ty, bx1, ty + 0.4)
 
-    fixed_x = p_left + MARGIN
+    # fixed MIM just left of the p side's narrow bit, so the met4 from its bottom plate to the n plane is short
+    narrow_p_x = p_right - TAB - MARGIN - narrow_side
+    fixed_x = narrow_p_x - MARGIN - PLATE_SPACE - 1.9 - fixed_side
     fixed_y = extra_top - MARGIN - fixed_side
     canvas.rect("capm", fixed_x, fixed_y, fixed_x + fixed_side, fixed_y + fixed_side)
     counts["p"] += canvas.cuts("via3", fixed_x + 0.14, fixed_y + 0.14, fixed_x + fixed_side - 0.14,
@@ -548,8 +567,9 @@ def draw_capbank(lib, name, bank):
     canvas.stack("met3", "met4", tab_left, fixed_y - MARGIN, tab_right, extra_top - 0.5)
     tongue = (extra_bottom, extra_bottom + 1.5)
     canvas.rect("met4", tab_left, tongue[0], tab_right, extra_top - 0.5)
-    canvas.rect("met4", tab_left, tongue[0], n_right, tongue[1])
-    canvas.rect("met4", n_right - 2.0, tongue[0], n_right, extra_top)
+    rise = n_left + TAB + MARGIN + narrow_side + 1.0
+    canvas.rect("met4", tab_left, tongue[0], rise + 2.0, tongue[1])
+    canvas.rect("met4", rise, tongue[0], rise + 2.0, extra_top)
 
     # met4 planes, each down over its side's gap below the grid
     plane = {"p": (p_left, extra_top, p_right, grid_top), "n": (n_left, extra_top, n_right, grid_top)}
@@ -585,8 +605,11 @@ def draw_capbank(lib, name, bank):
             strip = draw_strip(canvas, x, y0, "n", finger_width, 0.15, nets, gate, [p_net, n_net, "vss"], TRACK,
                                lvt=False, track_top=track_top)
             x = strip["x1"] + 1.0
+        # tracks only as long as the strips and the buses need, against the bottom plates' coupling
+        track_left = min([-total / 2] + [buses[net][0] for net in (p_net, n_net, "vss")])
+        track_right = max([total / 2] + [buses[net][1] for net in (p_net, n_net, "vss")])
         for net, (ty0, ty1) in strip["tracks"].items():
-            canvas.rect("met2", left, ty0, right, ty1)
+            canvas.rect("met2", track_left, ty0, track_right, ty1)
             canvas.stack("met2", "met3", buses[net][0], ty0, buses[net][1], ty1)
         gy0, gy1 = strip["gate"]
         canvas.rect("met1", left, gy0, right, gy1)
@@ -598,7 +621,7 @@ def draw_capbank(lib, name, bank):
     for bx0, bx1 in buses.values():
         canvas.rect("met3", bx0, y, bx1, grid_top)
     return {"cell": cell, "buses": buses, "plane": plane, "left": left, "right": right, "bottom": y - 0.3,
-            "gates": gates, "counts": counts, "channels": channels, "pitch_y": pitch_y}
+            "gates": gates, "counts": counts}
 
 
 # RESISTOR
@@ -641,7 +664,7 @@ def draw_diff_res(canvas, centre, bottom, width, length):
 
 # BIQUAD 2
 # gm3 sits over the n1 bank's centre and gm4 over the n2 bank's, so the inputs that sense each node tap
-# its strap right where a met5 drop goes down to the array. Only the part of a node that carries both
+# its lane right where the node's drop goes down to the array. Only the part of a node that carries both
 # the capacitor current and the sensed voltage adds loss, and that part is the drop and the array.
 CELL_NETS = {               # cell port -> block net, for each transconductor
     "gm1": {"inp": "inp", "inn": "inn", "outp": "n1p", "outn": "n1n"},
@@ -651,12 +674,31 @@ CELL_NETS = {               # cell port -> block net, for each transconductor
 }
 NODE_STRAPS = ["n1p", "n1n", "outp", "outn"]
 SIGNAL_STRAPS = ["inp", "inn", "dampp", "dampn", "en", "en_b"]
-NODE_STRAP = 5.0
-STRAP = 3.0
+STRAP = 1.5
 STRAP_SPACE = 0.6
 VSS_STRAP = 20.0
+VSS_BASE = 23.8             # vss strap over the footers' source tracks
 MISC = 25.0                 # column left of everything for n1's damping, the V2I replica and risers
-ROW_BASE = 3.0              # transconductor row above the banks' planes
+BANK_SPACE = 44.0
+ROW_BASE = 56.0             # transconductor row above the node channel
+GM2_BASE = 19.2             # gm2 has only n1's lanes under it, so it sits lower
+
+# NODE CHANNEL
+# The node straps run in lanes between the banks and the row, never over a cell. n1 sits lowest over its
+# own bank and out lowest over the n2 bank, so that each drops straight onto its array. The groups change
+# places once, between gm3 and gm1, where n1 climbs over the out lanes in met5. Lanes that run side by
+# side are more than 8 um apart, beyond Magic's coupling halo.
+LANE = 1.4
+LANES = {"A1": 4.4, "A2": 14.4, "B1": 26.0, "B2": 36.0, "C1": 41.0, "C2": 51.0}
+LANE_ORDER = {"n1p": ("A1", "C1"), "n1n": ("A2", "C2"), "outp": ("B1", "A1"), "outn": ("B2", "A2")}
+JOGS = {"n1n": (0.0, 1.6), "n1p": (9.6, 11.2), "outp": (16.0, 17.2), "outn": (23.2, 24.4)}  # x from jog_x
+JOG_WIDTH = 25.7
+NECK = 0.8                  # a lane where another node crosses it
+DROP_WIDTH = 24.0
+LANDING = 2.8               # met4 above the plane for two rows of via4
+PAD = 3.4
+EN_RISER = (18.6, 19.6)
+ENB_RISER = (20.6, 21.6)
 DROP_SENSE = {"n1p": ("gm3", "inp", "c1", "p"), "n1n": ("gm3", "inn", "c1", "n"),
               "outp": ("gm4", "inp", "c2", "p"), "outn": ("gm4", "inn", "c2", "n")}
 
@@ -668,7 +710,7 @@ def draw_damping(canvas, straps):
     the met5 riser at x 0.5 to 6.5.
     """
     top = 1.0
-    en_riser = (18.6, 19.6)
+    en_riser = EN_RISER
     upper, lower = {}, {}
     places = [("hr1", "n1p", 2.0), ("hr2", "n1n", 4.5), ("ra1", "n1p", 9.0), ("ra2", "n1n", 11.5),
               ("rb1", "n1p", 14.0), ("rb2", "n1n", 16.5)]
@@ -769,45 +811,143 @@ def build():
     sides = [max(math.sqrt(bank["fixed"]) - 0.15, bank["narrow_side"]) for bank in BANKS.values()]
     row_height = snap(max(sides) + 2.6)
     banks = {}
+    shapes = {name: draw_nauta(lib, "nauta_" + name, nauta_size(name)) for name in ("gm", "gm2")}
     x = MISC
     for name, bank in BANKS.items():
         info = draw_capbank(lib, "capbank_" + name, dict(bank, row_height=row_height))
+        if name == "c1":
+            # gm2 and half of gm3 are wider than the bank's left half
+            x += max(0.0, shapes["gm2"]["width"] + 2.5 - shapes["gm"]["left"] + info["left"])
         origin = snap(x - info["left"])
+        if name == "c2":
+            # gm1 must fit between gm3 and gm4, which sit over the bank centres
+            origin = max(origin, snap(banks["c1"]["origin"] + 2 * shapes["gm"]["width"] + JOG_WIDTH + 4.6))
         top.add(gdstk.Reference(info["cell"], (origin, 0)))
         banks[name] = dict(info, origin=origin)
-        x = origin + info["right"] + 4.0
-    right_edge = x - 4.0
+        x = origin + info["right"] + BANK_SPACE
+    right_edge = x - BANK_SPACE
 
-    # transconductors: gm3 over the n1 bank, gm4 over the n2 bank, gm2 left of gm3, gm1 between
-    shapes = {name: draw_nauta(lib, "nauta_" + name, nauta_size(name)) for name in ("gm", "gm2")}
+    # transconductors: gm3 over the n1 bank, gm4 over the n2 bank, gm2 left of gm3, gm1 right of the jogs
     centre_1 = banks["c1"]["origin"]
     centre_2 = banks["c2"]["origin"]
     gm2_shape = shapes["gm2"]
     gm_shape = shapes["gm"]
     gm3_left = centre_1 + gm_shape["left"]
+    jog_x = snap(centre_1 + gm_shape["left"] + gm_shape["width"] + 2.5)
     origins = {
         "gm3": centre_1,
         "gm4": centre_2,
-        "gm1": snap((centre_1 + centre_2) / 2),
+        "gm1": snap(jog_x + JOG_WIDTH - gm_shape["left"]),
         "gm2": snap(gm3_left - 2.0 - (gm2_shape["left"] + gm2_shape["width"])),
     }
     if origins["gm2"] + gm2_shape["left"] < MISC:
         raise ValueError("gm2 runs into the left column")
+    if origins["gm1"] + gm_shape["left"] + gm_shape["width"] + 2.0 > origins["gm4"] + gm_shape["left"]:
+        raise ValueError("gm1 runs into gm4")
     cells = {}
     for name, origin in origins.items():
         shape = gm2_shape if name == "gm2" else gm_shape
-        top.add(gdstk.Reference(shape["cell"], (origin, ROW_BASE)))
-        cells[name] = dict(shape, origin=origin)
-    cell_top = ROW_BASE + max(shape["height"] for shape in shapes.values())
-    header_bottom = ROW_BASE + min(shape["rows"]["header"]["bottom"] for shape in shapes.values())
+        base = GM2_BASE if name == "gm2" else ROW_BASE
+        top.add(gdstk.Reference(shape["cell"], (origin, base)))
+        cells[name] = dict(shape, origin=origin, base=base)
+    cell_top = max(cell["base"] + cell["height"] for cell in cells.values())
+    header_bottom = ROW_BASE + gm_shape["rows"]["header"]["bottom"]
 
-    # horizontal met4 straps over the row
-    straps = {}
-    y = ROW_BASE
+    def bus_boxes(cell_name, net):
+        cell = cells[cell_name]
+        return [(cell["origin"] + bx0, cell["origin"] + bx1) for port, bx0, bx1 in cell["buses"]
+                if CELL_NETS[cell_name].get(port, port) == net]
+
+    # node lanes in the channel under the row, swapped at the jogs
+    def lane(net, x):
+        first, second = LANE_ORDER[net]
+        return LANES[first] if x < jog_x + JOGS[net][0] else LANES[second]
+
+    drop_x = {}
+    for net, (cell_name, port, bank_name, side) in DROP_SENSE.items():
+        bx0, bx1 = bus_boxes(cell_name, net)[0]
+        drop_x[net] = (bx1 - DROP_WIDTH, bx1) if side == "p" else (bx0, bx0 + DROP_WIDTH)
+
+    # what climbs through the channel: drops from the plane to their lane, buses from their lane to the
+    # row, n1's met5 jogs
+    climbers = [(net, dx0, dx1, 0.0, lane(net, dx0)) for net, (dx0, dx1) in drop_x.items()]
+    for name, cell in cells.items():
+        for port, bx0, bx1 in cell["buses"]:
+            net = CELL_NETS[name].get(port, port)
+            if net in NODE_STRAPS:
+                x0 = cell["origin"] + bx0
+                climbers.append((net, x0, cell["origin"] + bx1, lane(net, x0), cell["base"]))
+    for net in ("n1p", "n1n"):
+        start, stop = JOGS[net]
+        climbers.append((net, jog_x + start, jog_x + stop, LANES[LANE_ORDER[net][0]],
+                         LANES[LANE_ORDER[net][1]] + LANE))
+
+    def necked(net, box):
+        """A lane box, narrowed to NECK where another node climbs over it."""
+        x0, y0, x1, y1 = box
+        cuts = []
+        for other, cx0, cx1, low, high in sorted(climbers, key=lambda climber: climber[1]):
+            if other == net or cx1 + 1.0 <= x0 or cx0 - 1.0 >= x1 or low >= y0 or high <= y1:
+                continue
+            cut = (max(x0, cx0 - 1.0), min(x1, cx1 + 1.0))
+            if cuts and cut[0] < cuts[-1][1] + 0.5:
+                cuts[-1] = (cuts[-1][0], max(cuts[-1][1], cut[1]))
+            else:
+                cuts.append(cut)
+        pieces, x = [], x0
+        middle = (y0 + y1) / 2
+        for cx0, cx1 in cuts:
+            if cx0 > x:
+                pieces.append((x, y0, cx0, y1))
+            pieces.append((cx0, middle - NECK / 2, cx1, middle + NECK / 2))
+            x = cx1
+        if x1 > x:
+            pieces.append((x, y0, x1, y1))
+        return pieces
+
+    spans = {}
+    lane_boxes = []
     for net in NODE_STRAPS:
-        straps[net] = (y, y + NODE_STRAP)
-        y += NODE_STRAP + STRAP_SPACE
-    y += 1.4                # met5 of the drops clears the rail's met5
+        xs = [box for name in cells for box in bus_boxes(name, net)]
+        spans[net] = (min(x0 for x0, _ in xs), max(x1 for _, x1 in xs))
+    spans["n1p"] = (0.0, spans["n1p"][1])
+    spans["n1n"] = (0.0, spans["n1n"][1])
+    for net in NODE_STRAPS:
+        x0, x1 = spans[net]
+        start, stop = JOGS[net]
+        first, second = (LANES[name] for name in LANE_ORDER[net])
+        for whole in ((x0, first, jog_x + stop, first + LANE),
+                      (jog_x + start, second, max(x1, jog_x + stop), second + LANE)):
+            for box in necked(net, whole):
+                canvas.rect("met4", *box)
+                lane_boxes.append((net, box))
+        low, high = sorted((first, second))
+        if net.startswith("n1"):
+            # n1 climbs over the out lanes in met5
+            canvas.rect("met5", jog_x + start, low - 0.1, jog_x + stop, high + LANE + 0.1)
+            for y in (low, high):
+                canvas.cuts("via4", jog_x + start + 0.31, y + 0.19, jog_x + stop - 0.31, y + LANE - 0.19, 0.8, 0.8)
+        else:
+            canvas.rect("met4", jog_x + start, low, jog_x + stop, high + LANE)
+    canvas.label("met4", "n1p", PIN_X, LANES["A1"] + LANE / 2)
+    canvas.label("met4", "n1n", PIN_X, LANES["A2"] + LANE / 2)
+    for net in ("outp", "outn"):
+        canvas.label("met4", net, spans[net][0] + 0.5, LANES[LANE_ORDER[net][0]] + LANE / 2)
+
+    # node buses down to their lanes
+    for name, cell in cells.items():
+        for port, bx0, bx1 in cell["buses"]:
+            net = CELL_NETS[name].get(port, port)
+            if net not in NODE_STRAPS:
+                continue
+            x0, x1 = cell["origin"] + bx0, cell["origin"] + bx1
+            y0 = lane(net, x0)
+            canvas.rect("met3", x0, y0, x1, cell["base"] + 0.5)
+            canvas.stack("met3", "met4", x0, y0, x1, y0 + LANE)
+
+    # rails and signal straps over the row
+    straps = {}
+    y = ROW_BASE + VSS_BASE
     straps["vss"] = (y, y + VSS_STRAP)
     y += VSS_STRAP + STRAP_SPACE
     for net in SIGNAL_STRAPS:
@@ -816,51 +956,81 @@ def build():
     straps["vddf"] = (header_bottom, cell_top)
     if y > header_bottom:
         raise ValueError("straps do not fit below the headers")
+    reach = {"en": (EN_RISER[0], right_edge), "en_b": (ENB_RISER[0], right_edge), "vss": (0, right_edge),
+             "vddf": (0, right_edge)}
+    for net in ("inp", "inn", "dampp", "dampn"):
+        boxes = [box for name in cells for box in bus_boxes(name, net)]
+        reach[net] = (min(x0 for x0, _ in boxes), max(x1 for _, x1 in boxes))
+    # the vss strap's met4 opens over every node bus that crosses it, and met5 carries the rail there
+    holes = sorted((cell["origin"] + bx0 - HOLE, cell["origin"] + bx1 + HOLE)
+                   for name, cell in cells.items() for port, bx0, bx1 in cell["buses"]
+                   if CELL_NETS[name].get(port, port) in NODE_STRAPS)
+    pieces = {net: [reach[net]] for net in straps}
+    pieces["vss"] = []
+    x = 0.0
+    for hx0, hx1 in holes:
+        if hx0 > x:
+            pieces["vss"].append((x, hx0))
+        x = max(x, hx1)
+    pieces["vss"].append((x, right_edge))
     for net, (y0, y1) in straps.items():
-        canvas.rect("met4", 0, y0, right_edge, y1)
-        canvas.label("met4", net, PIN_X, (y0 + y1) / 2)
+        for x0, x1 in pieces[net]:
+            canvas.rect("met4", x0, y0, x1, y1)
+        canvas.label("met4", net, reach[net][0] + 0.5 if net in SIGNAL_STRAPS else PIN_X, (y0 + y1) / 2)
+    report["vss_open"] = sum(hx1 - hx0 for hx0, hx1 in holes) / right_edge
+    straps["n1p"] = (LANES["A1"], LANES["A1"] + LANE)
+    straps["n1n"] = (LANES["A2"], LANES["A2"] + LANE)
 
     # rails carry met5 over their met4, joined all along
     for net in ("vddf", "vss"):
         y0, y1 = straps[net]
         canvas.rect("met5", 0, y0, right_edge, y1)
-        canvas.cuts("via4", 0.31, y0 + 0.31, right_edge - 0.31, y1 - 0.31, 0.8, 0.8)
+        for x0, x1 in pieces[net]:
+            if x1 - x0 > 2.0:
+                canvas.cuts("via4", x0 + 0.31, y0 + 0.31, x1 - 0.31, y1 - 0.31, 0.8, 0.8)
 
-    # cell buses onto the straps
+    # cell buses onto the straps, up from a bus that stops short
     taps = {}
     for name, cell in cells.items():
         nets = CELL_NETS[name]
         for port, bx0, bx1 in cell["buses"]:
             net = nets.get(port, port)
-            if net not in straps:
+            if net not in straps or net in NODE_STRAPS:
                 continue
             y0, y1 = straps[net]
-            counts = canvas.stack("met3", "met4", cell["origin"] + bx0, y0, cell["origin"] + bx1, y1)
-            taps.setdefault((name, port), []).append(
-                {"net": net, "x0": cell["origin"] + bx0, "x1": cell["origin"] + bx1, "via3": counts["via3"]})
+            x0, x1 = cell["origin"] + bx0, cell["origin"] + bx1
+            bus_top = cell["base"] + cell["reach"][(port, bx0)]
+            if bus_top < y0:
+                canvas.rect("met3", x0, bus_top - 0.5, x1, y0)
+            counts = canvas.stack("met3", "met4", x0, y0, x1, y1)
+            taps.setdefault((name, port), []).append({"net": net, "x0": x0, "x1": x1, "via3": counts["via3"]})
 
-    # met5 drops: from each node strap at the sensing input's bus down to a plate over the array's plane
+    # each node joins its array where the input that senses it comes down, so that the strap carries
+    # no capacitor current between the two
     drops = {}
     for net, (cell_name, port, bank_name, side) in DROP_SENSE.items():
         bank = banks[bank_name]
-        bus = taps[(cell_name, port)][0]
         px0, py0, px1, py1 = bank["plane"][side]
         px0, px1 = px0 + bank["origin"], px1 + bank["origin"]
-        if side == "p":
-            x0, x1 = px0, max(px1, bus["x1"] + 1.0)
+        x0, x1 = drop_x[net]
+        sy0 = lane(net, x0)
+        sy1 = sy0 + LANE
+        drop = {"x0": x0, "x1": x1, "plate": (max(x0, px0), py0, min(x1, px1), py1), "strap": (sy0, sy1),
+                "bank": bank_name, "mimcc": bank["counts"][side]}
+        crossed = [other for other, (lx0, ly0, lx1, ly1) in lane_boxes
+                   if other != net and lx0 < x1 and lx1 > x0 and ly0 < sy0 and ly1 > py1]
+        if not crossed:
+            # nothing between lane and array: the lane's met4 runs straight down onto the plane
+            canvas.rect("met4", x0, py1, x1, sy1)
         else:
-            x0, x1 = min(px0, bus["x0"] - 1.0), px1
-        sy0, sy1 = straps[net]
-        canvas.rect("met5", x0, py0 - 0.5, x1, sy1)
-        strap_via4 = canvas.cuts("via4", x0 + 0.31, sy0 + 0.31, x1 - 0.31, sy1 - 0.31, 0.8, 0.8)
-        # via4 only in the channels between unit rows: Magic cannot stack a via4 on a MIM contact
-        plane_via4 = 0
-        for channel in bank["channels"]:
-            plane_via4 += canvas.cuts("via4", px0 + 0.31, channel - 0.45, px1 - 0.31, channel + 0.45, 0.8, 0.8)
-        drops[net] = {"x0": x0, "x1": x1, "plate": (px0, py0, px1, py1), "strap": (sy0, sy1),
-                      "strap_via4": strap_via4, "plane_via4": plane_via4, "bank": bank_name,
-                      "mimcc": bank["counts"][side], "pitch_y": bank["pitch_y"],
-                      "rows": len(bank["channels"])}
+            # met5 over the lane below
+            canvas.rect("met4", x0, py1, x1, py1 + LANDING)
+            canvas.rect("met4", x0, sy0, x1, sy0 + PAD)
+            canvas.rect("met5", x0, py1 - 0.5, x1, sy0 + PAD)
+            drop["strap_via4"] = canvas.cuts("via4", x0 + 0.31, sy0 + 0.19, x1 - 0.31, sy0 + PAD - 0.19, 0.8, 0.8)
+            drop["plane_via4"] = canvas.cuts("via4", x0 + 0.31, py1 + 0.19, x1 - 0.31, py1 + LANDING - 0.19, 0.8,
+                                             0.8)
+        drops[net] = drop
 
     # trim and narrow-mode gates run through both banks
     first, second = banks["c1"], banks["c2"]
@@ -882,7 +1052,7 @@ def build():
 
     # en_b from the straps down to the narrow-mode switch rows
     gy0, gy1 = first["gates"]["en_b"]
-    enb_x = (20.6, 21.6)
+    enb_x = ENB_RISER
     canvas.rect("met1", enb_x[0], gy0, first["origin"] + first["left"], gy1)
     canvas.stack("met1", "met3", enb_x[0], gy0 - 0.1, enb_x[1], gy1 + 0.1)
     canvas.rect("met3", enb_x[0], gy0 - 0.1, enb_x[1], straps["en_b"][1])
@@ -897,7 +1067,7 @@ def build():
     for name, cell in cells.items():
         for rail, row in (("vss", "footer"), ("vddf", "header")):
             ty0, ty1 = cell["rows"][row]["source"]
-            supply[(name, rail)] = {"track": (ROW_BASE + ty0, ROW_BASE + ty1),
+            supply[(name, rail)] = {"track": (cell["base"] + ty0, cell["base"] + ty1),
                                     "via2": cell["rows"][row]["source_via2"]}
     report.update({"straps": straps, "taps": taps, "drops": drops, "right_edge": right_edge, "supply": supply})
     return lib, top, canvas, banks, cells, straps, report
@@ -942,15 +1112,18 @@ def node_path(drop):
     x0, x1 = drop["x0"], drop["x1"]
     px0, py0, px1, py1 = drop["plate"]
     sy0, sy1 = drop["strap"]
-    terms = {
-        "strap_via4": CUT_OHMS["via4"] / drop["strap_via4"],
-        "met5_drop": SHEET["met5"] * ((sy0 + sy1) / 2 - py1) / (x1 - x0),
-        # a sheet fed along one edge with its load spread evenly acts as a third of its squares
-        "met5_plate": SHEET["met5"] * (py1 - py0) / (px1 - px0) / 3,
-        "plane_via4": CUT_OHMS["via4"] / drop["plane_via4"],
-        "met4_plane": SHEET["met4"] * (drop["pitch_y"] / 2) / (px1 - px0) / drop["rows"],
-        "mimcc": CUT_OHMS["mimcc"] / drop["mimcc"],
-    }
+    width = x1 - x0
+    terms = {}
+    if "strap_via4" in drop:
+        terms["strap_via4"] = CUT_OHMS["via4"] / drop["strap_via4"]
+        terms["met5_drop"] = SHEET["met5"] * (sy0 + PAD / 2 - py1) / width
+        terms["plane_via4"] = CUT_OHMS["via4"] / drop["plane_via4"]
+    else:
+        terms["met4_drop"] = SHEET["met4"] * ((sy0 + sy1) / 2 - py1) / width
+    # A sheet with its load spread evenly acts as a third of its squares. The plane is fed only where the
+    # drop meets it, and counting only that width bounds the spreading.
+    terms["met4_plane"] = SHEET["met4"] * (py1 - py0) / (px1 - px0) / 3
+    terms["mimcc"] = CUT_OHMS["mimcc"] / drop["mimcc"]
     terms["total"] = sum(terms.values())
     return terms
 
@@ -974,7 +1147,10 @@ def format_report(report):
             inside = (CUT_OHMS["via3"] / entry["via3"] + SHEET["met3"] * gap / (entry["x1"] - entry["x0"])
                       + CUT_OHMS["via2"] / report["supply"][(cell, rail)]["via2"])
             taps.append((cell, (entry["x0"] + entry["x1"]) / 2, CELL_CURRENT[cell][index], inside))
-        sheet = 1 / (1 / SHEET["met4"] + 1 / SHEET["met5"])
+        # met5 alone where the strap's met4 opens over node buses, spread along its length
+        both = 1 / (1 / SHEET["met4"] + 1 / SHEET["met5"])
+        open_share = report["vss_open"] if rail == "vss" else 0.0
+        sheet = open_share * SHEET["met5"] + (1 - open_share) * both
         for cell, drop in sorted(rail_drops(PIN_X, taps, sheet, y1 - y0).items()):
             lines.append(f"drop_{rail}_{cell}_mv = {drop:.4f}")
     return "\n".join(lines) + "\n"

@@ -5,7 +5,7 @@
 xgm1 inp inn n1p n1n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ 20 units, 5.4 mS, 1.67 times the first cut for noise; gm1 = gm4 for unity gain
 xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=6.2 mainf=4 diode=3 diodef=2 cross=3.25 crossf=2   $ gm/Q less the drifting damping, Q 1.18 at tt; the short unit, whose trip matches gm1's and gm4's input common mode
 xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ outputs crossed for negative feedback
-xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=35 sw=11.7 fixed=56   $ 4.65 pF per side at word 32, 0.61 of it at word 0 and 1.38 at word 63
+xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=56   $ C(0) is 72 words of unit with the estimated wiring, as at every pole
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This bit, on in narrow mode, puts it back.
@@ -44,7 +44,7 @@ xmpln vddf n1n vddf vddf sky130_fd_pr__pfet_01v8_lvt w=148 l=0.5 ad=42.9 as=42.9
 * N2 SIDE: gm3 and n2 array
 .subckt biquad1_n2 n1p n1n n2p n2n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ gm3 = gm4
-xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=35 sw=11.7 fixed=177   $ tops n2 up to n1
+xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=177   $ tops n2 up to n1
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This bit, on in narrow mode, puts it back.
@@ -67,11 +67,12 @@ xn1 inp inn n1p n1n outp outn n1p n1n en en_b trim5 trim4 trim3 trim2 trim1 trim
 xn2 n1p n1n outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss biquad1_n2
 
 * ESTIMATED WIRE LOADS
-* Strap 15 fF, array top plates 10 fF, 4 fF for each cell output and 3 fF for each cell input on the node
-cwn1p n1p vss 40f
-cwn1n n1n vss 40f
-cwn2p outp vss 32f
-cwn2n outn vss 32f
+* Biquad 1 is not drawn. Drawn like biquad 2, whose nodes carry 0.5 to 0.7 pF of wiring and array parasitics
+* in its C-only extraction, each node is given the same share of its capacitance, about a fifth at the tt word.
+cwn1p n1p vss 840f
+cwn1n n1n vss 840f
+cwn2p outp vss 832f
+cwn2n outn vss 832f
 cwinp inp vss 3f
 cwinn inn vss 3f
 .ends biquad1

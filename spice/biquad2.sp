@@ -3,9 +3,9 @@
 * N1 SIDE: gm1 in, gm2 damping, gm4 feedback, n1 array
 .subckt biquad2_n1 inp inn n1p n1n n2p n2n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm1 inp inn n1p n1n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ 20 units, 5.4 mS, 1.67 times the first cut for noise; gm1 = gm4 for unity gain
-xgm2 dampp dampn n1n n1p en en_b vddf vss nauta_long main=0.2 mainf=1 diode=0.17 diodef=1 cross=0.2 crossf=1   $ sets Q2 to 4.87 at tt, 7% above design, so that fast_hot (4.42) and tt keep about the same margin to the ripple limit; near the smallest long unit that has a model bin
+xgm2 dampp dampn n1n n1p en en_b vddf vss nauta_long main=0.2 mainf=1 diode=0.17 diodef=1 cross=0.2 crossf=1   $ sets Q2 to 4.88 at tt, 7% above design, so that fast_hot (4.47) and tt keep about the same margin to the ripple limit; near the smallest long unit that has a model bin
 xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ outputs crossed for negative feedback
-xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=25.1 sw=8.4 fixed=4   $ 3.20 pF per side at word 32, 0.59 of it at word 0 and 1.40 at word 63
+xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=21.0 sw=7.03 fixed=14.75   $ with the drawn wiring, C(0) is 72 words of unit, as at every pole
 
 * V2I GATE REPLICA
 * The same gate as the load on n2, so C1 = C2 holds over the corners
@@ -14,11 +14,11 @@ xl1n vss n1n vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This bit, on in narrow mode, puts it back.
-xmp n1p mbp sky130_fd_pr__cap_mim_m3_1 w=11.447 l=11.447   $ n1 within 0.2% of its wide-mode C at words 0, 32 and 63
-xmn n1n mbn sky130_fd_pr__cap_mim_m3_1 w=11.447 l=11.447
-xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.1 as=13.1 pd=90.6 ps=90.6   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.59 ps=45.59   $ half the series switch, only holds the mid-point at vss
-xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.59 ps=45.59
+xmp n1p mbp sky130_fd_pr__cap_mim_m3_1 w=11.64 l=11.64   $ 9 fF more than on the schematic, for the drawn half B's share
+xmn n1n mbn sky130_fd_pr__cap_mim_m3_1 w=11.64 l=11.64
+xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=46.5 l=0.15 ad=13.5 as=13.5 pd=93.6 ps=93.6   $ same RC as the array bits
+xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=23.3 l=0.15 ad=6.76 as=6.76 pd=47.18 ps=47.18   $ half the series switch, only holds the mid-point at vss
+xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=23.3 l=0.15 ad=6.76 as=6.76 pd=47.18 ps=47.18
 
 * WIDE-MODE DAMPING
 * Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference, 110 uS, in
@@ -41,15 +41,15 @@ xrb2 rb2 n1n vss sky130_fd_pr__res_generic_nd w=1 l=17.5
 * N2 SIDE: gm3 and n2 array
 .subckt biquad2_n2 n1p n1n n2p n2n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ gm3 = gm4
-xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=25.1 sw=8.4 fixed=101.5   $ fixed MIM tops n2 up to n1 within 0.3% at every word
+xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=21.0 sw=7.03 fixed=148   $ fixed MIM tops n2 up to n1, drawn wiring included
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This bit, on in narrow mode, puts it back.
-xmp n2p mbp sky130_fd_pr__cap_mim_m3_1 w=9.520 l=9.520   $ n2 within 0.1% of its wide-mode C
-xmn n2n mbn sky130_fd_pr__cap_mim_m3_1 w=9.520 l=9.520
-xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=31.3 l=0.15 ad=9.07 as=9.07 pd=63.16 ps=63.16   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=0.15 ad=4.54 as=4.54 pd=31.87 ps=31.87   $ half the series switch, only holds the mid-point at vss
-xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=0.15 ad=4.54 as=4.54 pd=31.87 ps=31.87
+xmp n2p mbp sky130_fd_pr__cap_mim_m3_1 w=10.28 l=10.28   $ 30 fF more than on the schematic, for the drawn half B's share
+xmn n2n mbn sky130_fd_pr__cap_mim_m3_1 w=10.28 l=10.28
+xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=36.5 l=0.15 ad=10.6 as=10.6 pd=73.6 ps=73.6   $ same RC as the array bits
+xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=18.2 l=0.15 ad=5.28 as=5.28 pd=36.98 ps=36.98   $ half the series switch, only holds the mid-point at vss
+xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=18.2 l=0.15 ad=5.28 as=5.28 pd=36.98 ps=36.98
 .ends biquad2_n2
 
 .subckt biquad2 inp inn outp outn n1p n1n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss

@@ -22,11 +22,4 @@ cwrc2 rcn vss 15f
 cwb1p b1p vss 18f
 cwb1n b1n vss 18f
 
-* BIQUAD 2'S OWN NODE WIRES
-* The drawn block carries none in its schematic, so they sit here while its schematic is simulated.
-cwq2n1p q2n1p vss 43f      $ strap, array top plates, three cell outputs and gm2's input
-cwq2n1n q2n1n vss 43f
-cwoutp outp vss 32f
-cwoutn outn vss 32f
-
 .ends docalf

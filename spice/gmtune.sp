@@ -87,33 +87,56 @@ xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 
 * ERROR AMPLIFIER
 * The inputs sit at the inverters' trip point (0.6 to 0.7 V), only a little above the nMOS threshold,
-* so the pair is wide and in weak inversion and the tail runs with about 0.14 V across it.
+* so the pair is wide and in weak inversion and the tail runs with about 0.14 V across it. The rail
+* rises with tune, so sensen drives the mirror side.
 xnt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58            $ 20 uA tail
-xn1 mir sensep tail vss sky130_fd_pr__nfet_01v8 w=320 l=4 nf=16 ad=49.3 as=49.3 pd=340.6 ps=340.6   $ 0.1 mV of offset; L 4 for a gain near 200
-xn2 gate sensen tail vss sky130_fd_pr__nfet_01v8 w=320 l=4 nf=16 ad=49.3 as=49.3 pd=340.6 ps=340.6
-xp1 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=3 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58          $ mir near the pass gate at tt; 0.2 mV of offset, its pole near 6 MHz
-xp2 gate mir vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=3 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn1 mir sensen tail vss sky130_fd_pr__nfet_01v8 w=320 l=4 nf=16 ad=49.3 as=49.3 pd=340.6 ps=340.6   $ 0.1 mV of offset; L 4 for a gain near 200
+xn2 tune sensep tail vss sky130_fd_pr__nfet_01v8 w=320 l=4 nf=16 ad=49.3 as=49.3 pd=340.6 ps=340.6
+xp1 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=3 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58          $ 0.2 mV of offset, its pole near 6 MHz
+xp2 tune mir vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=3 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcc tune vss sky130_fd_pr__cap_mim_m3_1 w=81 l=81                $ 13.5 pF dominant pole, 1.8 MHz crossing; to vss, because the rail follows tune
+
+* RAIL AMPLIFIER
+* The gm loop is too slow to hold the rail when the cells' current steps, so a local loop of about
+* 20 MHz holds half of vddf at tune, and the gm loop only moves tune. half sits within about 0.2 V of
+* mir at every corner, so the error amplifier's output stays near its balanced level.
+xrd1 vddf half vss sky130_fd_pr__res_high_po w=0.35 l=20         $ 20 kohm, 33 uA at 1.3 V
+xrd2 half vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcd1 vddf half sky130_fd_pr__cap_mim_m3_1 w=10 l=10              $ 0.2 pF each, so the divider stays flat past the crossing
+xcd2 half vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xft railtail nbias vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58         $ 50 uA tail
+xfa railmir half railtail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.53 as=6.53 pd=45.58 ps=45.58   $ low VT, so the tail keeps headroom with half at 0.6 V
+xfb gate tune railtail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.53 as=6.53 pd=45.58 ps=45.58
+xfpa railmir railmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.18 as=2.18 pd=15.58 ps=15.58   $ the gate must swing from 0.46 V to about 1.3 V
+xfpb gate railmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5            $ 1.4 pF, a 20 MHz crossing with 65 degrees in narrow mode at slow_cold
 
 * START-UP
-* With vddf at 0 the pair is cut off and the pass gate floats, which latches at zero current.
-* The detector pulls the gate down until vddf passes about 0.6 V, and a 14 nA bleed holds it
-* down until the pair conducts.
-xbl gate nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ 14 nA bleed; l 20 stops the ss transient at its first point
+* With vddf at 0 both pairs are cut off and the pass gate floats, which latches at zero current.
+* While vddf is below about 0.6 V the detector pulls the pass gate down and tune up, so the rail
+* amplifier then asks for a high rail until the error amplifier takes over.
 xsu det vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42             $ 0.5 uA pull-up, the detector's only static current
 xsd det vddf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ trips near one nMOS threshold of vddf, far below the lowest lock (1.2 V)
-xsp gate det vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ beats the coupling of the gate cap on a 10 ns vdd edge
+xsp gate det vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ beats the rail amplifier's 50 uA
+xsin det_b det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ inverter, no static current
+xsip det_b det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xst tune det_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ charges the 13.5 pF in a few ns
 
 * PASS DEVICE AND RAIL
 xpass vddf gate vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=88.45 as=88.45 pd=610.6 ps=610.6         $ 11.5 mA with 0.21 V across it and the gate at 0.46 V (ss, 0 C, 1.71 V, passives low)
-xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60                $ 7.4 pF dominant pole, 2 MHz crossing, to vdd so the pass VSG rides out supply steps
 xcf vddf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100              $ 20 pF rail decoupling
 
 * ESTIMATED WIRE LOADS
 cwnbias nbias vss 5f
 cwtail tail vss 10f
 cwmir mir vss 10f
+cwtune tune vss 15f
+cwhalf half vss 5f
+cwrailtail railtail vss 5f
+cwrailmir railmir vss 5f
 cwgate gate vss 40f
 cwdet det vss 3f
+cwdetb det_b vss 3f
 cwvddf vddf vss 80f
 
 .ends gmtune_regulator

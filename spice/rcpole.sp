@@ -18,8 +18,8 @@ xgpp midp en_b outp vdd sky130_fd_pr__pfet_01v8 w=66.7 l=0.15 ad=19.3 as=19.3 pd
 xgnn midn en outn vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
 xgpn midn en_b outn vdd sky130_fd_pr__pfet_01v8 w=66.7 l=0.15 ad=19.3 as=19.3 pd=134 ps=134
 
-* POLE CAPACITANCE, 3.4 PF PER SIDE AT WORD 32 WITH BIQUAD 1 ATTACHED
-xcap outp outn trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=24.7 fixed=30 sw=6.7   $ array 1.67 times the first cut, with R 1/1.67, for noise
+* POLE CAPACITANCE, 3.4 PF PER SIDE AT WORD 22 WITH BIQUAD 1 ATTACHED
+xcap outp outn trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=20.35 fixed=30 sw=5.52   $ C(0) is 72 words of unit with the wiring estimate, as at every pole
 
 * MOS LOAD
 * Gate capacitance in place of most of the fixed MIM, so the pole node carries the biquads' share of MOS
@@ -34,7 +34,7 @@ cwinp inp vss 10f
 cwinn inn vss 10f
 cwmidp midp vss 8f
 cwmidn midn vss 8f
-cwoutp outp vss 25f       $ strap and the array's top plates
-cwoutn outn vss 25f
+cwoutp outp vss 657f       $ not drawn; biquad 2's drawn share of wiring, a fifth of the node at the tt word
+cwoutn outn vss 657f
 
 .ends rcpole

@@ -67,17 +67,25 @@ def test_rail_drop_refuses_negative_current():
 
 
 # NODE PATH
-def test_node_path_sums_its_terms():
-    drop = {"x0": 0.0, "x1": 10.0, "plate": (0.0, -30.0, 10.0, 0.0), "strap": (9.0, 11.0), "strap_via4": 19,
-            "plane_via4": 38, "mimcc": 450, "pitch_y": 5.0, "rows": 5}
+def test_node_path_of_a_met4_drop():
+    drop = {"x0": 0.0, "x1": 20.0, "plate": (0.0, -30.0, 10.0, 0.0), "strap": (4.0, 6.0), "mimcc": 450}
+    terms = biquad2.node_path(drop)
+    assert set(terms) == {"met4_drop", "met4_plane", "mimcc", "total"}
+    assert terms["met4_drop"] == pytest.approx(0.01175)
+    assert terms["met4_plane"] == pytest.approx(0.047)
+    assert terms["mimcc"] == pytest.approx(0.01)
+    assert terms["total"] == pytest.approx(0.06875)
+
+
+def test_node_path_of_a_met5_drop_counts_both_via4_arrays():
+    drop = {"x0": 0.0, "x1": 20.0, "plate": (0.0, -30.0, 10.0, 0.0), "strap": (4.0, 6.0), "mimcc": 450,
+            "strap_via4": 19, "plane_via4": 38}
     terms = biquad2.node_path(drop)
     assert terms["strap_via4"] == pytest.approx(0.02)
-    assert terms["met5_drop"] == pytest.approx(0.029)
-    assert terms["met5_plate"] == pytest.approx(0.029)
     assert terms["plane_via4"] == pytest.approx(0.01)
-    assert terms["met4_plane"] == pytest.approx(0.047 * 2.5 / 10.0 / 5)
-    assert terms["mimcc"] == pytest.approx(0.01)
-    assert terms["total"] == pytest.approx(0.098 + 0.047 * 0.05)
+    assert terms["met5_drop"] == pytest.approx(0.029 * 5.7 / 20)
+    assert "met4_drop" not in terms
+    assert terms["total"] == pytest.approx(0.02 + 0.01 + 0.029 * 5.7 / 20 + 0.047 + 0.01)
 
 
 # REPORT

@@ -11,7 +11,7 @@ CYCLES = 2
 RECORD = CYCLES / COMMON_HZ
 STOP = SETTLE + RECORD
 SAVE_FROM = SETTLE - 50e-9
-STEP = 40e-12  # 10 ps gives the same IM3 within 0.001 dB
+STEP = 80e-12  # 40 ps gives the same IM3 within 0.01 dB at tt and runs several times longer at fast_hot
 RAIL_DRIFT = 5e-3
 
 

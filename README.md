@@ -2,13 +2,14 @@
 
 Docalf is the transmit reconstruction filter of one I-path of a multiband OFDM ultra-wideband radio, on SKY130. It
 takes the DAC's differential output and drives the up-mixer's V2I stage. The response is a fifth-order 0.5 dB
-Chebyshev low-pass with a 264 MHz ripple band, or 132 MHz for the half-bandwidth band plan, built as a passive RC pole
-followed by two gm-C biquads. Every transconductor is a fully differential Nauta cell of six inverters, so the signal
-path has no tail source and no common-mode feedback amplifier. The inverters run from a rail `vddf` that a replica loop
-tunes until a replica inverter's gm tracks the conductance of a res_high_po reference. All five poles then move with
-R·C, and a 6-bit capacitor word trims what is left. Most of each biquad's damping is an n+ diffusion resistor across
-n1, whose conductance falls against gm where the inverters' output conductance rises, so Q moves less over the
-corners than a fixed Q-enhancement ratio allows.
+Chebyshev low-pass with a 264 MHz ripple band, or 132 MHz for the half-bandwidth band plan, built as a passive RC
+pole followed by two gm-C biquads. Every transconductor is a fully differential Nauta cell of six inverters, so the
+signal path has no tail source and no common-mode feedback amplifier. The inverters run from a rail `vddf` that a
+replica loop tunes until a replica inverter's gm tracks the conductance of a res_high_po reference, and a local rail
+amplifier holds that rail against the cells' current steps. All five poles then move with R·C, and a 6-bit capacitor
+word trims what is left. Most of each biquad's damping is an n+ diffusion resistor across n1, whose conductance
+falls against gm where the inverters' output conductance rises, so Q moves less over the corners than a fixed
+Q-enhancement ratio allows.
 
 ```
                  R (res_high_po)        biquad 1                    biquad 2
@@ -16,46 +17,47 @@ corners than a fixed Q-enhancement ratio allows.
  inp/inn             │    ^ [gm2]│  <──[gm4]───┘      ^ [gm2]│  <──[gm4]───┘    outp/outn
                    C_rc   every pole node: C = C_fixed + capbank(trim5..trim0)
  narrow ──> modebuf ──> en, en_b to half B of every cell and to the R bypass
- gmtune (replica inverters, R reference, error amplifier, pass device) ──> vddf, vcm
+ gmtune (replica inverters, R reference, error amplifier, rail amplifier, pass device) ──> vddf, vcm
 ```
 
 ## Results
 
-Figures from `signoff run signoff/docalf.toml` on the schematic netlists (biquad 2 included, see below), at tt
-(1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows that
-use the best trim word take it from the 64-word search at each corner. Offset comes from 30 fixed-seed mismatch
-samples at tt, and the mismatch ripple rows from 10.
+Figures from `signoff run signoff/docalf.toml` with biquad 2 from its C-only extraction and the other blocks from
+their schematics, at tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C,
+passives low). Rows that use the best trim word take it from the 64-word search at each corner. Offset comes from 30
+fixed-seed mismatch samples at tt, and the mismatch ripple rows from 10.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 281.8 | 280.6 | 282.1 | met |
-| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 141.1 | 140.8 | 141.0 | met |
-| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.77 | 0.69 | 0.84 | met |
-| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.86 | 0.72 | 0.84 | met |
-| Ripple, wide, 10 mismatch samples (dB) | every one at most 1.0 | 0.59 to 1.22 | | | missed (2 of 10) |
-| Ripple, narrow, 10 mismatch samples (dB) | every one at most 1.0 | 0.78 to 1.29 | | | missed (2 of 10) |
-| Q of biquad 2, wide (design 4.545, printed only) | | 4.87 | 4.66 | 4.42 | |
-| Attenuation at 600 MHz, wide (dB) | at least 40 | 48.2 | 48.1 | 47.6 | met |
-| Attenuation at 300 MHz, narrow (dB) | at least 40 | 48.1 | 47.7 | 47.4 | met |
-| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -42.5 | -40.5 | -45.8 | met, stretch missed |
-| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 342 | 332 | 335 | met, stretch met |
-| Offset, wide, mean and 3 sigma (mV) | within 15 | -13.0 to 9.9 | | | met |
-| Offset, narrow, mean and 3 sigma (mV) | within 15 | -25.2 to 25.4 | | | missed |
-| Power, wide (mW) | at most 20 | 14.1 | | | met |
-| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -56.7 | | | met |
-| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.63 | -0.67 | -0.69 | met |
-| Least net node conductance (uS) | at least 0 | 25.1 | 7.9 | 85.3 | met |
-| Common-mode ringing (%) | at most 10 | 12.6 | 17.5 | 6.7 | missed at tt and slow_cold |
+| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 281.9 | 282.4 | 279.8 | met |
+| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 140.4 | 140.2 | 140.2 | met |
+| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.79 | **1.13** | 0.90 | missed at slow_cold |
+| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.93 | 0.63 | 0.87 | met |
+| Ripple, wide, 10 mismatch samples (dB) | every one at most 1.0 | 0.56 to 0.96 | | | met |
+| Ripple, narrow, 10 mismatch samples (dB) | every one at most 1.0 | 0.58 to 1.20 | | | missed (4 of 10) |
+| Best word, wide | 0 to 63 | 21 | 7 | 44 | |
+| Q of biquad 2, wide (design 4.545, printed only) | | 4.88 | 4.64 | 4.47 | |
+| Attenuation at 600 MHz, wide (dB) | at least 40 | 48.1 | 47.7 | 48.0 | met |
+| Attenuation at 300 MHz, narrow (dB) | at least 40 | 48.1 | 47.8 | 47.7 | met |
+| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -45.7 | -43.2 | -47.7 | met, stretch met |
+| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 342 | 319 | 338 | met, stretch met |
+| Offset, wide, mean and 3 sigma (mV) | within 15 | -8.2 to 13.5 | | | met |
+| Offset, narrow, mean and 3 sigma (mV) | within 15 | -21.8 to 21.0 | | | missed |
+| Power, wide (mW) | at most 20 | 14.2 | | | met |
+| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.9 | | | met |
+| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.65 | -0.65 | -0.74 | met |
+| Least net node conductance (uS) | at least 0 | 24.5 | 8.9 | 83.7 | met |
+| Common-mode ringing (%) | at most 10 | 0.50 | 0.84 | 0.17 | met |
 | Biquad 2 output after the kick (mV) | at most 20 | 0 | 0 | 0 | met |
-| gm tuning loop error (%) | -5 to 5 | 0.89 | 0.58 | 1.36 | met |
-| gm tuning loop phase margin (deg) | at least 45 | 75.8 | 72.3 | 81.7 | met |
+| gm tuning loop error (%) | -5 to 5 | 0.09 | -0.61 | 1.22 | met |
+| gm tuning loop phase margin (deg) | at least 45 | 76.2 | 73.4 | 80.2 | met |
 | Model cutoff against transistors (%) | -3 to 3 | | | | model not built |
 
 Biquad 2 drawn, `signoff run signoff/biquad2.toml` (extracted):
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Least net node conductance of biquad 2 (uS) | at least 0 | 24.9 | 8.2 | 86.6 | met |
+| Least net node conductance of biquad 2 (uS) | at least 0 | 24.5 | 8.0 | 86.4 | met |
 
 ![Frequency response at tt](doc/response_tt.png)
 
@@ -65,28 +67,31 @@ mode, with the ideal 0.5 dB Chebyshev response (`make plots`, which runs the tri
 
 Biquad 2 is drawn by `layout/biquad2.py` and signed off in its own configuration, `signoff run
 signoff/biquad2.toml`: zero DRC errors in Magic and KLayout, an LVS match in netgen, and its node conductance row
-on the C-only extraction (table above). The script's own report gives 0.017 to 0.025 ohm in each integrating
-node's capacitor path against 0.1 ohm, and at most 0.26 mV of drop on vddf and 0.54 mV on vss at wide-mode current
-against 1 mV. The whole-filter rows above still simulate biquad 2's schematic, with its node wires as estimated loads
-in the top level. The extraction is not ready to stand in for it. Its drawn wiring adds 0.68 to 0.91 pF to each
-integrating node where the schematic estimated 32 to 40 fF, so the trim bench at tt with biquad 2 extracted gave
-7.4 dB of ripple (`signoff sim signoff/docalf.toml trim --corner tt --samples 0` with the layout key, biquad 2 at
-244 MHz against the rest), and every drawn finger is its own device, so a whole run on it would take more than two
-hours. Both are open in `signoff/pending` and `doc/failures.md`.
+on the C-only extraction (table above). The script's own report gives 0.055 to 0.090 ohm in each integrating node's
+capacitor path against 0.1 ohm, and at most 0.50 mV of drop on vddf and 0.72 mV on vss at wide-mode current against
+1 mV. The whole-filter rows simulate biquad 2 from that extraction (`make extracted`: Magic's C-only netlist with
+each device's drawn fingers merged into one and couplings under 1 fF moved to vss, which keeps every net's total),
+and gmtune, the mode buffer, the RC pole and biquad 1 from their schematics. The drawn wiring and the arrays'
+bottom-plate parasitics add about a fifth to each of biquad 2's nodes at the tt word, so every pole's array keeps a
+fixed part of 72 word steps (C(63)/C(32) = 1.30), and biquad 1 and the RC pole, which are not drawn, carry the same
+share as estimated wiring in their netlists (`doc/failures.md`, Layout of biquad 2).
 
 ![Biquad 2 layout](doc/layout_biquad2.png)
 
 Runs outside CI are recorded with their commands: the four crossing corners in `doc/crossings.md` (`make crossings`),
 the gm loop's 30-sample mismatch run and the biquads' section fits on 10 samples in `doc/mismatch.md` (`make
-tune-mismatch`), and the V2I load at 225 and 275 fF below. The trade study behind the damping is in
-`doc/design_review.rst` (Q of the biquads over the corners).
+tune-mismatch`), and the V2I load at 225 and 275 fF below. The crossings and the V2I load runs were made on the
+schematic before the arrays were resized for biquad 2's drawn wiring and have not been repeated (listed in
+`signoff/pending`). The trade study behind the damping is in `doc/design_review.rst` (Q of the biquads over the
+corners).
 
 | V2I load per side (fF) | Ripple wide (dB) | Ripple narrow (dB) | Q2 wide | Cutoff wide (MHz) |
 |---|---|---|---|---|
 | 225 | 0.73 | 0.79 | 4.90 | 282.6 |
 | 275 | 0.83 | 0.93 | 4.84 | 281.0 |
 
-These come from `make v2i-load` (the trim bench at tt on the schematic, word 31 in both cases).
+These come from `make v2i-load` (the trim bench at tt on the schematic, word 31 in both cases), run before the arrays
+were resized for biquad 2's drawn wiring and not run since.
 
 Where a row is judged in both modes, the worse mode is shown. Every open item, with its reason, is listed in
 `signoff/pending`, and the design failures met so far are kept in `doc/failures.md`.
@@ -101,7 +106,8 @@ and `signoff`) and run the work:
 | Main job: gm/ID tables, the drawn biquad 2, then the sign-off runs of both configurations | `make setup all` |
 | Tests: measurement code, pole set, gm/ID tables, layout report (pytest) | `make setup test` |
 
-`.ci/run` installs make, does both, prints the unit inverter's table and ends by printing `signoff/pending`.
+`.ci/run` installs make, runs the tests and both sign-off configurations whole (`make ci`, the two runs side by
+side), and ends by printing `signoff/pending`. The gm/ID sweep and the unit inverter's table belong to the main job.
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs every bench at tt, slow_cold and
 fast_hot, with fixed-seed mismatch samples for the offset rows (30) and the mismatch ripple rows (10), and holds
@@ -124,7 +130,7 @@ designing, one bench at one corner runs with `signoff sim signoff/docalf.toml BE
 |---|---|
 | `spice/` | one hand-written subcircuit a file: `nauta`, `capbank`, `biquad1`, `biquad2`, `rcpole`, `gmtune`, `modebuf`, and the top level `docalf` |
 | `bench/` | plain ngspice testbenches: function, power, offset, node_conductance, cm_step, startup, tune_loop, and biquad 2's own node conductance |
-| `layout/` | `biquad2.py`, the gdstk script that draws biquad 2 and reports its wire resistance and rail drop |
+| `layout/` | `biquad2.py`, the gdstk script that draws biquad 2 and reports its wire resistance and rail drop, and `merge_fingers.py`, which folds its extraction for the whole-filter benches |
 | `docalf/` | measurement code, the pole set, the gm/ID sweep, the mismatch tables and the command benches (trim search, noise, IM3) with their post scripts |
 | `tests/` | pytest cases; `tests/cases/` holds the inputs that the tests write, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the list of open items |

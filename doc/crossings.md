@@ -15,9 +15,11 @@ which includes `signoff/docalf.toml` and adds these corners.
 
 ## Results
 
-The figures below are from the schematic netlists of the design as it is signed off here (the biquads, the gm loop
-and the benches of the whole run in the README). Where a run gives a figure in each mode, both are shown. The trim
-rows are at each mode's best word.
+The figures below are from the schematic netlists of the design before biquad 2 was simulated from its extraction
+and before the gm loop took its rail amplifier. Since then every pole's capacitor array has been resized for the drawn
+wiring (the tt word moved from 31 to 22) and the whole set has not been run again; only the common-mode ringing and
+the start-up rows were rerun with the rail amplifier, and those figures are given below the table. Where a run
+gives a figure in each mode, both are shown. The trim rows are at each mode's best word.
 
 | Figure | Limit | ss_cold_low | ss_hot_low | ff_hot_lowv | ff_cold_high |
 |---|---|---|---|---|---|
@@ -51,7 +53,9 @@ where it was. At ss_cold_low the rail is within 3 mV of its 1.5 V budget, with t
   over these conditions (see the mismatch notes), so this follows the RC pole's mode switch. It has not cost a
   ripple row at the ff crossings.
 - Common-mode ringing at ff_cold_high, 13.3% on n1 of biquad 1 in wide mode (10.7% in narrow mode), as at tt and
-  slow_cold, where vddf's answer to the change of cell current gives the overshoot.
+  slow_cold, where vddf's answer to the change of cell current gives the overshoot. With the rail amplifier in the
+  gm loop it reads 0.68% (`signoff sim signoff/crossings.toml cm_step --corner ff_cold_high --samples 0`, schematic),
+  and start-up reads 0 mV of kick with a loop error of -0.79% at ss_cold_low and +0.65% at ff_cold_high.
 
 The gm loop meets its own rows at all four crossings, and biquad 2 starts cleanly at each.
 

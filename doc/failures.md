@@ -128,11 +128,28 @@ three recorded attempts are marked as such in `signoff/pending`.
 - **Loop accuracy (attempt 3).** 32 units a side gave 1.21% at one sigma and 3.6% at 3 sigma in the whole filter on
   30 samples at tt (`make tune-mismatch`, schematic, in `doc/mismatch.md`). At 57 mV of drive the target needs about
   250 units a side, about 10 mA more from vddf at tt, and a larger drive detunes the corners (entry above).
+- **Rail amplifier behind a follower put 3.3% on the loop error.** The first rail amplifier took its reference from
+  tune through an nMOS source follower, so tune sat a VGS above half of vddf. At slow_cold the error amplifier's
+  standard pMOS mirror sits at 0.54 V and tune sat at 1.35 V, and the difference put 3.8 mV of systematic offset on
+  the amplifier, -3.3% of loop error (operating point of gmtune with the filter on vddf, design bench). Fix: tune
+  drives the rail amplifier directly against half of vddf, which keeps tune within 0.23 V of mir at the three corners
+  and the four crossings.
+- **Rail loop at 47 degrees in narrow mode.** With nothing on the pass gate but the device itself, the rail loop
+  crossed at 46 to 57 MHz, close to the rail's own pole (the cells' conductance against 20 pF and their own
+  capacitance), and kept 47 degrees of phase margin in narrow mode at slow_cold (60 in wide mode). Halving the
+  rail decoupling gained only 3 degrees. Fix: 1.4 pF from the pass gate to vdd, which puts the crossing at 17 to
+  27 MHz with 65 to 81 degrees of margin at the three corners and the four crossings (loop opened at the rail
+  amplifier's input, design bench). The gm loop, whose crossing sits below it, then fell from 67 to 60 degrees at
+  slow_cold with 7.4 pF on tune, so tune carries 13.5 pF.
 
 ## Filter-level benches
 
 - **IM3 transient over 10 minutes a corner.** A 2 us run at a 10 ps step was too slow for CI. Fix: two cycles of 20 MHz
   recorded after 0.7 us at a 40 ps step. Steps of 10, 20 and 40 ps gave the same IM3 within 0.001 dB.
+- **IM3 transient over 20 minutes at fast_hot on the extracted biquad 2.** At a 40 ps step the two-tone run took
+  more than 20 minutes at fast_hot in the whole run, and it starts last, so it set the length of CI. Fix: an 80 ps
+  step, which reads -45.741 dBc at tt against -45.746 dBc at 40 ps and took about 4 minutes at fast_hot
+  (`signoff sim ... im3 --corner tt` and `--corner fast_hot`, design copy of the bench).
 - **Function transient about 8 minutes a corner.** A 1.74 us run at a 20 ps step. Fix: 0.94 us at a 100 ps step;
   against a 50 ps step, gain moves 0.0004 dB and the image 0.2 dB.
 - **Second-order section fits read biquad 2's Q 9% low.** A fit of 1/H to a plain biquad over the band gave
@@ -151,6 +168,12 @@ three recorded attempts are marked as such in `signoff/pending`.
   run would pass two hours on 8 cores. Fix for now: the whole-filter rows simulate biquad 2's schematic, with its
   node wires as estimated loads in the top level, and the drawn block is judged on its extraction in its own
   configuration. Merging the extraction's parallel fingers before simulation is the next step.
+- **Whole filter on the extracted biquad 2, merged.** `layout/merge_fingers.py` now folds the drawn fingers of each
+  device into one with `nf` (1,084 into 184), the unit MIMs of each bit into one with `m`, and every coupling under
+  1 fF into capacitance to vss from both of its nets (731 wire capacitors into 337), which keeps each net's total.
+  The trim search at tt on the first drawing read 7.52 dB with the small couplings grounded and 7.53 dB without,
+  and took 4.4 minutes against 2.5 minutes on the schematic (`signoff sim ... trim --corner tt --samples 0 -j 1`), so the
+  whole-filter rows now simulate biquad 2 from this netlist through the `extracted` key of `signoff/docalf.toml`.
 - **A measure on a node pair found no vector.** `meas avg v(a,b)` inside `.control` failed with "no such vector".
   Fix: the difference is formed with `let` first.
 
@@ -208,6 +231,49 @@ figure.
   The run used a copy of the offset deck with the V2I load's length parameter defined, because the committed deck
   stops on it. Fix to try next: hold each cell's inputs in a narrow-mode block bench with mismatch and find which
   half-A devices or which off half-B devices set the difference.
+- **Offset at tt (attempt 3).** The offset bench holds two filters, and each draws its own devices, so the wide and
+  narrow rows are read on different draws. A copy of the deck with the two modes swapped (30 samples at tt) gives the
+  first filter 3.81 mV of sigma in wide mode and 6.45 mV in narrow mode, and the second 6.22 and 8.43 mV. On the same
+  devices narrow mode is 1.69 and 1.36 times wide mode (1.46 over the 60 draws), as the half of each cell that stays
+  on predicts. The 2.2 of attempt 2 compared two different draws, and the wide row is met on the more favourable one.
+  The RC pole, the off half-B devices, the mode buffer and vcm add nothing that can be seen, and biquad 1 carries
+  about 60% of the output variance on the first filter (block shares in `doc/mismatch.md`). The attempt put all four
+  cells of biquad 1 on the long unit, about twice the gate area at the same gm, with its gate loads shrunk to hold the
+  node capacitance, in a design copy that keeps every device in its place so that each sample keeps its draw. The
+  offset bench gave -11.0 to 8.8 mV (wide, sigma 3.30 mV) and -21.4 to 21.6 mV (narrow, sigma 7.16 mV), against -13.0
+  to 9.9 and -25.2 to 25.4 mV before (`signoff sim` of the offset bench with `--samples 30 -j 2` at tt on the design
+  copy, schematic). Not kept. On the narrow row's draw biquad 1 turns out to carry only about 45% of the variance, and
+  biquad 2 alone leaves about 6 mV of sigma. Meeting 15 mV there needs about three times the gate area in every cell
+  of both biquads, which the node capacitance cannot hold, or a DC loop around the filter whose corner sits far below
+  the band.
+- **Ripple under mismatch (attempt 2).** The trim bench keeps each section's response at every word, so a change to
+  one section can be tried on the stored responses with the bench's own word rule before it is simulated: the
+  section's response is multiplied by the ratio of its fitted response after and before the change. On the first cut's
+  10 samples and three corners this showed that the RC pole and biquad 1 can take up part of biquad 2's high Q.
+  Against biquad 2 the RC pole moved 5.6% up and biquad 1 1.9% down in wide mode, and 1.3% up and 1.4% down in narrow
+  mode with Q1 3.4% higher there (section fits at tt). Biquad 1 took 119 fF more gate load on each node and side,
+  narrow-mode bits 24 fF smaller, a gm2 of 5.95 units in place of 6.2, and a wide-only res_high_po of 3.7 kohm in
+  place of 7.6 kohm a side. The RC pole's wide segment went from 440 to 414 ohm and its narrow segment from 616 to 629
+  ohm. The trim bench gave 0.68 to 1.06 dB (wide) and 0.75 to 1.16 dB (narrow) on the 10 samples at tt, one above 1.0
+  in each mode (sample 10 wide, whose Q2 is 4.95, and sample 3 narrow, 5.14), with 0.68 and 0.75 dB at tt, 0.76 and
+  0.76 dB at slow_cold and 0.89 and 0.90 dB at fast_hot (`signoff sim` of the trim bench with `--samples 10` at tt and
+  `--samples 0` at slow_cold and fast_hot, on design copies of biquad 1 and the RC pole, schematic). The first cut
+  read 0.59 to 1.22 and 0.78 to 1.29 dB, two above 1.0 in each mode.
+- **Ripple under mismatch (attempt 3).** The same what-if on attempt 2's samples and corners moved wide mode a step
+  further, with the RC pole about 2% up, biquad 1 about 1% down and Q1 1% lower through the wide-only res_high_po (3.1
+  kohm a side). Narrow mode stays where attempt 2 put it, because every narrow change that helps sample 3 (Q2 5.14)
+  costs as much at fast_hot (Q2 4.35). Against the first cut, biquad 2 now sees the RC pole 7.9% up, biquad 1 2.6%
+  down and Q1 0.8% lower in wide mode, and 0.4% up, 1.2% down and 3.4% higher in narrow mode (section fits at tt). The
+  10 samples read 0.74 to 0.96 dB (wide, met) and 0.73 to 1.17 dB (narrow, sample 3 alone above 1.0), and the corners
+  0.77 and 0.76 dB at tt, 0.85 and 0.74 dB at slow_cold and 0.96 and 0.93 dB at fast_hot (commands as in attempt 2).
+  Two runs on the way belong to this attempt. Q1 lowered through gm2 in both modes gave 0.74 to 0.95 dB (wide) and
+  0.70 to 1.17 dB (narrow, samples 3 and 9 above 1.0). Narrow-mode bits 48 fF smaller to match the added gate load
+  raised narrow f1 by 0.2% and sample 3 to 1.23 dB, so the narrow segment of the RC pole was lengthened by 1% to take
+  it back. fast_hot keeps only 0.04 dB in wide mode. The narrow row needs a smaller spread of Q2, which comes from
+  the diode and cross-coupled inverters of biquad 2's cells (4.0% at one sigma with half B off). This placement was
+  made on biquad 2's schematic and was not kept: with biquad 2 from its extraction and the arrays resized for the
+  drawn wiring, it read 0.98 dB (wide) at tt, 1.53 dB at slow_cold and 1.04 and 1.08 dB at fast_hot (trim bench,
+  `--samples 0`), so biquad 1 and the RC pole went back to the first cut's placement.
 - **Common-mode ringing at slow_cold (attempt 3).** A common-mode AC bench of the whole filter, driven from the DAC's
   common mode, shows every node's response within 2% of its DC value up to 2 GHz, and the biquads' common-mode loop
   gains are 0.70 and 0.52 with the rail held (block bench), so the biquads' own loops do not ring. In the step
@@ -218,6 +284,25 @@ figure.
   1.67 times the cell current and the present gm loop (25.6% while biquad 1's gm2 used the long unit). The first gm
   loop's small-signal output impedance peaks near 32 ohm at 6 to 7 MHz at slow_cold, and a 100 ohm and 20 pF snubber
   on the rail did not change it. Fix to try next: a stiffer rail from the gm loop, which is outside the biquads.
+- **Common-mode ringing at slow_cold (attempt 4, met).** The pass device drove vddf straight from the gm loop, so
+  above that loop's 2 MHz crossing only the cells' own conductance held the rail. During the step vddf fell by 13 mV
+  over some 20 ns (about 0.4 mA against the cells' 30 ohm) and took about 300 ns to come back, which carried the
+  nodes' common mode past its final value. Fix: a rail amplifier (an nMOS pair at half of vddf, 50 uA) now drives the
+  pass gate in a local loop of 17 to 27 MHz, and the gm loop's error amplifier only sets its reference. At slow_cold
+  the rail's impedance at 1 and 10 MHz fell from 13 and 31 ohm to 0.8 and 16 ohm in wide mode, and from 18 and
+  57 ohm to 1.0 and 22 ohm in narrow mode (AC current into vddf, design bench). cm_step reads 0.51% at tt, 0.87% at
+  slow_cold, 0.17% at fast_hot and 0.68% at ff_cold_high (`signoff sim signoff/docalf.toml cm_step --corner CORNER`
+  and the crossings configuration for ff_cold_high, schematic).
+
+- **Ripple at slow_cold on the extracted biquad 2 (attempt 3).** With biquad 2 from its C-only extraction, the arrays
+  resized for its drawn wiring and the gm loop's rail amplifier in place, the whole run reads 0.79 and 0.93 dB
+  (wide, narrow) at tt, 1.13 and 0.63 dB at slow_cold and 0.90 and 0.87 dB at fast_hot (`signoff run
+  signoff/docalf.toml`). At slow_cold the search lands on word 7, just below the carry into bit 3, where the drawn
+  array's steps are unequal (Layout of biquad 2, unequal word steps), and the section fits put biquad 2 1.9% fast
+  against biquad 1. The same sizes on word 8 read 0.97 dB. The 10 mismatch samples at tt read 0.56 to 0.96 dB in
+  wide mode (met) and 0.58 to 1.20 dB in narrow mode (four above 1.0). Fix to try next: bottom-plate tracks with a
+  vss shield between bits, or one bit a row, so that a floating bit no longer couples to its neighbours and the
+  word's steps come out equal.
 
 ## Layout of biquad 2
 
@@ -242,6 +327,54 @@ figure.
   fixed capacitance cannot give it back. Fix to try next: join the top plates with narrow met4 fingers in place of
   full planes, move the node straps off the arrays, and balance n1 against n2 with the fixed MIMs once the
   extracted figures are known. Until then the whole-filter rows stay on the schematic.
+- **Wiring capacitance of the integrating nodes (attempt 1).** We count a node's wiring as every Cw element on it
+  in the C-only extraction except those to the bottom plates of its own array and narrow-mode bit, with the p-to-n
+  coupling counted twice. The first drawing carried 720 and 754 fF on n1p and n1n, 510 and 520 fF on outp and
+  outn, and 50 to 82 fF from each n1 net to each out net. Most of it came from full-length met4 node straps 0.6 um apart over the
+  transconductor row, 62 um wide met5 drops that crossed every lower strap, and cell buses running the full cell
+  height under the rails. Fix: the node straps now run in lanes of a channel between the banks and the row, 8 um
+  apart wherever they run side by side, and swap places once between gm3 and gm1, so that each node falls
+  straight onto its array from the lowest lane. The met5 plates over the arrays are gone, the cells' output and
+  input buses stop at their last tap, each input bus is 4 um from its neighbours, the vss strap opens its met4 over
+  every node bus, gm2 sits down on the n1 lanes, and the fixed MIM sits beside the narrow-mode bit. After
+  (`signoff extract signoff/biquad2.toml biquad2`, Cw elements summed per node) the wiring is 345 and 351 fF on
+  n1p and n1n, 190 and 205 fF on outp and outn, and 8.0 to 9.8 fF from each n1 net to each out net. Both nodes
+  are still over the 200 and 150 fF aimed for. The cells alone account for most of what is left: a scratch
+  extraction of the Nauta cell by itself, with the same Magic commands as the pex check, gave 81 fF on each output
+  and 31 to 32 fF on each input (32 and 12 fF for gm2's cell), mostly drain-to-source wiring inside the strips and
+  the output buses over the wells. That is about 224 fF on each n1 net and 112 fF on each out net before any
+  routing, so the next cut needs a new drawing of the strips. Of the 16 fF between outp and outn, about 9 fF is
+  the edge fringe of the 101.5 um2 fixed MIM, which acts as part of that capacitor.
+- **Unequal word steps from coupled bottom plates.** A node-capacitance bench of biquad 2 alone (AC current into
+  one node with the other held on 1 F, words 0 to 63, wide mode, tt) read the schematic's n1 at 34.1 fF a word
+  from word 0 to 63, but the extraction stepped by 108 fF, 3.2 words, from word 31 to 32, with compressed steps on
+  either side. Each bit's bottom-plate track ran the full width under every row of the grid, 0.2 um from the next
+  bit's, and the switch rows' tracks ran the full bank width for every bit, so a floating bit's bottom plate sat on
+  the bits beside it (49.6 fF from mp4 to mp5, 20 fF from mp0 to vss for one unit), and its share of the node
+  changed with the state of the others. Fix: each track stops at its bit's outermost unit in the row, the tracks
+  sit at a 0.86 um pitch, the bottom-plate buses 1.2 um apart, and the switch rows' tracks only as long as their
+  strips and buses. The step from 31 to 32 fell to 74 fF (2.1 words), and over words 8 to 56 the node lies within
+  0.7% of a straight line.
+- **Drawn wiring against the shared word (attempt 1, met at the three corners).** With the lanes above, the
+  extraction put n1 at 2526, 3931 and 5054 fF at words 0, 32 and 63 against the schematic's 1905, 3211 and 4476 fF
+  (its 43 fF wire estimate included), and n2 at 2374, 3779 and 4902 fF. The capacitor word is shared by all five
+  poles, so fixed capacitance that one pole alone carries cannot be trimmed out, and n1 had only 4 um2 of fixed MIM
+  to give back. Fix: every pole now has a C(0) of 72 units of its word step, against 47 before, so that biquad 2
+  keeps its drawn wiring and its V2I gate replica. Biquad 2's unit went from 25.1 to 21.0 um2 and n2's fixed MIM from
+  101.5 to 140 um2; biquad 1 and the RC pole, which are not drawn, carry the same share of wiring as estimated loads
+  (840 and 832 fF on biquad 1's nodes, 657 fF on the RC node) with units of 30.1 and 20.35 um2. C(63)/C(32) falls
+  from 1.40 to 1.30, and the tt word from 31 to 22. The trim search with biquad 2 extracted then read 0.72 and
+  0.90 dB (wide, narrow) at tt on word 22, 0.97 and 0.68 dB at slow_cold on words 8 and 7, and 0.79 and 0.84 dB at
+  fast_hot on words 43 and 44 (design copies of the netlists, `signoff sim ... trim --samples 0`).
+- **Top-level wire estimates left in the sizing runs.** The design copies of the netlists used to size the arrays
+  took the top level from the project, which still held biquad 2's estimated node wires (43 fF on n1 and 32 fF on
+  n2), so the sizes above were set with them. Once the estimates left the top level, biquad 2 ran 1.2% fast against
+  biquad 1 at fast_hot and 2.4% at slow_cold, and the ripple rose to 1.07 and 1.30 dB there. Fix: the same
+  capacitance as fixed MIM in biquad 2's arrays, 14.75 um2 on n1 and 148 um2 on n2.
+- **A smaller unit with more fixed MIM moved the low words the wrong way.** To pull biquad 2 back at slow_cold,
+  where it sat 1.1% fast against biquad 1 on word 8, its unit went to 20.4 um2 and each node took 10 um2 more fixed
+  MIM. The word fell to 7, where the drawn array's steps are largest, and the ripple rose to 1.03 dB at slow_cold
+  and 0.98 dB at fast_hot. The change was undone.
 - **vss drop of 1.09 mV at gm4.** The first vss strap, 10 um of met4 fed from the left end, dropped 1.09 mV to the
   far cell at wide-mode current (layout script report). Fix: both rails are 20 um or more of met4 with met5 over it,
   and the footers sit under the vss strap, so the current leaves the strap straight into each footer's source track.

@@ -7,7 +7,8 @@ side of the replica is 32 unit inverters drawn as fingers of the unit's width, a
 above (refp) or below (refn) its own trip point. Each output drives two reference resistors in series back to its
 input, and each reference resistor is 16 parallel instances of the signal resistors' width (121 ohm). The
 error amplifier compares the two midpoints. At lock the cells carry 0.275 mS per unit at tt and vddf sits at
-1.304 V in the tune_loop bench, as it did before the replica grew.
+1.302 V in the tune_loop bench. The amplifier's output sets the reference of a local rail loop, which holds half of
+vddf at it (see the gmtune netlist).
 
 Mismatch moves the lock through three terms:
 
@@ -53,47 +54,51 @@ the time of the run (word 32 in the tune_loop bench).
 
 | Sample | loop error wide (%) | vddf wide (V) | gm error wide (%) | loop error narrow (%) | vddf narrow (V) | gm error narrow (%) |
 |---|---|---|---|---|---|---|
-| 1 | +0.40 | 1.2997 | -1.23 | +0.89 | 1.3006 | -1.24 |
-| 2 | +0.95 | 1.3038 | +0.04 | +1.51 | 1.3047 | +0.04 |
-| 3 | +0.68 | 1.3047 | +0.35 | +1.59 | 1.3057 | +0.35 |
-| 4 | +0.30 | 1.3045 | +0.29 | +1.10 | 1.3055 | +0.29 |
-| 5 | +0.61 | 1.3003 | -1.04 | +1.05 | 1.3012 | -1.05 |
-| 6 | +0.52 | 1.3089 | +1.67 | +0.87 | 1.3099 | +1.68 |
-| 7 | +0.22 | 1.3007 | -0.92 | +1.71 | 1.3016 | -0.93 |
-| 8 | +0.76 | 1.3077 | +1.29 | +0.98 | 1.3087 | +1.30 |
-| 9 | +0.43 | 1.3056 | +0.62 | +1.00 | 1.3065 | +0.62 |
-| 10 | +0.72 | 1.3025 | -0.36 | +0.76 | 1.3034 | -0.36 |
-| 11 | +1.07 | 1.3057 | +0.67 | +0.62 | 1.3067 | +0.67 |
-| 12 | +0.41 | 1.3041 | +0.15 | +0.92 | 1.3050 | +0.15 |
-| 13 | +0.03 | 1.2978 | -1.83 | +1.01 | 1.2987 | -1.84 |
-| 14 | +1.19 | 1.2994 | -1.34 | +0.06 | 1.3003 | -1.35 |
-| 15 | +0.82 | 1.3022 | -0.46 | +0.74 | 1.3031 | -0.46 |
-| 16 | +0.44 | 1.3099 | +1.98 | +0.89 | 1.3109 | +1.99 |
-| 17 | +0.76 | 1.3044 | +0.23 | +1.30 | 1.3053 | +0.24 |
-| 18 | +0.31 | 1.3111 | +2.36 | +1.14 | 1.3121 | +2.38 |
-| 19 | -0.13 | 1.3019 | -0.54 | +0.35 | 1.3028 | -0.55 |
-| 20 | +0.51 | 1.3044 | +0.26 | +1.39 | 1.3054 | +0.26 |
-| 21 | +0.62 | 1.2986 | -1.59 | +1.00 | 1.2994 | -1.60 |
-| 22 | +0.55 | 1.2976 | -1.91 | +0.88 | 1.2984 | -1.92 |
-| 23 | -0.05 | 1.3095 | +1.85 | +0.92 | 1.3104 | +1.86 |
-| 24 | -0.03 | 1.3046 | +0.32 | +0.40 | 1.3056 | +0.32 |
-| 25 | +0.86 | 1.3025 | -0.36 | +0.93 | 1.3034 | -0.36 |
-| 26 | +1.26 | 1.3056 | +0.62 | +1.09 | 1.3065 | +0.63 |
-| 27 | +0.58 | 1.3022 | -0.43 | +1.03 | 1.3031 | -0.44 |
-| 28 | +0.38 | 1.3089 | +1.65 | +1.06 | 1.3098 | +1.66 |
-| 29 | +0.54 | 1.3035 | -0.03 | +0.74 | 1.3045 | -0.03 |
-| 30 | +0.95 | 1.2966 | -2.22 | +0.96 | 1.2975 | -2.23 |
-| mean | +0.56 | 1.3036 | +0.00 | +0.96 | 1.3045 | +0.00 |
-| sigma | +0.35 | 0.0038 | +1.21 | +0.34 | 0.0039 | +1.22 |
-| mean - 3 sigma | -0.50 | 1.2921 | -3.62 | -0.07 | 1.2930 | -3.65 |
-| mean + 3 sigma | +1.61 | 1.3151 | +3.63 | +2.00 | 1.3161 | +3.65 |
+| 1 | +0.33 | 1.2999 | -0.61 | +0.46 | 1.2999 | -0.62 |
+| 2 | -0.22 | 1.3053 | +1.07 | +0.69 | 1.3053 | +1.07 |
+| 3 | +0.00 | 1.3021 | +0.07 | -0.29 | 1.3021 | +0.07 |
+| 4 | +0.39 | 1.3029 | +0.34 | -0.46 | 1.3030 | +0.34 |
+| 5 | +0.08 | 1.3003 | -0.49 | +0.16 | 1.3003 | -0.50 |
+| 6 | +0.17 | 1.3062 | +1.36 | +0.27 | 1.3062 | +1.36 |
+| 7 | +0.51 | 1.2983 | -1.12 | +0.34 | 1.2983 | -1.12 |
+| 8 | -0.03 | 1.3065 | +1.47 | -0.26 | 1.3065 | +1.47 |
+| 9 | +0.24 | 1.3005 | -0.43 | -0.34 | 1.3005 | -0.43 |
+| 10 | -0.03 | 1.3015 | -0.11 | +0.32 | 1.3015 | -0.11 |
+| 11 | -0.36 | 1.3030 | +0.36 | +0.37 | 1.3030 | +0.36 |
+| 12 | +0.29 | 1.3028 | +0.29 | +0.27 | 1.3028 | +0.29 |
+| 13 | +0.67 | 1.2995 | -0.72 | +0.19 | 1.2996 | -0.73 |
+| 14 | -0.53 | 1.2994 | -0.76 | +0.19 | 1.2994 | -0.76 |
+| 15 | -0.15 | 1.2985 | -1.06 | +0.48 | 1.2985 | -1.06 |
+| 16 | +0.27 | 1.3051 | +1.02 | -0.18 | 1.3051 | +1.02 |
+| 17 | -0.07 | 1.3020 | +0.03 | -0.44 | 1.3020 | +0.03 |
+| 18 | +0.40 | 1.3067 | +1.52 | +0.49 | 1.3067 | +1.52 |
+| 19 | +0.85 | 1.2985 | -1.05 | +0.12 | 1.2985 | -1.05 |
+| 20 | +0.18 | 1.3038 | +0.62 | +0.51 | 1.3038 | +0.62 |
+| 21 | +0.05 | 1.2961 | -1.81 | +0.19 | 1.2961 | -1.81 |
+| 22 | +0.15 | 1.2991 | -0.86 | +0.00 | 1.2991 | -0.86 |
+| 23 | +0.76 | 1.3084 | +2.05 | -0.73 | 1.3084 | +2.05 |
+| 24 | +0.72 | 1.2996 | -0.71 | +0.35 | 1.2996 | -0.71 |
+| 25 | -0.12 | 1.3045 | +0.84 | +0.04 | 1.3045 | +0.84 |
+| 26 | -0.52 | 1.3043 | +0.76 | -0.52 | 1.3043 | +0.76 |
+| 27 | +0.14 | 1.3001 | -0.54 | +0.31 | 1.3002 | -0.54 |
+| 28 | +0.27 | 1.3072 | +1.67 | -0.12 | 1.3072 | +1.67 |
+| 29 | +0.13 | 1.2979 | -1.24 | +0.31 | 1.2979 | -1.24 |
+| 30 | -0.23 | 1.2968 | -1.59 | +0.09 | 1.2968 | -1.59 |
+| mean | +0.15 | 1.3019 | +0.01 | +0.09 | 1.3019 | +0.01 |
+| sigma | +0.35 | 0.0033 | +1.05 | +0.35 | 0.0033 | +1.05 |
+| mean - 3 sigma | -0.91 | 1.2919 | -3.13 | -0.97 | 1.2919 | -3.13 |
+| mean + 3 sigma | +1.20 | 1.3119 | +3.16 | +1.16 | 1.3119 | +3.15 |
 
-Nominal vddf 1.3036 V (wide), 1.3045 V (narrow); gm against vddf 0.315 %/mV.
+Nominal vddf 1.3018 V (wide), 1.3019 V (narrow); gm against vddf 0.315 %/mV.
 
-The gm error is 1.21% at one sigma in wide mode and 1.22% in narrow mode, so its 3 sigma is 3.6% (the first
-circuit's was about 15%), and the largest sample is 2.4%. The start-up rows hold on every sample: the loop error
-stays between -0.13% and +1.71%, and biquad 2's output after the kick stays at or below 15.6 mV (limit 20 mV). The
-phase margin spread from 75.1 to 79.9 degrees over the samples.
+The gm error is 1.05% at one sigma in both modes, so its 3 sigma is 3.1% (the first circuit's was about 15%), and
+the largest sample is 2.1%. The start-up rows hold on every sample: the loop error stays between -0.73% and +0.85%,
+and biquad 2's output after the kick stays at or below 14.6 mV (limit 20 mV). The phase margin spread from 75.6 to
+77.5 degrees over the samples. The run before the rail amplifier went in, with the pass gate driven by the error
+amplifier itself, gave 1.21% at one sigma (3.6% at 3 sigma), a loop error from -0.13% to +1.71% and up to 15.6 mV
+after the kick. The replica and the error amplifier are the same in both. The mean loop error fell because the
+amplifier's output now sits at half of vddf, nearer its mirror's level than the pass gate was, and the cause of the
+smaller spread was not traced.
 
 ### What the figures mean
 
@@ -107,7 +112,7 @@ against the reference.
 The target of 1.5% at 3 sigma is not met. At 57 mV of drive it needs the replica term near 0.4% and the amplifier's
 below 0.3%, which takes about 250 units a side. Every unit added to each side costs about 45 uA from vddf at tt (two
 units' current and the drive through the string). The 32 units a side already cost 2.4 mW: the power bench at tt
-gives 14.1 mW in wide mode, against 11.8 mW with the first circuit's loop in the same filter (`signoff sim
+gives 14.2 mW in wide mode, against 11.8 mW with the first circuit's loop in the same filter (`signoff sim
 signoff/docalf.toml power --corner tt`, schematic, and the same bench with the first loop's netlist swapped in).
 
 ## Biquads
@@ -152,3 +157,93 @@ mode. The control inverters are the short
 unit, for the node capacitance reasons given in the design review (Q of the biquads over the corners), so the route
 to a smaller spread is more gate area in those inverters at the same gm, which costs node capacitance, or fewer of
 them, which raises the common-mode loop gain.
+
+### Pole placement against Q2
+
+Q2 runs from 4.35 (fast_hot, narrow mode) to 5.14 (sample 3, narrow mode), a wider window than the ripple limit
+allows around one pole set. The RC pole and biquad 1 can take up part of it. Each trim sample keeps every section's
+response at every word, so a shift of a section can be tried on the stored responses with the bench's word rule
+before it is simulated. Against the pole set of the table above, a placement with the RC pole 7.9% higher and biquad 1 2.6%
+lower in wide mode, and 0.4% higher and 1.2% lower in narrow mode, with Q1 3.4% higher there. The same 10 samples
+then read as follows (`signoff sim` of the trim bench with `--samples 10` at tt on that biquad 1 and RC pole,
+schematic):
+
+| Sample | Word | Ripple (dB) | RC pole (MHz) | f0 biquad 1 (MHz) | Q1 | f0 biquad 2 (MHz) | Q2 | Ripple narrow (dB) | Q2 narrow |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 30 | 0.83 | 104.3 | 177.5 | 1.195 | 269.3 | 4.69 | 0.86 | 4.75 |
+| 2 | 31 | 0.80 | 102.5 | 179.0 | 1.153 | 270.5 | 4.69 | 0.83 | 4.99 |
+| 3 | 31 | 0.93 | 102.6 | 178.7 | 1.167 | 269.6 | 5.06 | 1.17 | 5.14 |
+| 4 | 31 | 0.76 | 102.9 | 179.5 | 1.176 | 271.0 | 4.75 | 0.81 | 4.71 |
+| 5 | 30 | 0.83 | 103.8 | 178.7 | 1.177 | 271.5 | 4.82 | 0.86 | 4.51 |
+| 6 | 33 | 0.87 | 100.1 | 176.3 | 1.188 | 268.8 | 5.00 | 0.78 | 5.02 |
+| 7 | 31 | 0.74 | 102.9 | 177.7 | 1.190 | 268.7 | 4.90 | 0.88 | 4.89 |
+| 8 | 32 | 0.80 | 101.5 | 177.6 | 1.196 | 269.1 | 4.84 | 0.73 | 4.81 |
+| 9 | 32 | 0.88 | 101.8 | 177.4 | 1.168 | 268.5 | 5.03 | 0.97 | 5.12 |
+| 10 | 31 | 0.96 | 102.6 | 179.0 | 1.199 | 267.4 | 4.95 | 0.86 | 4.77 |
+
+Every wide sample is within 1.0 dB. In narrow mode sample 3 is not, because a placement that lowers it raises
+fast_hot by as much, and fast_hot already reads 0.93 dB in narrow mode and 0.96 dB in wide mode. Biquad 2's columns
+are the same as before, because nothing in it changed, and its Q spread (2.8% at one sigma in wide mode, 4.0% in
+narrow mode) is what the narrow row still needs reduced.
+
+This placement was made with biquad 2's schematic and is not kept. With biquad 2 from its extraction and every
+array resized for its drawn wiring, it read 0.98 dB at tt, 1.53 dB at slow_cold and 1.04 dB at fast_hot in wide
+mode, so biquad 1 and the RC pole keep the pole set of the first table. On that pole set, with biquad 2 extracted,
+the whole run's 10 samples read 0.56 to 0.96 dB in wide mode and 0.58 to 1.20 dB in narrow mode (four samples above
+1.0 dB), at words 20 to 22 (`signoff run signoff/docalf.toml`).
+
+## Output offset
+
+The offset bench holds two filters in one deck, one in each mode, and each draws its own devices. The wide row is
+therefore read on one draw and the narrow row on another. Runs that keep the bench's device order keep its draws,
+which lets us run each filter in the other mode and look inside it (copies of the offset deck that are not kept in
+the project, 30 fixed-seed samples at tt, schematic, each run as `signoff sim CONFIG BENCH --corner tt --samples 30
+-j 2`).
+
+| Filter of the offset bench | Wide sigma (mV) | Narrow sigma (mV) | Narrow over wide | Correlation |
+|---|---|---|---|---|
+| First (read by the wide row) | 3.81 | 6.45 | 1.69 | 0.69 |
+| Second (read by the narrow row) | 6.22 | 8.43 | 1.36 | 0.76 |
+| Both, 60 draws | 5.20 | 7.57 | 1.46 | |
+
+On the same devices narrow mode gives about 1.4 times the offset of wide mode, which is what half of every cell
+predicts (the correlation of 0.71 that it predicts is there too). The ratio of 2.2 between the two rows compares two
+different draws, and the wide row is met on the more favourable one: the second filter's own wide-mode figure is
+-18.4 to 18.9 mV.
+
+The first filter, run in both modes with its inner nodes saved, gives each block's part (sigma in mV):
+
+| Point | Wide | Narrow |
+|---|---|---|
+| RC pole output | below 0.001 | below 0.001 |
+| Biquad 1 output | 3.31 | 5.13 |
+| Biquad 2's own part (output less biquad 1's) | 2.56 | 4.04 |
+| Filter output | 3.81 | 6.45 |
+
+vcm spreads by 2.2 mV but moves only the common mode. A cell bench with each cell's inputs and outputs held at vcm on
+a 1.304 V rail gives the input offsets below (sigma in mV, 30 samples, four short cells pooled):
+
+| Cell | Both halves on | Half B off | Ratio |
+|---|---|---|---|
+| Short cell (gm1, gm3, gm4 of both biquads) | 1.90 | 2.54 | 1.34 |
+| gm2 of biquad 1 | 2.90 | 4.06 | 1.40 |
+| gm2 of biquad 2 (long unit, 0.11 mS) | 13.4 | 20.8 | 1.55 |
+
+The off half-B devices, the mode buffer and the RC bypass gate add nothing that can be seen. The output offset is the
+sum of the cells' input offsets, each weighted by its gain to the output: gm1 and gm4 of each biquad by one, gm3 by
+1/Q of its biquad, and a gm2 by gm2/gm4. With 1.9 mV a cell this predicts 3.65 mV for biquad 1 and 2.7 mV for biquad
+2 in wide mode, against 3.31 and 2.56 mV measured. Biquad 1 carries about 60% of the output variance on the first
+filter, and about 45% on the second (from the long-unit attempt below, which scales biquad 1's part alone).
+
+All four cells of biquad 1 on the long unit, at the same gm and with biquad 1's gate loads shrunk to hold the node
+capacitance, gave 3.30 mV (wide) and 7.16 mV (narrow) of sigma on the bench's own draws, -11.0 to 8.8 mV and -21.4
+to 21.6 mV at 3 sigma. To meet 15 mV on the narrow row's draw the sigma must fall to 5.0 mV, a third of the variance.
+Biquad 2's part alone is about 6 mV there, so every cell of both biquads would need about three times its gate area.
+
+The draws follow the order of the devices in the netlist, so a device added to or removed from gmtune, the mode
+buffer, the RC pole or biquad 1 hands every later device a new draw. Both offset rows then move by as much as a new
+draw does, and the two filters above differ by 1.6 times in sigma on the same circuit. A change of sizes alone keeps
+the draws. With the pole placement above, which changes biquad 1's gm2 and loads but no device count, the offset
+bench reads -13.0 to 9.9 mV (wide) and -25.1 to 25.2 mV (narrow) on the gm loop without its rail amplifier. The rail
+amplifier adds devices ahead of the filter, and with it the same bench reads -9.3 to 13.6 mV and -21.5 to 25.7 mV
+(sigma 3.81 and 7.87 mV, `signoff sim signoff/docalf.toml offset --corner tt --samples 30`, schematic).
