@@ -22,8 +22,8 @@ Q-enhancement ratio allows.
 
 ## Results
 
-Figures from `signoff run signoff/docalf.toml` with biquad 2 from its C-only extraction and the other blocks from
-their schematics, at tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C,
+Figures from `signoff run signoff/docalf.toml` in `.ci/run` on a clean clone of commit cf1f34f (22 minutes on 8
+cores), with biquad 2 from its C-only extraction and the other blocks from their schematics, at tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C,
 passives low). Rows that use the best trim word take it from the 64-word search at each corner. Offset comes from 30
 fixed-seed mismatch samples at tt, and the mismatch ripple rows from 10.
 
