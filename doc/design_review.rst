@@ -115,8 +115,8 @@ in the same way. These are the findings of that reading.
      - likely misses ripple
      - The drawn capacitor paths of n1 and n2 are kept under 0.1 ohm per side by wide straps and many vias. The
        layout script computes the figure from the drawn geometry.
-     - The layout script's report, held by ``tests/test_layout.py``. The ripple rows do not run on the extracted
-       biquad 2 yet (listed in ``signoff/pending``).
+     - The layout script's report, held by ``tests/test_layout.py``, and the ripple rows of the whole run, which
+       simulate biquad 2 from its C-only extraction.
    * - 13
      - A fixed Q-enhancement ratio cannot follow the drains' output conductance. The first circuit confirmed it:
        biquad 2's Q fell to 3.69 at fast_hot and the ripple reached 1.68 dB.
@@ -173,7 +173,9 @@ in the same way. These are the findings of that reading.
        feedback give real roots, so the claim that a loop gain above 0.6 rings was wrong.
      - blocks ripple_wide
      - Long-L control inverters and gm2, the compensating element sized at all seven conditions with at most 0.44%
-       of gm left at each, C(63) at 1.41 of C(32), and the common-mode overshoot traced to its real poles.
+       of gm left at each, C(63) at 1.41 of C(32), and the common-mode overshoot traced to its real poles. C(63)
+       is now 1.30 of C(32), because every array carries biquad 2's drawn wiring as fixed capacitance
+       (``signoff/pending``), and the overshoot was the rail's, mended by a rail amplifier in the gm loop.
      - ``trim`` at the corners and crossings with each section's Q; ``cm_step``.
    * - 21
      - gm falls about 0.25% per mV of lost overdrive and the loop regulates at gmtune, so a 6 ohm met1 rail inside
