@@ -23,9 +23,10 @@ Q-enhancement ratio allows.
 ## Results
 
 Figures from `signoff run signoff/docalf.toml` in `.ci/run` on a clean clone of commit cf1f34f (22 minutes on 8
-cores), with biquad 2 from its C-only extraction and the other blocks from their schematics, at tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C,
-passives low). Rows that use the best trim word take it from the 64-word search at each corner. Offset comes from 30
-fixed-seed mismatch samples at tt, and the mismatch ripple rows from 10.
+cores), with biquad 2 from its C-only extraction and the other blocks from their schematics, at tt (1.8 V, 27 C),
+slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows that use the best
+trim word take it from the 64-word search at each corner. Offset comes from 30 fixed-seed mismatch samples at tt,
+and the mismatch ripple rows from 10.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -41,7 +42,7 @@ fixed-seed mismatch samples at tt, and the mismatch ripple rows from 10.
 | Attenuation at 300 MHz, narrow (dB) | at least 40 | 48.1 | 47.8 | 47.7 | met |
 | IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -45.7 | -43.2 | -47.7 | met, stretch met |
 | Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 342 | 319 | 338 | met, stretch met |
-| Offset, wide, mean and 3 sigma (mV) | within 15 | -8.2 to 13.5 | | | met |
+| Offset, wide, mean and 3 sigma (mV) | within 15 | -8.1 to 13.5 | | | met |
 | Offset, narrow, mean and 3 sigma (mV) | within 15 | -21.8 to 21.0 | | | missed |
 | Power, wide (mW) | at most 20 | 14.2 | | | met |
 | First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.9 | | | met |
