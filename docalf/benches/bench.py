@@ -66,7 +66,6 @@ def circuit(environment, dac, supply="dc {vdd}", narrow=0, word=MID_WORD):
 
     dac holds the source lines that drive dacp and dacn from the filter's own vcm.
     """
-    bits = word_bits(word)
     lines = [
         f".include {environment.header}",
         f".include {environment.netlist}",
@@ -77,25 +76,37 @@ def circuit(environment, dac, supply="dc {vdd}", narrow=0, word=MID_WORD):
         "",
         "* DAC, 50 OHM PER SIDE OF RES_HIGH_PO",
         *dac,
-        "xsourcep dacp inp 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15",
-        "xsourcen dacn inn 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15",
+        *instance(environment)[:2],
         "",
-        "* MODE AND WORD",
-        f"vnarrow narrow 0 dc {'{vdd}' if narrow else 0}",
-    ]
-    for pin, bit in zip(TRIM_PINS, bits):
-        lines.append(f"v{pin} {pin} 0 dc {'{vdd}' if bit else 0}")
-    lines += [
+        *pin_lines(environment, narrow, word),
         "",
-        "xdut inp inn outp outn vcm narrow " + " ".join(TRIM_PINS) + " vdd 0 docalf",
-        "",
-        "* V2I INPUT LOAD, NFET GATE AT VCM",
-        f"xloadp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=5 l={load_length(environment.v2i_ff):.4g} "
-        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
-        f"xloadn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={load_length(environment.v2i_ff):.4g} "
-        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        *instance(environment)[2:],
     ]
     return "\n".join(lines) + "\n"
+
+
+def pin_lines(environment, narrow=0, word=MID_WORD):
+    lines = ["* MODE AND WORD", f"vnarrow narrow 0 dc {'{vdd}' if narrow else 0}"]
+    for pin, bit in zip(TRIM_PINS, word_bits(word)):
+        lines.append(f"v{pin} {pin} 0 dc {'{vdd}' if bit else 0}")
+    return lines
+
+
+def instance(environment, suffix=""):
+    """DAC source resistors, the filter and its V2I loads; every net but the pins takes the suffix."""
+    s = suffix
+    length = load_length(environment.v2i_ff)
+    return [
+        f"xsourcep{s} dacp{s} inp{s} 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15",
+        f"xsourcen{s} dacn{s} inn{s} 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15",
+        f"xdut{s} inp{s} inn{s} outp{s} outn{s} vcm{s} narrow " + " ".join(TRIM_PINS) + " vdd 0 docalf",
+        "",
+        "* V2I INPUT LOAD, NFET GATE AT VCM",
+        f"xloadp{s} 0 outp{s} 0 0 sky130_fd_pr__nfet_01v8 w=5 l={length:.4g} "
+        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        f"xloadn{s} 0 outn{s} 0 0 sky130_fd_pr__nfet_01v8 w=5 l={length:.4g} "
+        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
+    ]
 
 
 AC_DAC = ["vdacp dacp vcm dc 0 ac 0.5", "vdacn dacn vcm dc 0 ac 0.5 180"]

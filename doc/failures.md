@@ -378,3 +378,19 @@ figure.
 - **vss drop of 1.09 mV at gm4.** The first vss strap, 10 um of met4 fed from the left end, dropped 1.09 mV to the
   far cell at wide-mode current (layout script report). Fix: both rails are 20 um or more of met4 with met5 over it,
   and the footers sit under the vss strap, so the current leaves the strap straight into each footer's source track.
+
+## Model of errors and noise
+
+- **Cells biased at vcm (model 1.5% fast).** The first model took every cell's y-parameters with its inputs and
+  outputs at vcm. In the filter, n1 of each biquad sits 7 to 10 mV below vcm, and there the cell's gm is 2.6% (biquad
+  1) and 3.8% (biquad 2) below its value at vcm, which the holds of the node bench read directly. The model's edge
+  came out 1.5% above the transistors' at every measured word at tt. Fix: the bench takes every node's p and n
+  voltage from the filter's operating point and biases each cell at the voltages of its own input and output nodes.
+  The error fell to within 0.4% at every word.
+- **Straight blend between the two directions of the array.** Drawn, biquad 2's array adds more per bit with the
+  other bits off (bit 5 adds 34.0 word steps from word 0 and 31.2 from word 63 at tt), because a floating bottom
+  plate couples to its neighbours. A blend of the two directions by the word met the measured words but left steps
+  of -37% and +274% of the mean next to them (words 30 to 31 and 47 to 48), so the model's trim was not monotonic
+  where the array is. Fix: each bit's step from word 0, less a coupling a_j a_k for every pair of bits that are on,
+  fitted to the steps from word 63. It meets the words 63 - 2^k within 0.11 word steps, and the largest step of
+  biquad 2's array is 2.0 word steps at the carry into bit 5, against 2.1 on the layout's node-capacitance bench.
