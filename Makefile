@@ -48,8 +48,9 @@ extracted: layout
 
 # doc/*.png are generated here from the bench folders of a whole run (make signoff) and committed
 RUN ?= build/signoff/docalf
+LABEL ?= run $(RUN)
 plots:
-	$(PYTHON) -m docalf.plot $(RUN) --out doc
+	$(PYTHON) -m docalf.plot $(RUN) --out doc --label "$(LABEL)"
 	$(PYTHON) layout/biquad2.py --out build/gds/biquad2.gds --png doc/layout_biquad2.png
 
 # the gm/ID sweep belongs to the main job (make all); CI runs the two sign-off runs side by side
@@ -94,3 +95,24 @@ build/sim/crossings/%.log:
 	-signoff sim signoff/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) --samples 0 -j 1 \
 		--out build/sim/crossings/$* > $@.part 2>&1
 	mv $@.part $@
+
+# TRIM CALIBRATION AND ERROR BUDGET FROM THE FILTER MODEL
+# Both run outside CI. doc/calibration.md and doc/error_budget.md are generated here and committed.
+MODEL_CORNERS = tt,slow_cold,fast_hot
+CALIBRATION_TEMPS = 0,27,55,85
+# the trim bench's mismatch samples of a whole sign-off run (make signoff)
+MISMATCH_RUN ?= build/signoff/docalf/spec/trim
+MISMATCH_LABEL ?= the run in $(MISMATCH_RUN)
+
+.PHONY: calibration budget
+
+calibration:
+	signoff sim signoff/docalf.toml model --corner $(MODEL_CORNERS) --samples 0 --at temp=$(CALIBRATION_TEMPS) \
+		-j $(JOBS) --out build/sim/calibration
+	$(PYTHON) -m docalf.budget calibration build/sim/calibration --temperatures $(CALIBRATION_TEMPS) \
+		--out doc/calibration.md
+
+budget:
+	signoff sim signoff/docalf.toml model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/sim/budget
+	$(PYTHON) -m docalf.budget budget build/sim/budget --mismatch $(MISMATCH_RUN) --mismatch-label "$(MISMATCH_LABEL)" \
+		--out doc/error_budget.md

@@ -30,6 +30,7 @@ SETTINGS = {
     "wide": {"target": measure.WIDE_TARGET_HZ, "band": measure.WIDE_BAND_HZ, "stopband": 600e6},
     "narrow": {"target": measure.NARROW_TARGET_HZ, "band": measure.NARROW_BAND_HZ, "stopband": 300e6},
 }
+ARRAY_MODE = "wide"  # the mode whose nodes the bench reads at both directions of every bit
 POINTS_PER_DECADE = 200
 START_HZ = 1e6
 # The cells run apart from the filter at vcm and on the measured rail, so their conductance can exceed a
@@ -331,6 +332,48 @@ def complex_array(pairs):
     return array[:, 0] + 1j * array[:, 1]
 
 
+def read_nodes(table):
+    low_hz, reference_hz = table["frequency"]
+    nodes = {name: {} for name in NODES}
+    conductances = []
+    for word_text, values in table["words"].items():
+        word = int(word_text)
+        for name in NODES:
+            low, high = complex_array(values[name])
+            nodes[name][word] = node_figures(low, high, low_hz, reference_hz)
+        conductances.append(values["source"])
+    return nodes, conductances
+
+
+def shifted_array(array_nodes, ends):
+    """A mode measured at words 0 and 63 only: the array mode's nodes, shifted by what the mode changes.
+
+    The arrays and their switches are the same in both modes, so only the cells' share of each node
+    moves with the mode. That share is taken at words 0 and 63 and blended linearly over the word.
+    The loss moves to the mode's reference frequency as the square of frequency.
+    """
+    if {0, 63} - set(ends["rc"]):
+        raise ModelError("a mode without the whole array needs its nodes at words 0 and 63")
+    nodes = {}
+    for name in NODES:
+        reference = ends[name][0].reference_hz
+        scale = (reference / array_nodes[name][0].reference_hz) ** 2
+
+        def moved(figures):
+            return NodeFigures(figures.conductance, figures.capacitance, figures.loss * scale, reference)
+
+        shift = {word: [getattr(ends[name][word], key) - getattr(moved(array_nodes[name][word]), key)
+                        for key in ("conductance", "capacitance", "loss")] for word in (0, 63)}
+        nodes[name] = {}
+        for word, figures in array_nodes[name].items():
+            base = moved(figures)
+            blend = word / 63
+            change = [(1 - blend) * low + blend * high for low, high in zip(shift[0], shift[63])]
+            nodes[name][word] = NodeFigures(base.conductance + change[0], base.capacitance + change[1],
+                                            base.loss + change[2], reference)
+    return nodes
+
+
 def build(record, mode):
     """A Filter in one mode from the model bench's record (model.json)."""
     try:
@@ -345,16 +388,10 @@ def build(record, mode):
                 cell.noise_frequency = np.asarray(data["noise_frequency"], dtype=float)
                 cell.noise = np.asarray(data["noise"], dtype=float)
             cells[position] = unit_split(cell, entry["sizes"])
-        table = record["nodes"][mode]
-        low_hz, reference_hz = table["frequency"]
-        nodes = {name: {} for name in NODES}
-        conductances = []
-        for word_text, values in table["words"].items():
-            word = int(word_text)
-            for name in NODES:
-                low, high = complex_array(values[name])
-                nodes[name][word] = node_figures(low, high, low_hz, reference_hz)
-            conductances.append(values["source"])
+        nodes, conductances = read_nodes(record["nodes"][mode])
+        if ARRAY_MODE != mode and set(array_words()) - set(nodes["rc"]):
+            array_nodes, _ = read_nodes(record["nodes"][ARRAY_MODE])
+            nodes = shifted_array(array_nodes, nodes)
         temperature = float(record["temperature_c"]) + 273.15
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"the model record is incomplete or garbled: {error!r}") from None

@@ -157,7 +157,7 @@ def listing(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def plot_response(run, out):
+def plot_response(run, out, label=None):
     found = corners(run, "trim")
     kind = transistor_kind(bench_folder(run, "trim", found[0]))
     figure, axes = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
@@ -187,10 +187,10 @@ def plot_response(run, out):
         inset.grid(True, linewidth=0.3)
     axes[0].set_ylabel("gain against DC (dB)")
     finish(figure, out, f"Response at each mode's best trim word, {kind}, at {listing(found)}",
-           f"trim bench of run {run}")
+           f"trim bench of {label or run}")
 
 
-def plot_cutoff_word(run, out):
+def plot_cutoff_word(run, out, label=None):
     found = corners(run, "trim")
     kind = transistor_kind(bench_folder(run, "trim", found[0]))
     figure, axes = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
@@ -211,10 +211,10 @@ def plot_cutoff_word(run, out):
         axis.legend(fontsize=6, ncol=2)
     axes[0].set_ylabel("-3 dB edge (MHz)")
     finish(figure, out, f"-3 dB edge against trim word at {listing(found)}, "
-           f"{kind} as lines, model as markers", f"trim and model benches of run {run}")
+           f"{kind} as lines, model as markers", f"trim and model benches of {label or run}")
 
 
-def plot_noise(run, out):
+def plot_noise(run, out, label=None):
     folder = bench_folder(run, "noise", "tt")
     kind = transistor_kind(folder)
     choice = measure.best_word(trim_edges(folder, "wide"), TARGETS["wide"])
@@ -233,10 +233,10 @@ def plot_noise(run, out):
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, loc="upper left")
     finish(figure, out, f"Differential output noise density at tt, wide mode, word {choice.word}, "
-           f"{kind} and model", f"noise and model benches of run {run}")
+           f"{kind} and model", f"noise and model benches of {label or run}")
 
 
-def plot_im3(run, out):
+def plot_im3(run, out, label=None):
     folder = bench_folder(run, "im3", "tt")
     kind = transistor_kind(folder)
     choice = measure.best_word(trim_edges(folder, "wide"), TARGETS["wide"])
@@ -266,7 +266,7 @@ def plot_im3(run, out):
     finish(figure, out, f"Two-tone output spectrum at tt, wide mode, word {choice.word}, "
            f"IM3 {result.im3_dbc:.1f} dBc, {kind}",
            f"{tone_mvpp:.0f} mVpp differential tones, {im3.CYCLES} periods of {im3.COMMON_HZ / 1e6:g} MHz "
-           f"from the im3 bench of run {run}")
+           f"from the im3 bench of {label or run}")
 
 
 DRAWERS = {"response": plot_response, "cutoff_word": plot_cutoff_word, "noise": plot_noise, "im3": plot_im3}
@@ -277,6 +277,7 @@ def main(argv=None):
     parser.add_argument("run", type=Path, help="a sign-off run folder, the parent of spec/")
     parser.add_argument("--out", type=Path, required=True, help="folder for the PNGs")
     parser.add_argument("--only", choices=PLOTS, nargs="+", default=list(PLOTS))
+    parser.add_argument("--label", help="the run's name in the titles, in place of its folder")
     args = parser.parse_args(argv)
 
     if not (args.run / "spec").is_dir():
@@ -284,7 +285,7 @@ def main(argv=None):
         return 1
     for name in args.only:
         try:
-            DRAWERS[name](args.run, args.out / f"{name}.png")
+            DRAWERS[name](args.run, args.out / f"{name}.png", args.label)
         except (OSError, ValueError) as error:
             print(f"{name}.png not made: {error}", file=sys.stderr)
             plt.close("all")

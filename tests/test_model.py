@@ -212,3 +212,22 @@ def test_cells_that_outgrow_their_node_are_refused():
     filter_.cells["gm3_two"].y22 = filter_.cells["gm3_two"].y22 + 1e-3  # 1 mS of drains on an undamped node
     with pytest.raises(model.ModelError):
         filter_.output_noise(32, np.array([1e6]))
+
+
+def test_narrow_mode_takes_the_wide_array_shifted_by_its_ends():
+    wide = with_arrays(ideal_filter(), {bit: 1 << bit for bit in range(6)})
+    record = record_of(wide)
+    narrow = copy.deepcopy(record["nodes"]["wide"])
+    narrow["words"] = {word: {name: [[re, im + 1e-6] for re, im in values] if name != "source" else values
+                              for name, values in entry.items()}
+                       for word, entry in narrow["words"].items() if word in ("0", "63")}
+    record["nodes"]["narrow"] = narrow
+    for cell in record["cells"].values():
+        cell["modes"]["narrow"] = cell["modes"]["wide"]
+    built = model.build(record, "narrow")
+    added = 1e-6 / (2 * np.pi * 264e6)  # the extra susceptance at the reference frequency, as capacitance
+    for word in (0, 21, 63):
+        assert built.node("b2", word).capacitance == pytest.approx(wide.node("b2", word).capacitance + added)
+    del record["nodes"]["narrow"]["words"]["63"]
+    with pytest.raises(model.ModelError):
+        model.build(record, "narrow")

@@ -197,19 +197,23 @@ def drive_lines(injected):
     return lines
 
 
+def words_of(mode):
+    """Both directions of every bit in the array mode; words 0 and 63 in the other, whose array is the same."""
+    return model.array_words() if mode == model.ARRAY_MODE else [0, 63]
+
+
 def node_figures(environment):
-    """Each node's admittance at both directions of every bit, in both modes.
+    """Each node's admittance at both directions of every bit, and at words 0 and 63 in the other mode.
 
     The whole filter runs once for each node, with 0.5 A into its p side and out of its
     n side and every other node held, so the admittance per side is 1 / (vp - vn).
     The RC node also reads the pole's conductance from the current in the DAC's sources.
     """
-    words = model.array_words()
     dac = ["vdacp dacp vcm dc 0", "vdacn dacn vcm dc 0"]
     control = []
     for mode in MODES:
         reference = model.SETTINGS[mode]["band"]
-        for word in words:
+        for word in words_of(mode):
             label = f"{mode}_{word}"
             control.append(f"alter vnarrow dc = {environment.vdd if mode == 'narrow' else 0}")
             for pin, bit in zip(bench.TRIM_PINS, bench.word_bits(word)):
@@ -238,7 +242,7 @@ def node_figures(environment):
     table = {}
     for mode in MODES:
         entry = {"frequency": [LOW_HZ, model.SETTINGS[mode]["band"]], "words": {}}
-        for word in words:
+        for word in words_of(mode):
             label = f"{mode}_{word}"
             if label not in points:
                 raise bench.SimulationError(f"no operating point printed for {label}")
