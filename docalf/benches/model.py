@@ -234,8 +234,11 @@ def node_figures(environment):
             control.append("destroy all")
     saves = [f"v({net.format(s='')})" for nets in NODE_NETS.values() for net in nets]
     saves += ["i(vdacp)", "i(vdacn)", "v(xdut.vddf)", "v(vcm)"]
+    # KLU gives the same admittances to eight digits here and runs the 80 operating points 40% faster.
+    # The decks with .noise keep the default solver.
     deck = "* Docalf integrating nodes for the model\n" + bench.circuit(environment, dac) + \
-        "\n".join(hold_lines()) + "\n.save " + " ".join(saves) + "\n" + bench.control(control) + ".end\n"
+        "\n".join(hold_lines()) + "\n.save " + " ".join(saves) + "\n.options klu\n" + bench.control(control) + \
+        ".end\n"
     output = bench.run(environment, "nodes", deck)
 
     points = bench.operating_points(output)
