@@ -222,10 +222,10 @@ def plot_noise(run, out, label=None):
     predicted, _ = load_model(run, "tt", "wide").output_noise(choice.word, frequency)
     low, high = frequency[0], frequency[-1]
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    for values, style, label in ((density, "-", "transistors"), (predicted, "--", "model")):
+    for values, style, source in ((density, "-", "transistors"), (predicted, "--", "model")):
         total = measure.integrated_noise(frequency, values, low, high)
         axis.plot(frequency / 1e6, values * 1e9, style, linewidth=1,
-                  label=f"{label}, {total:.0f} uV rms from {low / 1e6:g} to {high / 1e6:g} MHz")
+                  label=f"{source}, {total:.0f} uV rms from {low / 1e6:g} to {high / 1e6:g} MHz")
     axis.set_xlim(0, high / 1e6)
     axis.set_ylim(bottom=0)
     axis.set_xlabel("frequency (MHz)")
