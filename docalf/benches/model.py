@@ -9,7 +9,7 @@ from docalf.benches import bench, search
 
 MODES = ("wide", "narrow")
 LOW_HZ = 1e6
-CELL_SWEEP = "dec 20 1e6 1e9"
+CELL_SWEEP = "dec 10 1e6 1e9"
 CELL_FILES = {"one": "biquad1.sp", "two": "biquad2.sp"}
 RAIL_OF_BIQUAD = {"one": "vddf1", "two": "vddf2"}
 NOISE_POINTS = 133  # 2 MHz apart
