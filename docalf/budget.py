@@ -2,13 +2,12 @@ import argparse
 import dataclasses
 import itertools
 import json
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from docalf import measure, model, poles
+from docalf import measure, mismatch, model, poles
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 MODES = ("wide", "narrow")
@@ -68,21 +67,18 @@ class Run:
 
 def read_printed(log, names):
     """Figures printed as 'name = number' in a command bench's log; every name must be there once."""
-    if not log.exists():
-        raise BudgetError(f"{log} is missing")
-    text = log.read_text()
-    found = {}
+    try:
+        found = mismatch.read_run(log, names)
+    except mismatch.SampleError as error:
+        raise BudgetError(str(error)) from None
+    printed = {}
     for name in names:
-        values = re.findall(rf"^{name} = (.*)$", text, re.MULTILINE)
-        if len(values) != 1:
-            raise BudgetError(f"{log}: {name} is printed {len(values)} times")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise BudgetError(f"{log}: {name} is not a number ({values[0].strip()!r})") from None
-        if not np.isfinite(found[name]):
+        if len(found[name]) != 1:
+            raise BudgetError(f"{log}: {name} is printed {len(found[name])} times")
+        if not np.isfinite(found[name][0]):
             raise BudgetError(f"{log}: {name} is not finite")
-    return found
+        printed[name] = found[name][0]
+    return printed
 
 
 def read_run(folder):
@@ -607,7 +603,7 @@ def budget_document(root, runs, samples, mismatch_folder):
         "The filter model rebuilds the filter from the block figures that the model bench measures at one corner "
         "and temperature: each Nauta cell's differential y-parameters and output noise at its own rail and node "
         "voltages, and each integrating node's admittance with its neighbours held, at every trim bit in both "
-        "directions. The model's figures use the same measurements as the trim bench (cutoff, ripple to the band "
+        "directions in wide mode and at words 0 and 63 in narrow mode, whose arrays are the same. The model's figures use the same measurements as the trim bench (cutoff, ripple to the band "
         "edge, best word at or above the target), and its cutoff and noise are checked against the whole "
         "filter on the same word in the same run.",
         "",

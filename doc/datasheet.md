@@ -82,9 +82,10 @@ Figures in bold miss the specification and are listed as open items in `signoff/
 
 The model of errors and noise (`docalf/model.py`) builds the filter from block figures that the model bench
 simulates at the same corner: vddf and vcm, every cell's y-parameters and output current noise at its own node
-voltages in both modes, every integrating node's admittance with its neighbours held at both directions of every
-bit of the array, and the RC pole's conductance. It sweeps all 64 words in both modes, picks the word by the same
-rule as the trim search, and the bench then runs the transistors on that word. The same CI run gives:
+voltages in both modes, every integrating node's admittance with its neighbours held (at both directions of every
+bit in wide mode, and at words 0 and 63 in narrow mode, whose arrays are the same), and the RC pole's conductance.
+It sweeps all 64 words in both modes, picks the word by the same rule as the trim search, and the bench then runs
+the transistors on that word. The same CI run gives:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Error budget
 
-The filter model rebuilds the filter from the block figures that the model bench measures at one corner and temperature: each Nauta cell's differential y-parameters and output noise at its own rail and node voltages, and each integrating node's admittance with its neighbours held, at every trim bit in both directions. The model's figures use the same measurements as the trim bench (cutoff, ripple to the band edge, best word at or above the target), and its cutoff and noise are checked against the whole filter on the same word in the same run.
+The filter model rebuilds the filter from the block figures that the model bench measures at one corner and temperature: each Nauta cell's differential y-parameters and output noise at its own rail and node voltages, and each integrating node's admittance with its neighbours held, at every trim bit in both directions in wide mode and at words 0 and 63 in narrow mode, whose arrays are the same. The model's figures use the same measurements as the trim bench (cutoff, ripple to the band edge, best word at or above the target), and its cutoff and noise are checked against the whole filter on the same word in the same run.
 
 Each term is read from a fit of the model's own section responses at the chosen word (the RC node over the DAC, biquad 1's output over the RC node, and the filter's output over biquad 1's output). A term is moved in the model by the element that sets it. Q moves with conductance at the biquad's first node, the passive pole with the same conductance added at the RC node and at its source, biquad 2's w0 with both its nodes' capacitance, and the cutoff with every node's capacitance, which stands for a trim without steps. The gm loop's error scales the forward gm of every cell and gm2's share of the damping, with the drains and the reverse terms held. Every moved term is solved to its value by refitting.
 
