@@ -247,3 +247,106 @@ the draws. With the pole placement above, which changes biquad 1's gm2 and loads
 bench reads -13.0 to 9.9 mV (wide) and -25.1 to 25.2 mV (narrow) on the gm loop without its rail amplifier. The rail
 amplifier adds devices ahead of the filter, and with it the same bench reads -9.3 to 13.6 mV and -21.5 to 25.7 mV
 (sigma 3.81 and 7.87 mV, `signoff sim signoff/docalf.toml offset --corner tt --samples 30`, schematic).
+
+## Q of biquad 2 under mismatch
+
+Q2 is set by the small net conductance of n1 and n2, which is the damping less the difference between each cell's diode
+and cross-coupled inverters (the control inverters), plus the drains. A threshold shift in one control device moves that
+difference by a share of a unit's gm, which is large against the net. We split the spread by device group with a light
+bench that runs the whole filter as the trim bench builds it, at word 21 in both modes (the tt words), and fits
+biquad 2's section with the trim bench's own fit. On three samples of the configuration's draw (`signoff sim
+signoff/docalf.toml trim --corner tt --samples 3 -j 3`) it gives the trim bench's Q2 exactly where the best word is 21,
+and within 0.3% where it is 20 or 22.
+
+A group is kept alone by setting `mult=1e8` on every other device, in design copies of the extracted biquad 2, of the
+other blocks' schematics and of the bench's DAC resistors and V2I loads. In the kit `mult` enters only the mismatch
+terms of the MOSFETs, res_high_po and the MIM capacitor, so the circuit and the order of the draws are unchanged. n+
+diffusion draws no mismatch. With every device set this way, Q2 moved by 0.003%. The extracted devices are mapped to
+groups by their drawn nets. A device whose source or drain is a cell's inner rail (`xn1_xgm1_vssa` and the like) belongs
+to that cell, every device on `xn1_xgm2_*` belongs to gm2, and in gm1, gm3 and gm4 a device is a control inverter when
+its gate is on the cell's own output pair and a main inverter when its gate is on the cell's input pair. Headers,
+footers and dummies (drain, gate and source on one net) go with the switches.
+
+| Devices that draw | Devices | Wide, default | Narrow, default | Wide, seed 7 | Narrow, seed 7 |
+|---|---|---|---|---|---|
+| All | | 3.36 | 4.68 | 4.61 | 6.13 |
+| Control inverters of gm1, gm3, gm4 | 48 | 3.31 | 4.53 | 4.55 | 6.31 |
+| Main inverters of gm1, gm3, gm4 | 24 | 0.29 | 0.38 | 0.38 | 0.42 |
+| gm2, every device | 36 | 0.45 | 0.69 | 0.35 | 0.50 |
+| Switches, damping resistors, arrays, mode bits, V2I replica, headers, footers, dummies | 116 | 0.06 | 0.01 | 0.05 | 0.01 |
+| Everything outside biquad 2 | | 1.03 | 0.88 | 1.14 | 1.00 |
+| Root sum of the five groups | | 3.51 | 4.68 | 4.72 | 6.42 |
+
+Figures are sigma of Q2 in % of its mean, on 30 samples at tt with biquad 2 extracted (C only, fingers merged) from the
+layout of commit 77597cd, each from `signoff sim CONFIG q2 --corner tt --samples 30 -j 3`, on the configuration's draw
+and with `--seed 7`, where CONFIG is a design copy of `signoff/docalf.toml` that adds the bench and points biquad 2 at
+the group's copy of the extraction. Q2 at the tt words is 4.881 (wide) and 4.811 (narrow) without mismatch, and its mean
+over the samples is 4.915 and 4.897 on the default draw and 4.893 and 4.782 on seed 7. The root sum of the groups is
+within 5% of the whole.
+
+The control inverters carry 89 to 97% of the summed variance in both modes and both draws. The part outside biquad 2,
+about 1%, most likely comes through vddf (3.3 mV of spread), which moves gm against the resistive damping. The two draws
+differ by 1.4 times in the control term, which is within what 30 samples allow (an F ratio of 1.9 against 2.1 at 5%), so
+the bound below uses the 60 samples pooled (control 3.95% wide and 5.56% narrow, the rest 1.20% and 1.19%). Each MIM bit
+draws one unit's mismatch for its whole area, since `mf` does not enter the kit's term, and this overstated figure is
+still too small to see.
+
+### Bound
+
+The control term scales as the inverse square root of the control inverters' gate area at the same gm, and of biquad 2's
+scale factor k (every cell and capacitor of biquad 2 times k at the same Q and w0). With `mult=2.35` on the control
+devices alone, which is the long unit's gate area, the default draw gave 2.15% (wide) and 2.95% (narrow) against 2.16%
+and 2.95% from the law. So
+
+sigma(Q2)/Q2 = sqrt(C^2/(k·a) + M^2/k + E^2)
+
+where a is the control inverters' area against the short unit, C the control term, M the main inverters, gm2 and
+switches together, and E the part outside biquad 2. Pooled, C is 3.95% and 5.56%, M is 0.53% and 0.73%, and E is 1.08%
+and 0.94% (wide and narrow). Meeting 2% (wide) and 2.8% (narrow) at one sigma then needs:
+
+| Route | Wide needs | Narrow needs | Power at tt (mW) | Control gates added per side |
+|---|---|---|---|---|
+| Area alone (k = 1) | a = 6.1 | a = 4.8 | 14.2 | 2.0 pF on n1, 1.0 pF on n2 (a = 6.1) |
+| Scale alone (a = 1) | k = 5.6 | k = 4.5 | 37.5 | none |
+| Scale to the 19 mW budget, then area | k = 1.95, a = 3.0 | k = 1.95, a = 2.4 | 19.0 | 1.5 pF on n1, 0.74 pF on n2 |
+
+On either draw alone the area needed lies between 4.1 (default) and 8.5 (seed 7) in wide mode. The long unit alone
+(a = 2.35) leaves 2.4% (wide) on the default draw. Power is 14.18 mW from the power bench and grows by 5.08 mW for each
+unit of k, since biquad 2's cells draw 2.82 mA in wide mode from the 1.8 V supply (operating point at tt, the current in
+the vddf2 spine, from ngspice on the bench's deck with mismatch off). The gate capacitance is 4.7 fF per um2 of control
+gate area, about 13 fF per short unit, from the same operating point. The control inverters already put 394 fF on each
+side of n1 (gm1 and gm4) and 194 fF on n2 (gm3), against about 3.9 pF per side at the tt word (93 word steps of 42 fF).
+n1 holds only 59 fF of fixed MIM that could be given back, so the added gates must come out of the trim range. At
+a = 6.1 the array's fixed part grows from 72 to about 120 word steps and C(63)/C(32) falls from 1.30 to 1.20. At
+k = 1.95 and a = 3.0 it grows to about 90 steps, with C(63)/C(32) of 1.25. The part outside biquad 2 (about 1.1%) does
+not scale with either, and takes 29% of the wide-mode allowance.
+
+### Node conductance at slow_cold
+
+The node conductance rows are judged without mismatch. On 10 fixed-seed samples at slow_cold, n1 never falls below
+445 uS, but n2 of both biquads goes negative in most samples. The least figure of each sample, in uS:
+
+| Sample | Whole filter (`node_conductance`) | Node | Biquad 2 drawn (`biquad2.toml`) | Node |
+|---|---|---|---|---|
+| Nominal | 8.9 | biquad 1 n2, narrow | 8.0 | n2, narrow |
+| 1 | -29.3 | biquad 1 n2, wide | -24.6 | n2, narrow |
+| 2 | -25.1 | biquad 1 n2, wide | -31.3 | n2, wide |
+| 3 | 6.5 | biquad 2 n2, narrow | 0.4 | n2, wide |
+| 4 | -20.0 | biquad 1 n2, wide | 27.3 | n2, narrow |
+| 5 | 0.8 | biquad 2 n2, wide | 3.4 | n2, narrow |
+| 6 | -13.5 | biquad 2 n2, wide | -0.1 | n2, narrow |
+| 7 | -12.7 | biquad 2 n2, narrow | -13.1 | n2, narrow |
+| 8 | -37.1 | biquad 1 n2, wide | -15.8 | n2, narrow |
+| 9 | -31.8 | biquad 2 n2, wide | -30.4 | n2, wide |
+| 10 | 3.8 | biquad 2 n2, wide | -22.2 | n2, wide |
+
+Seven of 10 samples of the whole-filter bench and 6 of 10 of biquad 2's own bench have a negative node, down to -37 uS.
+Each n2 is nominally within 18 uS of zero, and its sigma at slow_cold is 14 to 33 uS, so the sign of n2 alone is not
+held under mismatch. Q stays positive because the damping of each biquad is the sum over n1 and n2, and n1 holds about
+1 mS (wide) and 0.5 mS (narrow). The runs were `signoff sim signoff/docalf.toml node_conductance --corner slow_cold
+--samples 10 -j 3` and `signoff sim signoff/biquad2.toml node_conductance --corner slow_cold --samples 10 -j 3`,
+biquad 2 extracted in both and the other blocks from their schematics. signoff accepted samples at that corner.
+
+Not run: the long unit drawn into the control inverters (a design copy of the extraction with the long unit's sizes is
+refused, because it no longer matches biquad 2's schematic), any corner but tt for the group split, and the node
+conductance samples at fast_hot.
