@@ -19,10 +19,12 @@ NAUTA = {
 }
 HEADER_PER_UNIT = 50.0
 FOOTER_PER_UNIT = 24.0
-BANKS = {                   # unit and fixed MIM areas in um2, switch width per unit in um, narrow-mode bit
-    "c1": {"unit": 21.0, "fixed": 14.75, "sw": 7.03, "narrow_side": 11.64, "narrow_switch": 46.5, "narrow_pull": 23.3},
-    "c2": {"unit": 21.0, "fixed": 148.0, "sw": 7.03, "narrow_side": 10.28, "narrow_switch": 36.5, "narrow_pull": 18.2},
+BANKS = {                   # unit and fixed MIM areas in um2, switch width per unit in um, narrow-mode gate W in um
+    "c1": {"unit": 21.0, "fixed": 14.75, "sw": 7.03, "narrow_width": 19.7},
+    "c2": {"unit": 21.0, "fixed": 148.0, "sw": 7.03, "narrow_width": 15.3},
 }
+NARROW_LENGTH = 2.0         # narrow-mode gate L in um
+NARROW_FINGERS = 4
 DAMPING = {"width": 0.69, "length": 16.1, "switch": 10.0}    # res_high_po pair, switched on in wide mode
 DRIFT = {"width": 1.0, "length": 17.5, "switch": 40.0}       # res_generic_nd pairs, the second switched
 V2I = {"width": 5.0, "length": 7.4}                          # replica of the V2I gate on n1
@@ -421,30 +423,30 @@ TAB = 0.8                  # bottom-plate tab for the via2
 PLATE_SPACE = 1.2          # between bottom plates, and from them to other met3
 GRID_SIZE = 8
 SWITCH_FINGER = 10.0       # widest switch finger
-BANK_BUS_SPACE = 1.2       # bottom-plate buses, apart against their coupling
+BANK_BUS = 0.5             # bottom-plate buses, narrow and 1.7 um apart against their coupling
+BANK_BUS_SPACE = 1.7
+LSB_BUS_SPACE = 2.5         # added on each side of the LSB buses' pair
 
 
 def centroid_map(bits):
     """Bit of every grid slot, (column, row) -> bit or None for the dummy.
 
-    Slots pair up through the centre, and pair q of 1..31 goes to the bit set by its trailing zeros, so
-    every bit but the LSB has its centroid at the centre. The LSB and the dummy share the centre pair.
+    Bits 5 and 4 fill whole rows, symmetric about the centre. The two middle rows hold the rest and are
+    each other's mirror image through the centre, so every bit but the LSB has its centroid there. The
+    LSB sits next to the buses, so that its track is one unit long, and the dummy takes its mirror slot.
     """
-    half = [(column, row) for row in range(GRID_SIZE // 2) for column in range(GRID_SIZE)]
-    centre = (GRID_SIZE // 2 - 1, GRID_SIZE // 2 - 1)
-    half.remove(centre)
-    order = [centre] + half[::3] + half[1::3] + half[2::3]
+    if len(bits) != 6 or GRID_SIZE != 8:
+        raise ValueError("the grid is laid out for six bits on 8 x 8")
+    rows = {0: 5, 1: 5, 2: 4, 5: 4, 6: 5, 7: 5}
+    middle = [3, 3, 3, 3, 2, 2, 1, 0]
     slots = {}
-    for pair, (column, row) in enumerate(order):
-        mirror = (GRID_SIZE - 1 - column, GRID_SIZE - 1 - row)
-        if pair == 0:
-            slots[(column, row)] = 0
-            slots[mirror] = None
-            continue
-        zeros = (pair & -pair).bit_length() - 1
-        bit = len(bits) - 1 - zeros
-        slots[(column, row)] = bit
-        slots[mirror] = bit
+    for row in range(GRID_SIZE):
+        for column in range(GRID_SIZE):
+            slots[(column, row)] = rows[row] if row in rows else None
+    for column, bit in enumerate(middle):
+        slots[(column, 3)] = bit
+        slots[(GRID_SIZE - 1 - column, 4)] = bit
+    slots[(0, 4)] = None
     return slots
 
 
@@ -468,53 +470,58 @@ def split_fingers(width):
 
 
 def draw_capbank(lib, name, bank):
-    """bank: as in BANKS, with row_height, the height of the row of extra MIMs under the grid."""
+    """bank: as in BANKS, with row_height, the height of the row of extra devices under the grid."""
     cell = lib.new_cell(name)
     canvas = Canvas(cell)
     bits = [32, 16, 8, 4, 2, 1]
     side = snap(math.sqrt(bank["unit"]) - 0.15)
     pitch_x = side + 2 * MARGIN + TAB + PLATE_SPACE
     pitch_y = side + 2 * MARGIN + PLATE_SPACE
-    track_pitch = 0.86                 # the widest that keeps every via2 on its tab
 
-    # centre column buses
-    p_nets = [f"mp{index}" for index in range(5, -1, -1)] + ["mbp"]
-    n_nets = ["mbn"] + [f"mn{index}" for index in range(6)]
-    column = p_nets + ["vss"] + n_nets
-    column_width = len(column) * (BUS + BANK_BUS_SPACE) + BANK_BUS_SPACE
+    # centre column buses, each only as long as its own connections
+    p_nets = [f"mp{index}" for index in range(5, -1, -1)]
+    n_nets = [f"mn{index}" for index in range(6)]
+    column = p_nets + ["vss", "en"] + n_nets
+    wide_gaps = {"mp0", "mn1"}         # the LSB's bus kept further from bit 1's, since the LSB feels it most
+    column_width = len(column) * (BANK_BUS + BANK_BUS_SPACE) + BANK_BUS_SPACE + 2 * LSB_BUS_SPACE
     buses = {}
     x = -column_width / 2 + BANK_BUS_SPACE
     for net in column:
-        buses[net] = (x, x + BUS)
-        x += BUS + BANK_BUS_SPACE
+        x += LSB_BUS_SPACE if net in wide_gaps else 0.0
+        buses[net] = (x, x + BANK_BUS)
+        x += BANK_BUS + BANK_BUS_SPACE
+    reach = {net: [] for net in column}
     array_width = GRID_SIZE * pitch_x - PLATE_SPACE
     p_right = -column_width / 2 - PLATE_SPACE
     p_left = p_right - array_width
     n_left = -p_right
     n_right = -p_left
 
+    # A floating bit's bottom plate couples to whatever lies beside it, so a row carries the tracks of its
+    # own units only, and each bus stops at its topmost track.
     slots = centroid_map(bits)
     grid_top = 0.0
     counts = {"p": 0, "n": 0}          # MIM contacts under each side's plane
     for row in range(GRID_SIZE):
         plate_bottom = grid_top - (row + 1) * pitch_y + PLATE_SPACE
         y = plate_bottom + MARGIN
+        present = sorted({slots[(column, row)] for column in range(GRID_SIZE)} - {None}, reverse=True)
+        # tracks spread over the plate's height, so that every via2 still lands on its tab
+        pitch = (side + 2 * MARGIN - 0.6) / max(1, len(present) - 1)
+        track_y = {bit: plate_bottom + 0.1 + index * pitch for index, bit in enumerate(present)}
         for side_name, tab_side in (("p", "left"), ("n", "right")):
-            # each bit's track stops at its outermost unit in the row, since a floating bit's bottom plate
-            # couples to its neighbours' and makes the word's steps unequal
-            for index in range(len(bits)):
-                columns = [column for column in range(GRID_SIZE) if slots[(column, row)] == 5 - index]
-                if not columns:
-                    continue
-                net = f"m{side_name}{5 - index}"
-                ty = plate_bottom + 0.1 + index * track_pitch
+            for bit in present:
+                columns = [column for column in range(GRID_SIZE) if slots[(column, row)] == bit]
+                net = f"m{side_name}{bit}"
+                ty = track_y[bit]
                 bx0, bx1 = buses[net]
-                reach = min(columns) * pitch_x - MARGIN
+                far = min(columns) * pitch_x - MARGIN
                 if side_name == "p":
-                    canvas.rect("met2", p_left + reach, ty, bx1, ty + 0.4)
+                    canvas.rect("met2", p_left + far, ty, bx1, ty + 0.4)
                 else:
-                    canvas.rect("met2", bx0, ty, n_right - reach, ty + 0.4)
+                    canvas.rect("met2", bx0, ty, n_right - far, ty + 0.4)
                 canvas.stack("met2", "met3", bx0, ty, bx1, ty + 0.4)
+                reach[net].append(ty + 0.4)
             for column_index in range(GRID_SIZE):
                 if side_name == "p":
                     x = p_left + TAB + MARGIN + column_index * pitch_x
@@ -528,33 +535,47 @@ def draw_capbank(lib, name, bank):
                     # dummy: bottom plate tied to the top plate's met4 plane
                     canvas.stack("met3", "met4", tab[0], tab[1] + 0.5, tab[2], tab[3] - 0.5)
                     continue
-                ty = plate_bottom + 0.1 + (5 - bit) * track_pitch
+                ty = track_y[bit]
                 canvas.rect("via2", centre_x - 0.1, ty + 0.1, centre_x + 0.1, ty + 0.3)
     grid_bottom = grid_top - GRID_SIZE * pitch_y + PLATE_SPACE
 
-    # extra MIMs: narrow-mode bit on each side, and the fixed MIM from p to n below the p grid
-    narrow_side = snap(bank["narrow_side"])
-    fixed_side = snap(math.sqrt(bank["fixed"]) - 0.15)
+    # extra row: narrow-mode gate on each side, and the fixed MIM from p to n below the p grid
     extra_top = grid_bottom - PLATE_SPACE
     extra_bottom = extra_top - bank["row_height"]
-    narrow_y = extra_top - MARGIN - narrow_side
+    narrow = narrow_shape(bank["narrow_width"])
     for side_name in ("p", "n"):
         if side_name == "p":
-            x = p_right - TAB - MARGIN - narrow_side
-            vias, tab = draw_mim(canvas, x, narrow_y, narrow_side, "right")
+            x0 = p_right - TAB - MARGIN - narrow["span"]
         else:
-            x = n_left + TAB + MARGIN
-            vias, tab = draw_mim(canvas, x, narrow_y, narrow_side, "left")
-        counts[side_name] += vias
-        canvas.rect("met4", x, narrow_y, x + narrow_side, extra_top)
-        bx0, bx1 = buses["mb" + side_name]
-        ty = narrow_y + narrow_side / 2 - 0.2
-        canvas.rect("met2", min(tab[0], bx0), ty, max(tab[2], bx1), ty + 0.4)
-        canvas.cuts("via2", tab[0] + 0.2, ty + 0.1, tab[2] - 0.2, ty + 0.3, 0.2, 0.2)
-        canvas.stack("met2", "met3", bx0, ty, bx1, ty + 0.4)
+            x0 = n_left + TAB + MARGIN
+        y0 = extra_bottom + 2.0
+        strip = draw_strip(canvas, x0, y0, "n", narrow["finger"], NARROW_LENGTH,
+                           ["en"] * (NARROW_FINGERS + 1), "node", ["en"], TRACK)
+        # gate up to the plane in a met1 tongue, clear of the diffusion's stubs
+        gy0, gy1 = strip["gate"]
+        canvas.rect("met1", strip["x0"], gy0, strip["x1"], gy1 + 2.0)
+        canvas.stack("met1", "met4", strip["x0"], gy1 + 0.2, strip["x1"], gy1 + 2.0)
+        canvas.rect("met4", strip["x0"], gy1 + 0.2, strip["x1"], extra_top)
+        # en from the track to its bus
+        ty0, ty1 = strip["tracks"]["en"]
+        bx0, bx1 = buses["en"]
+        canvas.rect("met2", min(strip["x0"], bx0), ty0, max(strip["x1"], bx1), ty1)
+        canvas.stack("met2", "met3", bx0, ty0, bx1, ty1)
+        reach["en"].append(ty1)
+        # substrate tap beside the gate, to vss
+        tap_x = strip["x0"] - 1.5 if side_name == "p" else strip["x1"] + 0.8
+        tap_low = strip["bottom"]
+        draw_tap(canvas, "p", tap_x, tap_low, tap_x + 0.71, y0 + narrow["finger"])
+        canvas.rect("met2", min(tap_x, buses["vss"][0]), tap_low - 1.2, max(tap_x + 0.71, buses["vss"][1]),
+                    tap_low - 0.4)
+        canvas.stack("met1", "met2", tap_x, tap_low - 1.2, tap_x + 0.71, tap_low + 0.71)
+        canvas.stack("met2", "met3", buses["vss"][0], tap_low - 1.2, buses["vss"][1], tap_low - 0.4)
+        reach["vss"].append(tap_low - 0.4)
+        if side_name == "p":
+            narrow_p_x = strip["x0"] - 1.5
 
-    # fixed MIM just left of the p side's narrow bit, so the met4 from its bottom plate to the n plane is short
-    narrow_p_x = p_right - TAB - MARGIN - narrow_side
+    # fixed MIM left of the p side's narrow-mode gate, so the met4 from its bottom plate to the n plane is short
+    fixed_side = snap(math.sqrt(bank["fixed"]) - 0.15)
     fixed_x = narrow_p_x - MARGIN - PLATE_SPACE - 1.9 - fixed_side
     fixed_y = extra_top - MARGIN - fixed_side
     canvas.rect("capm", fixed_x, fixed_y, fixed_x + fixed_side, fixed_y + fixed_side)
@@ -567,7 +588,7 @@ def draw_capbank(lib, name, bank):
     canvas.stack("met3", "met4", tab_left, fixed_y - MARGIN, tab_right, extra_top - 0.5)
     tongue = (extra_bottom, extra_bottom + 1.5)
     canvas.rect("met4", tab_left, tongue[0], tab_right, extra_top - 0.5)
-    rise = n_left + TAB + MARGIN + narrow_side + 1.0
+    rise = n_left + TAB + MARGIN + narrow["span"] + 1.0 + 0.71 + 1.0
     canvas.rect("met4", tab_left, tongue[0], rise + 2.0, tongue[1])
     canvas.rect("met4", rise, tongue[0], rise + 2.0, extra_top)
 
@@ -576,20 +597,18 @@ def draw_capbank(lib, name, bank):
     for box in plane.values():
         canvas.rect("met4", *box)
 
-    # switch rows, one a bit and one for the narrow-mode bit
+    # switch rows, LSB nearest the grid so that the short buses stay short
     left, right = p_left - MARGIN, n_right + MARGIN
-    rows = []
-    for index, count in enumerate(bits):
-        bit = 5 - index
-        rows.append((f"trim{bit}", f"mp{bit}", f"mn{bit}", count * bank["sw"], count * bank["sw"] / 2))
-    rows.append(("en_b", "mbp", "mbn", bank["narrow_switch"], bank["narrow_pull"]))
     y = extra_bottom - 0.6
     gates = {}
-    for gate, p_net, n_net, series, pull in rows:
+    for bit in range(6):
+        gate, p_net, n_net = f"trim{bit}", f"mp{bit}", f"mn{bit}"
+        series = bits[5 - bit] * bank["sw"]
         y -= 0.71
         draw_tap(canvas, "p", left, y, right, y + 0.71)
         canvas.stack("met1", "met3", buses["vss"][0], y, buses["vss"][1], y + 0.71)
-        specs = [(pull, ["vss", p_net]), (series, [p_net, n_net]), (pull, [n_net, "vss"])]
+        reach["vss"].append(y + 0.71)
+        specs = [(series / 2, ["vss", p_net]), (series, [p_net, n_net]), (series / 2, [n_net, "vss"])]
         shapes = []
         for width, pair in specs:
             fingers, finger_width = split_fingers(width)
@@ -611,6 +630,7 @@ def draw_capbank(lib, name, bank):
         for net, (ty0, ty1) in strip["tracks"].items():
             canvas.rect("met2", track_left, ty0, track_right, ty1)
             canvas.stack("met2", "met3", buses[net][0], ty0, buses[net][1], ty1)
+            reach[net].append(ty0)
         gy0, gy1 = strip["gate"]
         canvas.rect("met1", left, gy0, right, gy1)
         gates[gate] = (gy0, gy1)
@@ -618,10 +638,25 @@ def draw_capbank(lib, name, bank):
     y -= 0.71
     draw_tap(canvas, "p", left, y, right, y + 0.71)
     canvas.stack("met1", "met3", buses["vss"][0], y, buses["vss"][1], y + 0.71)
-    for bx0, bx1 in buses.values():
-        canvas.rect("met3", bx0, y, bx1, grid_top)
+    reach["vss"].append(y)
+
+    # en line under the last tap, through the bank to its bus
+    gy1 = y - 0.6
+    gy0 = gy1 - 0.5
+    canvas.rect("met1", left, gy0, right, gy1)
+    canvas.stack("met1", "met3", buses["en"][0], gy0 - 0.1, buses["en"][1], gy1 + 0.1)
+    reach["en"].append(gy0 - 0.1)
+    gates["en"] = (gy0, gy1)
+    y = gy0 - 0.4
+    for net, (bx0, bx1) in buses.items():
+        canvas.rect("met3", bx0, min(reach[net]), bx1, max(reach[net]))
     return {"cell": cell, "buses": buses, "plane": plane, "left": left, "right": right, "bottom": y - 0.3,
             "gates": gates, "counts": counts}
+
+
+def narrow_shape(width):
+    finger = snap(width / NARROW_FINGERS)
+    return {"finger": finger, "span": strip_width(NARROW_FINGERS, NARROW_LENGTH)}
 
 
 # RESISTOR
@@ -698,7 +733,7 @@ DROP_WIDTH = 24.0
 LANDING = 2.8               # met4 above the plane for two rows of via4
 PAD = 3.4
 EN_RISER = (18.6, 19.6)
-ENB_RISER = (20.6, 21.6)
+BANK_EN_RISER = (20.6, 21.6)
 DROP_SENSE = {"n1p": ("gm3", "inp", "c1", "p"), "n1n": ("gm3", "inn", "c1", "n"),
               "outp": ("gm4", "inp", "c2", "p"), "outn": ("gm4", "inn", "c2", "n")}
 
@@ -808,7 +843,8 @@ def build():
     report = {}
 
     # capacitor banks side by side, planes' top at y = 0
-    sides = [max(math.sqrt(bank["fixed"]) - 0.15, bank["narrow_side"]) for bank in BANKS.values()]
+    sides = [max(math.sqrt(bank["fixed"]) - 0.15, narrow_shape(bank["narrow_width"])["finger"] + 5.0)
+             for bank in BANKS.values()]
     row_height = snap(max(sides) + 2.6)
     banks = {}
     shapes = {name: draw_nauta(lib, "nauta_" + name, nauta_size(name)) for name in ("gm", "gm2")}
@@ -956,7 +992,7 @@ def build():
     straps["vddf"] = (header_bottom, cell_top)
     if y > header_bottom:
         raise ValueError("straps do not fit below the headers")
-    reach = {"en": (EN_RISER[0], right_edge), "en_b": (ENB_RISER[0], right_edge), "vss": (0, right_edge),
+    reach = {"en": (EN_RISER[0], right_edge), "en_b": (BANK_EN_RISER[0], right_edge), "vss": (0, right_edge),
              "vddf": (0, right_edge)}
     for net in ("inp", "inn", "dampp", "dampn"):
         boxes = [box for name in cells for box in bus_boxes(name, net)]
@@ -1032,7 +1068,7 @@ def build():
                                              0.8)
         drops[net] = drop
 
-    # trim and narrow-mode gates run through both banks
+    # trim gates and en run through both banks
     first, second = banks["c1"], banks["c2"]
     for gate, (gy0, gy1) in first["gates"].items():
         canvas.rect("met1", first["origin"] + first["right"], gy0, second["origin"] + second["left"], gy1)
@@ -1050,13 +1086,13 @@ def build():
     canvas.rect("met5", riser[0], bank_vss[0], riser[1], straps["vss"][1])
     canvas.cuts("via4", riser[0] + 0.31, bank_vss[0] + 0.31, riser[1] - 0.31, bank_vss[1] - 0.31, 0.8, 0.8)
 
-    # en_b from the straps down to the narrow-mode switch rows
-    gy0, gy1 = first["gates"]["en_b"]
-    enb_x = ENB_RISER
-    canvas.rect("met1", enb_x[0], gy0, first["origin"] + first["left"], gy1)
-    canvas.stack("met1", "met3", enb_x[0], gy0 - 0.1, enb_x[1], gy1 + 0.1)
-    canvas.rect("met3", enb_x[0], gy0 - 0.1, enb_x[1], straps["en_b"][1])
-    canvas.stack("met3", "met4", enb_x[0], straps["en_b"][0], enb_x[1], straps["en_b"][1])
+    # en from its strap down to the banks' narrow-mode gates
+    gy0, gy1 = first["gates"]["en"]
+    en_x = BANK_EN_RISER
+    canvas.rect("met1", en_x[0], gy0, first["origin"] + first["left"], gy1)
+    canvas.stack("met1", "met3", en_x[0], gy0 - 0.1, en_x[1], gy1 + 0.1)
+    canvas.rect("met3", en_x[0], gy0 - 0.1, en_x[1], straps["en"][1])
+    canvas.stack("met3", "met4", en_x[0], straps["en"][0], en_x[1], straps["en"][1])
 
     # n1's damping and V2I gate replica, in the left column
     column = draw_damping(canvas, straps)

@@ -13,12 +13,11 @@ xl1p vss n1p vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 
 xl1n vss n1n vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * NARROW-MODE BIT
-* Half B loses most of its channel capacitance when it is off. This bit, on in narrow mode, puts it back.
-xmp n1p mbp sky130_fd_pr__cap_mim_m3_1 w=11.64 l=11.64   $ 9 fF more than on the schematic, for the drawn half B's share
-xmn n1n mbn sky130_fd_pr__cap_mim_m3_1 w=11.64 l=11.64
-xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=46.5 l=0.15 ad=13.5 as=13.5 pd=93.6 ps=93.6   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=23.3 l=0.15 ad=6.76 as=6.76 pd=47.18 ps=47.18   $ half the series switch, only holds the mid-point at vss
-xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=23.3 l=0.15 ad=6.76 as=6.76 pd=47.18 ps=47.18
+* Half B loses most of its channel capacitance when it is off, and these gates put it back with the same
+* kind of capacitance. en is low in narrow mode, so a channel forms under each gate at vcm, and at vdd in wide
+* mode, which leaves only overlap and depletion.
+xmcp en n1p en vss sky130_fd_pr__nfet_01v8_lvt w=19.7 l=2 ad=3.57 as=3.57 pd=26.1 ps=26.1   $ as much as the 11.64 um MIM bit it replaces in narrow mode at tt; L of 2 keeps the wide-mode rest near a fifth
+xmcn en n1n en vss sky130_fd_pr__nfet_01v8_lvt w=19.7 l=2 ad=3.57 as=3.57 pd=26.1 ps=26.1
 
 * WIDE-MODE DAMPING
 * Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference, 110 uS, in
@@ -44,12 +43,9 @@ xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=
 xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=21.0 sw=7.03 fixed=148   $ fixed MIM tops n2 up to n1, drawn wiring included
 
 * NARROW-MODE BIT
-* Half B loses most of its channel capacitance when it is off. This bit, on in narrow mode, puts it back.
-xmp n2p mbp sky130_fd_pr__cap_mim_m3_1 w=10.28 l=10.28   $ 30 fF more than on the schematic, for the drawn half B's share
-xmn n2n mbn sky130_fd_pr__cap_mim_m3_1 w=10.28 l=10.28
-xms mbp en_b mbn vss sky130_fd_pr__nfet_01v8 w=36.5 l=0.15 ad=10.6 as=10.6 pd=73.6 ps=73.6   $ same RC as the array bits
-xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=18.2 l=0.15 ad=5.28 as=5.28 pd=36.98 ps=36.98   $ half the series switch, only holds the mid-point at vss
-xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=18.2 l=0.15 ad=5.28 as=5.28 pd=36.98 ps=36.98
+* As on n1.
+xmcp en n2p en vss sky130_fd_pr__nfet_01v8_lvt w=15.3 l=2 ad=2.77 as=2.77 pd=21.7 ps=21.7   $ as much as the 10.28 um MIM bit it replaces in narrow mode at tt
+xmcn en n2n en vss sky130_fd_pr__nfet_01v8_lvt w=15.3 l=2 ad=2.77 as=2.77 pd=21.7 ps=21.7
 .ends biquad2_n2
 
 .subckt biquad2 inp inn outp outn n1p n1n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss

@@ -378,6 +378,34 @@ figure.
 - **vss drop of 1.09 mV at gm4.** The first vss strap, 10 um of met4 fed from the left end, dropped 1.09 mV to the
   far cell at wide-mode current (layout script report). Fix: both rails are 20 um or more of met4 with met5 over it,
   and the footers sit under the vss strap, so the current leaves the strap straight into each footer's source track.
+- **Unequal word steps from coupled bottom plates (attempt 2).** The drawing above still gave a smallest step of
+  66.6% of the mean at tt (`signoff sim signoff/docalf.toml model --corner tt --samples 0`, biquad 2 extracted),
+  and the node-capacitance bench (the one above, words 0 to 63, extracted, tt) read steps falling from 114% to 67%
+  over the word, with 212% at the carry into bit 5. Every bottom-plate bus ran the whole height of the bank beside
+  the next bit's, so a bit's parasitic held 35 to 70 fF that did not scale with its size, and its share changed
+  with the other bits' states (49.5 fF from mp4 to mp5, 8.2 fF from mp0 to the narrow-mode bit's plate). Fix:
+  bits 5 and 4 each fill whole rows, the two middle rows hold bits 3 to 0 as mirror images of each other (every
+  bit but the LSB keeps its centroid at the centre), each row carries the tracks of its own units only, each bus
+  runs only from its topmost track to its switch row, and the switch rows take the LSB first. The first cut of
+  this read 74.6% with 182% at the carry into bit 4, because the middle rows' tracks sat 0.46 um apart and the
+  1 um buses 1.2 um apart (6 to 15 fF between bits 0 to 3). With the tracks spread over the plate's height, the
+  buses 0.5 um wide and 1.7 um apart, the LSB's unit next to the buses and 2.5 um more on each side of the LSB
+  buses' pair, the bench reads 79.9% on both nodes in both modes (largest 188%, at the carry into bit 5), and the
+  model bench 79.5% at tt. That is short of the 80% aimed for. What is left is the LSB's own bus, about 45 um
+  from the middle rows down past the row of the fixed MIM and the narrow-mode gates (mp0 carries 18.5 fF of wire,
+  6.6 fF of it to vss), so the next cut moves that row out from between the grid and the switch rows.
+- **Narrow-mode bit of MIM against half B's gates over the corners.** The MIM bit that stood for half B's channel
+  does not move with the gates it replaces. Fix: each node now has an nfet_01v8_lvt gate a side with source and
+  drain on en, L 2 um and W 19.7 um (n1) and 15.3 um (n2), four fingers each, in the row of the fixed MIM. L 2 um
+  keeps the wide-mode rest (overlap and depletion) near a fifth of the narrow-mode value, against 0.30 at L 0.5 um
+  (ngspice on the kit's tt models, one gate at 0.65 V). On the schematic at tt (`signoff sim CONFIG nodecap
+  --schematic --corner tt`, design copy) the narrow-mode node is 1.7 fF (n1) and 0.7 fF (n2) above the MIM bit's
+  at word 32, and the wide-mode node 4.6 and 3.0 fF above. The first sizing deck gave the kit's device its pins
+  as gate, drain, source and read 5 fF for a W 8, L 1 gate; the kit's order is drain, gate, source, body.
+- **Fixed MIM not yet re-balanced for the two entries above.** Extracted at tt, n1 now reads 2338, 3469 and 4522
+  fF at words 0, 32 and 63 (wide mode) against 2359, 3534 and 4537 fF before, and n2 2085, 3216 and 4269 fF
+  against 2109, 3283 and 4286 fF, because an off bit now adds less. The model bench at tt then picks word 23 and
+  reads 1.00 dB of wide-mode ripple on the transistors. The trim search and the other corners were not run.
 
 ## Model of errors and noise
 
