@@ -7,7 +7,7 @@ xtune vddf vcm vdd vss gmtune
 xmode narrow en en_b vdd vss modebuf
 
 * SIGNAL PATH
-xrc inp inn rcp rcn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vdd vss rcpole
+xrc inp inn rcp rcn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vdd vss rcpole
 xbq1 rcp rcn b1p b1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf1 vss biquad1
 xbq2 b1p b1n outp outn q2n1p q2n1n q2n1p q2n1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf2 vss biquad2
 

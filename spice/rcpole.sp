@@ -1,6 +1,6 @@
 * Passive RC pole
 
-.subckt rcpole inp inn outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt rcpole inp inn outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vdd vss
 
 * WIDE SEGMENT, 499 OHM WITH THE 50 OHM SOURCE AND THE BYPASS GATE
 * res_high_po at w 4.75 um reads 86 ohm of heads plus 68.3 ohm/um at tt.
@@ -8,8 +8,8 @@ xr1p inp midp vss sky130_fd_pr__res_high_po w=4.75 l=5.16      $ 438 ohm, 499 le
 xr1n inn midn vss sky130_fd_pr__res_high_po w=4.75 l=5.16
 
 * NARROW SEGMENT, BYPASSED IN WIDE MODE
-xr2p midp outp vss sky130_fd_pr__res_high_po w=4.75 l=7.75    $ 615 ohm, puts the narrow pole at half the wide one with the gate's channel gone
-xr2n midn outn vss sky130_fd_pr__res_high_po w=4.75 l=7.75
+xr2p midp outp vss sky130_fd_pr__res_high_po w=4.75 l=6.2    $ 615 ohm, puts the narrow pole at half the wide one with the gate's channel gone
+xr2n midn outn vss sky130_fd_pr__res_high_po w=4.75 l=6.2
 
 * The pMOS of the gate is weak at vcm (|VGS| 0.65 V), so the nMOS sets the on-resistance. It is wide because
 * its resistance rises by half at slow_cold, which moved the wide pole 5% against the narrow one at 67 um.
@@ -25,9 +25,13 @@ xcap outp outn trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=20.35 fixed=
 * Gate capacitance in place of most of the fixed MIM, so the pole node carries the biquads' share of MOS
 * capacitance and the RC pole follows them over the corners within 1%.
 xmnlp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 ad=11.3 as=11.3 pd=78.58 ps=78.58   $ inverted at vcm, 0.16 pF
-xmplp vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.5 pd=210.6 ps=210.6   $ 0.45 pF, the cells' n to p gate ratio
+xmplp vddf outp vddf vddf sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.5 pd=210.6 ps=210.6   $ 0.45 pF, the cells' n to p gate ratio
 xmnln vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 ad=11.3 as=11.3 pd=78.58 ps=78.58
-xmpln vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.5 pd=210.6 ps=210.6
+xmpln vddf outn vddf vddf sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.5 pd=210.6 ps=210.6
+
+* NARROW-MODE BIT
+xbp en outp en vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=44.4 ps=44.4
+xbn en outn en vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=44.4 ps=44.4
 
 * ESTIMATED WIRE LOADS
 cwinp inp vss 10f
