@@ -69,11 +69,26 @@ CROSSINGS = ss_cold_low ss_hot_low ff_hot_lowv ff_cold_high
 CROSSING_BENCHES = node_conductance tune_loop startup cm_step trim
 CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/sim/crossings/$(corner).$(bench).log))
 
-.PHONY: tune-mismatch crossings v2i-load
+.PHONY: tune-mismatch crossings v2i-load mixed-resistors
 
 # ripple with the V2I gate at both ends of its 10% tolerance
 v2i-load:
 	signoff sim signoff/docalf.toml trim --corner tt --samples 0 --at v2i_ff=225,275 -j 2 --out build/sim/v2i_load
+
+# n+ diffusion against res_high_po at opposite corners. signoff's res corner moves both sheets together and
+# --at cannot override the kit's sw_rdn, so design copies with the diffusion lengths scaled stand in.
+MIXED_CASES = diffusion_low diffusion_high
+MIXED_RUNS = $(foreach case,$(MIXED_CASES),build/sim/mixed/$(case).log)
+mixed-resistors:
+	$(PYTHON) -m docalf.mixed --out build/mixed $(MIXED_CASES)
+	rm -f $(MIXED_RUNS)
+	$(MAKE) -k -j 2 $(MIXED_RUNS)
+	@grep -h "^trim tt:\|^row" $(MIXED_RUNS)
+
+build/sim/mixed/%.log:
+	mkdir -p $(@D)
+	-signoff sim build/mixed/$*/docalf.toml trim --corner tt --samples 0 -j 1 --out build/sim/mixed/$* > $@.part 2>&1
+	mv $@.part $@
 
 # 0.315 %/mV is gm's slope against vddf at tt in the unit inverter's table (make inverter)
 tune-mismatch:
