@@ -14,17 +14,17 @@ UNIT = {                    # (nMOS W, L), (pMOS W, L) of one unit
     "nauta_long": ((2.6, 0.5), (7.2, 0.7)),
 }
 NAUTA = {
-    "gm": {"subckt": "nauta", "main": (10, 10), "diode": (3.667, 2), "cross": (4, 2)},
-    "gm2": {"subckt": "nauta_long", "main": (0.2, 1), "diode": (0.17, 1), "cross": (0.2, 1)},
+    "gm": {"subckt": "nauta", "main": (18, 18), "diode": (6.6, 4), "cross": (7.2, 4)},
+    "gm2": {"subckt": "nauta_long", "main": (0.36, 1), "diode": (0.306, 1), "cross": (0.36, 1)},
 }
 HEADER_PER_UNIT = 50.0
 FOOTER_PER_UNIT = 24.0
 BANKS = {                   # unit and fixed MIM areas in um2, switch width per unit in um, narrow-mode bit
-    "c1": {"unit": 21.0, "fixed": 14.75, "sw": 7.03, "narrow_side": 11.64, "narrow_switch": 46.5, "narrow_pull": 23.3},
-    "c2": {"unit": 21.0, "fixed": 148.0, "sw": 7.03, "narrow_side": 10.28, "narrow_switch": 36.5, "narrow_pull": 18.2},
+    "c1": {"unit": 37.8, "fixed": 149.0, "sw": 12.65, "narrow_side": 11.64, "narrow_switch": 46.5, "narrow_pull": 23.3},
+    "c2": {"unit": 37.8, "fixed": 364.4, "sw": 12.65, "narrow_side": 10.28, "narrow_switch": 36.5, "narrow_pull": 18.2},
 }
-DAMPING = {"width": 0.69, "length": 16.1, "switch": 10.0}    # res_high_po pair, switched on in wide mode
-DRIFT = {"width": 1.0, "length": 17.5, "switch": 40.0}       # res_generic_nd pairs, the second switched
+DAMPING = {"width": 0.69, "length": 8.45, "switch": 18.0}    # res_high_po pair, switched on in wide mode
+DRIFT = {"width": 1.8, "length": 17.5, "switch": 72.0}       # res_generic_nd pairs, the second switched
 V2I = {"width": 5.0, "length": 7.4}                          # replica of the V2I gate on n1
 
 GRID = 0.005
@@ -676,7 +676,8 @@ NODE_STRAPS = ["n1p", "n1n", "outp", "outn"]
 SIGNAL_STRAPS = ["inp", "inn", "dampp", "dampn", "en", "en_b"]
 STRAP = 1.5
 STRAP_SPACE = 0.6
-VSS_STRAP = 20.0
+VSS_STRAP = 40.0
+VDDF_ABOVE = 18.0           # vddf strap carried on above the headers
 VSS_BASE = 23.8             # vss strap over the footers' source tracks
 MISC = 25.0                 # column left of everything for n1's damping, the V2I replica and risers
 BANK_SPACE = 44.0
@@ -694,7 +695,7 @@ LANE_ORDER = {"n1p": ("A1", "C1"), "n1n": ("A2", "C2"), "outp": ("B1", "A1"), "o
 JOGS = {"n1n": (0.0, 1.6), "n1p": (9.6, 11.2), "outp": (16.0, 17.2), "outn": (23.2, 24.4)}  # x from jog_x
 JOG_WIDTH = 25.7
 NECK = 0.8                  # a lane where another node crosses it
-DROP_WIDTH = 24.0
+DROP_WIDTH = 30.0
 LANDING = 2.8               # met4 above the plane for two rows of via4
 PAD = 3.4
 EN_RISER = (18.6, 19.6)
@@ -953,7 +954,7 @@ def build():
     for net in SIGNAL_STRAPS:
         straps[net] = (y, y + STRAP)
         y += STRAP + STRAP_SPACE
-    straps["vddf"] = (header_bottom, cell_top)
+    straps["vddf"] = (header_bottom, cell_top + VDDF_ABOVE)
     if y > header_bottom:
         raise ValueError("straps do not fit below the headers")
     reach = {"en": (EN_RISER[0], right_edge), "en_b": (ENB_RISER[0], right_edge), "vss": (0, right_edge),
@@ -1080,10 +1081,10 @@ SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0
 CUT_OHMS = {"mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41, "mimcc": 4.5, "via4": 0.38}
 
 # Wide-mode supply current of each cell in mA on vddf and on vss, from an ngspice operating point of the
-# schematic at tt: the four cells of spice/biquad2.sp wired as in biquad2, on gmtune's rail (1.305 V),
+# schematic at tt: the four cells of spice/biquad2.sp wired as in biquad2, on gmtune's rail (1.302 V),
 # inputs at vcm, each cell fed through its own 0 V source. Cells trade current through the shared nodes,
 # so the two rails differ cell by cell.
-CELL_CURRENT = {"gm1": (0.950, 0.937), "gm2": (0.038, 0.033), "gm3": (0.946, 0.946), "gm4": (0.939, 0.957)}
+CELL_CURRENT = {"gm1": (1.681, 1.660), "gm2": (0.061, 0.051), "gm3": (1.674, 1.674), "gm4": (1.663, 1.694)}
 PIN_X = 1.0
 NODE_LIMIT_OHMS = 0.1
 RAIL_LIMIT_MV = 1.0

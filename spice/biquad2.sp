@@ -2,10 +2,10 @@
 
 * N1 SIDE: gm1 in, gm2 damping, gm4 feedback, n1 array
 .subckt biquad2_n1 inp inn n1p n1n n2p n2n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
-xgm1 inp inn n1p n1n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ 20 units, 5.4 mS, 1.67 times the first cut for noise; gm1 = gm4 for unity gain
-xgm2 dampp dampn n1n n1p en en_b vddf vss nauta_long main=0.2 mainf=1 diode=0.17 diodef=1 cross=0.2 crossf=1   $ sets Q2 to 4.88 at tt, 7% above design, so that fast_hot (4.47) and tt keep about the same margin to the ripple limit; near the smallest long unit that has a model bin
-xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ outputs crossed for negative feedback
-xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=21.0 sw=7.03 fixed=14.75   $ with the drawn wiring, C(0) is 72 words of unit, as at every pole
+xgm1 inp inn n1p n1n en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=7.2 crossf=4 supplyf=2   $ 36 units, 9.7 mS, 1.8 times the first drawing for Q under mismatch; gm1 = gm4 for unity gain
+xgm2 dampp dampn n1n n1p en en_b vddf vss nauta_long main=0.36 mainf=1 diode=0.306 diodef=1 cross=0.36 crossf=1   $ 1.8 times the first drawing's, which set Q2 to 4.88 at tt, 7% above design, so that fast_hot (4.47) and tt keep about the same margin to the ripple limit
+xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=7.2 crossf=4 supplyf=2   $ outputs crossed for negative feedback
+xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=149.0   $ unit and switch 1.8 times the first drawing's; fixed MIM brings the extracted node to 1.8 times its C at every word
 
 * V2I GATE REPLICA
 * The same gate as the load on n2, so C1 = C2 holds over the corners
@@ -21,27 +21,27 @@ xmgp mbp en_b vss vss sky130_fd_pr__nfet_01v8 w=23.3 l=0.15 ad=6.76 as=6.76 pd=4
 xmgn mbn en_b vss vss sky130_fd_pr__nfet_01v8 w=23.3 l=0.15 ad=6.76 as=6.76 pd=47.18 ps=47.18
 
 * WIDE-MODE DAMPING
-* Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference, 110 uS, in
-* wide mode only. It is res_high_po, so it tracks gm through the tuning loop.
-xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=16.1   $ 9.1 kohm, half of 2/110 uS
-xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 150 ohm on at slow_cold, 1% of the 18 kohm it switches; 1 um moved Q at 1.71 V
-xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=16.1
+* Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference in wide mode
+* only. It is res_high_po, so it tracks gm through the tuning loop.
+xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=8.45   $ 4.51 kohm at tt, 1/1.8 of the first drawing's 8.11 kohm, for Q under mismatch
+xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ about 85 ohm on at slow_cold, 1% of the 9.0 kohm it switches; 1 um moved Q at 1.71 V
+xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=8.45
 
 * DRIFTING DAMPING
 * n+ diffusion has a larger temperature coefficient than the res_high_po that gm tracks, so this damping falls
 * against gm where the drains' conductance rises (17% less of gm at fast_hot, 14% more at slow_cold). It sets
 * 0.18 of gm, most of the damping. Path b is on in wide mode only, so the share holds when gm halves.
-xra1 n1p ra vss sky130_fd_pr__res_generic_nd w=1 l=17.5   $ 2.0 kohm
-xra2 ra n1n vss sky130_fd_pr__res_generic_nd w=1 l=17.5
-xrb1 n1p rb1 vss sky130_fd_pr__res_generic_nd w=1 l=17.5
-xsb rb1 en rb2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 60 ohm on at slow_cold, 1.5% of the path; at 4 um the modes' Q differed by 11% at 1.71 V
-xrb2 rb2 n1n vss sky130_fd_pr__res_generic_nd w=1 l=17.5
+xra1 n1p ra vss sky130_fd_pr__res_generic_nd w=1.8 l=17.5   $ 1.16 kohm at tt, 1.8 times the first drawing's width for Q under mismatch
+xra2 ra n1n vss sky130_fd_pr__res_generic_nd w=1.8 l=17.5
+xrb1 n1p rb1 vss sky130_fd_pr__res_generic_nd w=1.8 l=17.5
+xsb rb1 en rb2 vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58   $ 33 ohm on at slow_cold, 1.5% of the path; at 4 um the modes' Q differed by 11% at 1.71 V
+xrb2 rb2 n1n vss sky130_fd_pr__res_generic_nd w=1.8 l=17.5
 .ends biquad2_n1
 
 * N2 SIDE: gm3 and n2 array
 .subckt biquad2_n2 n1p n1n n2p n2n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
-xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ gm3 = gm4
-xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=21.0 sw=7.03 fixed=148   $ fixed MIM tops n2 up to n1, drawn wiring included
+xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=7.2 crossf=4 supplyf=2   $ gm3 = gm4
+xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=364.4   $ as on n1; fixed MIM tops n2 up to n1, drawn wiring included
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This bit, on in narrow mode, puts it back.

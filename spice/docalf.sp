@@ -14,7 +14,7 @@ xbq2 b1p b1n outp outn q2n1p q2n1n q2n1p q2n1n en en_b trim5 trim4 trim3 trim2 t
 * ESTIMATED WIRE LOADS
 cwvddf vddf vss 0.2p       $ rail spine to eight cells
 rwvddf1 vddf vddf1 0.15    $ met4 and met5 spine 20 um wide, 100 um to biquad 1
-rwvddf2 vddf vddf2 0.3     $ 200 um on to biquad 2
+rwvddf2 vddf vddf2 0.17    $ spine widened to 36 um for biquad 2's 1.8 times larger current, 200 um on
 cwen en vss 60f
 cwenb en_b vss 60f
 cwrc1 rcp vss 15f

@@ -7,14 +7,16 @@
 * and trips 5 to 15 mV lower.
 * Sizes are written out in each line because signoff may bring this subcircuit in more than once,
 * and ngspice breaks on a redefined subcircuit that holds .param lines.
-.subckt nauta inp inn outp outn en en_b vddf vss main=6 mainf=6 diode=2.2 diodef=2 cross=2.4 crossf=2
+.subckt nauta inp inn outp outn en en_b vddf vss main=6 mainf=6 diode=2.2 diodef=2 cross=2.4 crossf=2 supplyf=1
 
 * HALF A, ALWAYS ON
 * Header and footer scale with the half's current. 25 and 12 um per unit drop about 3 and 1.2 mV,
 * 1.4% of gm, since gm moves 0.35% per mV of rail. The footer gate sits on vddf rather than vdd, so the
 * footer is 12 um per unit rather than 8 to hold its drop within 0.5 mV of half B's.
-xhdra vdda vss vddf vddf sky130_fd_pr__pfet_01v8 w={50*(main+diode+cross)} l=0.15 ad={14.5*(main+diode+cross)} as={14.5*(main+diode+cross)} pd={100*(main+diode+cross)+0.58} ps={100*(main+diode+cross)+0.58}   $ 25 um per unit, 3 mV
-xftra vssa vddf vss vss sky130_fd_pr__nfet_01v8 w={24*(main+diode+cross)} l=0.15 ad={6.96*(main+diode+cross)} as={6.96*(main+diode+cross)} pd={48*(main+diode+cross)+0.58} ps={48*(main+diode+cross)+0.58}   $ 12 um per unit, 1.2 mV
+* supplyf splits header and footer into fingers. A header of 1590 um as one device lies outside every width
+* bin of the kit's model.
+xhdra vdda vss vddf vddf sky130_fd_pr__pfet_01v8 w={50*(main+diode+cross)} l=0.15 nf={supplyf} ad={14.5*(main+diode+cross)} as={14.5*(main+diode+cross)} pd={100*(main+diode+cross)+0.58} ps={100*(main+diode+cross)+0.58}   $ 25 um per unit, 3 mV
+xftra vssa vddf vss vss sky130_fd_pr__nfet_01v8 w={24*(main+diode+cross)} l=0.15 nf={supplyf} ad={6.96*(main+diode+cross)} as={6.96*(main+diode+cross)} pd={48*(main+diode+cross)+0.58} ps={48*(main+diode+cross)+0.58}   $ 12 um per unit, 1.2 mV
 
 xmnan outn inp vssa vss sky130_fd_pr__nfet_01v8_lvt w={2*main} l=0.35 nf={mainf} ad={0.145*2*main*(1+1/mainf)} as={0.145*2*main*(1+1/mainf)} pd={2*main*(1+1/mainf)+0.58} ps={2*main*(1+1/mainf)+0.58}   $ main inverter, one unit-wide finger per unit
 xmpan outn inp vdda vddf sky130_fd_pr__pfet_01v8_lvt w={4*main} l=0.5 nf={mainf} ad={0.145*4*main*(1+1/mainf)} as={0.145*4*main*(1+1/mainf)} pd={4*main*(1+1/mainf)+0.58} ps={4*main*(1+1/mainf)+0.58}   $ unit-wide fingers, so the trip sits on the replica's
@@ -32,8 +34,8 @@ xxnap outp outn vssa vss sky130_fd_pr__nfet_01v8_lvt w={2*cross} l=0.35 nf={cros
 xxpap outp outn vdda vddf sky130_fd_pr__pfet_01v8_lvt w={4*cross} l=0.5 nf={crossf} ad={0.145*4*cross*(1+1/crossf)} as={0.145*4*cross*(1+1/crossf)} pd={4*cross*(1+1/crossf)+0.58} ps={4*cross*(1+1/crossf)+0.58}
 
 * HALF B, OFF IN NARROW MODE
-xhdrb vddb en_b vddf vddf sky130_fd_pr__pfet_01v8 w={50*(main+diode+cross)} l=0.15 ad={14.5*(main+diode+cross)} as={14.5*(main+diode+cross)} pd={100*(main+diode+cross)+0.58} ps={100*(main+diode+cross)+0.58}   $ same as half A, gate on en_b
-xftrb vssb en vss vss sky130_fd_pr__nfet_01v8 w={24*(main+diode+cross)} l=0.15 ad={6.96*(main+diode+cross)} as={6.96*(main+diode+cross)} pd={48*(main+diode+cross)+0.58} ps={48*(main+diode+cross)+0.58}   $ gate at vdd, 0.85 mV
+xhdrb vddb en_b vddf vddf sky130_fd_pr__pfet_01v8 w={50*(main+diode+cross)} l=0.15 nf={supplyf} ad={14.5*(main+diode+cross)} as={14.5*(main+diode+cross)} pd={100*(main+diode+cross)+0.58} ps={100*(main+diode+cross)+0.58}   $ same as half A, gate on en_b
+xftrb vssb en vss vss sky130_fd_pr__nfet_01v8 w={24*(main+diode+cross)} l=0.15 nf={supplyf} ad={6.96*(main+diode+cross)} as={6.96*(main+diode+cross)} pd={48*(main+diode+cross)+0.58} ps={48*(main+diode+cross)+0.58}   $ gate at vdd, 0.85 mV
 
 xmnbn outn inp vssb vss sky130_fd_pr__nfet_01v8_lvt w={2*main} l=0.35 nf={mainf} ad={0.145*2*main*(1+1/mainf)} as={0.145*2*main*(1+1/mainf)} pd={2*main*(1+1/mainf)+0.58} ps={2*main*(1+1/mainf)+0.58}   $ same as half A, so the halves match
 xmpbn outn inp vddb vddf sky130_fd_pr__pfet_01v8_lvt w={4*main} l=0.5 nf={mainf} ad={0.145*4*main*(1+1/mainf)} as={0.145*4*main*(1+1/mainf)} pd={4*main*(1+1/mainf)+0.58} ps={4*main*(1+1/mainf)+0.58}
@@ -54,14 +56,16 @@ xxpbp outp outn vddb vddf sky130_fd_pr__pfet_01v8_lvt w={4*cross} l=0.5 nf={cros
 
 * DAMPING CELL
 * Every inverter is the long unit, so its drains drift less on the node that it damps
-.subckt nauta_long inp inn outp outn en en_b vddf vss main=6 mainf=6 diode=2.2 diodef=2 cross=2.4 crossf=2
+.subckt nauta_long inp inn outp outn en en_b vddf vss main=6 mainf=6 diode=2.2 diodef=2 cross=2.4 crossf=2 supplyf=1
 
 * HALF A, ALWAYS ON
 * Header and footer scale with the half's current. 25 and 12 um per unit drop about 3 and 1.2 mV,
 * 1.4% of gm, since gm moves 0.35% per mV of rail. The footer gate sits on vddf rather than vdd, so the
 * footer is 12 um per unit rather than 8 to hold its drop within 0.5 mV of half B's.
-xhdra vdda vss vddf vddf sky130_fd_pr__pfet_01v8 w={50*(main+diode+cross)} l=0.15 ad={14.5*(main+diode+cross)} as={14.5*(main+diode+cross)} pd={100*(main+diode+cross)+0.58} ps={100*(main+diode+cross)+0.58}   $ 25 um per unit, 3 mV
-xftra vssa vddf vss vss sky130_fd_pr__nfet_01v8 w={24*(main+diode+cross)} l=0.15 ad={6.96*(main+diode+cross)} as={6.96*(main+diode+cross)} pd={48*(main+diode+cross)+0.58} ps={48*(main+diode+cross)+0.58}   $ 12 um per unit, 1.2 mV
+* supplyf splits header and footer into fingers. A header of 1590 um as one device lies outside every width
+* bin of the kit's model.
+xhdra vdda vss vddf vddf sky130_fd_pr__pfet_01v8 w={50*(main+diode+cross)} l=0.15 nf={supplyf} ad={14.5*(main+diode+cross)} as={14.5*(main+diode+cross)} pd={100*(main+diode+cross)+0.58} ps={100*(main+diode+cross)+0.58}   $ 25 um per unit, 3 mV
+xftra vssa vddf vss vss sky130_fd_pr__nfet_01v8 w={24*(main+diode+cross)} l=0.15 nf={supplyf} ad={6.96*(main+diode+cross)} as={6.96*(main+diode+cross)} pd={48*(main+diode+cross)+0.58} ps={48*(main+diode+cross)+0.58}   $ 12 um per unit, 1.2 mV
 
 xmnan outn inp vssa vss sky130_fd_pr__nfet_01v8_lvt w={2.6*main} l=0.5 nf={mainf} ad={0.145*2.6*main*(1+1/mainf)} as={0.145*2.6*main*(1+1/mainf)} pd={2.6*main*(1+1/mainf)+0.58} ps={2.6*main*(1+1/mainf)+0.58}   $ long unit for intrinsic gain and matching
 xmpan outn inp vdda vddf sky130_fd_pr__pfet_01v8_lvt w={7.2*main} l=0.7 nf={mainf} ad={0.145*7.2*main*(1+1/mainf)} as={0.145*7.2*main*(1+1/mainf)} pd={7.2*main*(1+1/mainf)+0.58} ps={7.2*main*(1+1/mainf)+0.58}   $ pMOS L 0.7, widened to 7.2 to hold the trip
@@ -79,8 +83,8 @@ xxnap outp outn vssa vss sky130_fd_pr__nfet_01v8_lvt w={2.6*cross} l=0.5 nf={cro
 xxpap outp outn vdda vddf sky130_fd_pr__pfet_01v8_lvt w={7.2*cross} l=0.7 nf={crossf} ad={0.145*7.2*cross*(1+1/crossf)} as={0.145*7.2*cross*(1+1/crossf)} pd={7.2*cross*(1+1/crossf)+0.58} ps={7.2*cross*(1+1/crossf)+0.58}
 
 * HALF B, OFF IN NARROW MODE
-xhdrb vddb en_b vddf vddf sky130_fd_pr__pfet_01v8 w={50*(main+diode+cross)} l=0.15 ad={14.5*(main+diode+cross)} as={14.5*(main+diode+cross)} pd={100*(main+diode+cross)+0.58} ps={100*(main+diode+cross)+0.58}   $ same as half A, gate on en_b
-xftrb vssb en vss vss sky130_fd_pr__nfet_01v8 w={24*(main+diode+cross)} l=0.15 ad={6.96*(main+diode+cross)} as={6.96*(main+diode+cross)} pd={48*(main+diode+cross)+0.58} ps={48*(main+diode+cross)+0.58}   $ gate at vdd, 0.85 mV
+xhdrb vddb en_b vddf vddf sky130_fd_pr__pfet_01v8 w={50*(main+diode+cross)} l=0.15 nf={supplyf} ad={14.5*(main+diode+cross)} as={14.5*(main+diode+cross)} pd={100*(main+diode+cross)+0.58} ps={100*(main+diode+cross)+0.58}   $ same as half A, gate on en_b
+xftrb vssb en vss vss sky130_fd_pr__nfet_01v8 w={24*(main+diode+cross)} l=0.15 nf={supplyf} ad={6.96*(main+diode+cross)} as={6.96*(main+diode+cross)} pd={48*(main+diode+cross)+0.58} ps={48*(main+diode+cross)+0.58}   $ gate at vdd, 0.85 mV
 
 xmnbn outn inp vssb vss sky130_fd_pr__nfet_01v8_lvt w={2.6*main} l=0.5 nf={mainf} ad={0.145*2.6*main*(1+1/mainf)} as={0.145*2.6*main*(1+1/mainf)} pd={2.6*main*(1+1/mainf)+0.58} ps={2.6*main*(1+1/mainf)+0.58}   $ same as half A, so the halves match
 xmpbn outn inp vddb vddf sky130_fd_pr__pfet_01v8_lvt w={7.2*main} l=0.7 nf={mainf} ad={0.145*7.2*main*(1+1/mainf)} as={0.145*7.2*main*(1+1/mainf)} pd={7.2*main*(1+1/mainf)+0.58} ps={7.2*main*(1+1/mainf)+0.58}

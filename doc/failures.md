@@ -378,6 +378,27 @@ figure.
 - **vss drop of 1.09 mV at gm4.** The first vss strap, 10 um of met4 fed from the left end, dropped 1.09 mV to the
   far cell at wide-mode current (layout script report). Fix: both rails are 20 um or more of met4 with met5 over it,
   and the footers sit under the vss strap, so the current leaves the strap straight into each footer's source track.
+- **Header of the scaled cell had no model.** With every cell of biquad 2 scaled by 1.8 for the spread of Q under
+  mismatch, a cell's header came to 1590 um as one device, and ngspice stopped with "could not find a valid
+  modelname" (operating point of the four scaled cells on gmtune's rail, design bench). Fix: a `supplyf`
+  parameter gives header and footer that many fingers, and biquad 2's three short cells use 2. Biquad 1 keeps
+  the default of 1, so its netlist does not change.
+- **Rails of the first drawing at 1.8 times the current.** With the scaled cells' operating-point currents
+  (1.66 to 1.69 mA a cell at tt), the script's report (`python3 layout/biquad2.py --report`) read 1.44 mV of
+  drop on vss and 1.00 mV on vddf at gm4, and 0.101 ohm in n1n's capacitor path, whose plane term grew with the
+  larger unit MIMs. Fix: a vss strap of 40 um, the vddf strap carried 18 um above the headers, and node drops
+  30 um wide, which give 0.82 and 0.69 mV and at most 0.078 ohm.
+- **Taller supply fingers broke the latch-up rule.** To cut the extracted block from 1,843 fingers, headers and
+  footers were drawn on 40 um fingers (1,485 fingers). Magic then found 252 LU.3 and 130 LU.2 errors, because the
+  middle of a finger lay more than 15 um from the tap rows (`signoff run signoff/biquad2.toml --only drc,lvs`).
+  The fingers stay at 20 um. The node conductance bench on the scaled extraction then needs about 4.7 GB and
+  3 to 4 minutes at tt (`signoff sim signoff/biquad2.toml node_conductance --corner tt`), against 1.9 GB and a
+  minute before.
+- **Scaled nodes 8% short of 1.8 times the first drawing.** The wiring grew by about 45% rather than 80%, so with
+  the first drawing's fixed MIM scaled by 1.8 the extracted n1 read 3757, 5844 and 7700 fF at words 0, 32 and 63
+  against 1.8 times the 2360, 3534 and 4537 fF that the same bench reads on the first drawing, and n2 sat 104 fF above n1 (node-capacitance
+  bench of biquad 2 alone, wide mode, tt, extracted, with the V2I gate on n2). Fix: fixed MIM of 149 um2 on n1
+  and 364.4 um2 on n2, which gives 4272, 6358 and 8214 fF on n1 and 4274, 6360 and 8215 fF on n2.
 
 ## Model of errors and noise
 
