@@ -14,19 +14,21 @@ UNIT = {                    # (nMOS W, L), (pMOS W, L) of one unit
     "nauta_long": ((2.6, 0.5), (7.2, 0.7)),
 }
 NAUTA = {
-    "gm": {"subckt": "nauta", "main": (10, 10), "diode": (3.667, 2), "cross": (4, 2)},
-    "gm2": {"subckt": "nauta_long", "main": (0.2, 1), "diode": (0.17, 1), "cross": (0.2, 1)},
+    "gm1": {"subckt": "nauta", "main": (18, 18), "diode": (6.6, 4), "cross": (7.2, 4)},
+    "gm3": {"subckt": "nauta", "main": (18, 18), "diode": (6.6, 4), "cross": (6.95, 4)},
+    "gm4": {"subckt": "nauta", "main": (18, 18), "diode": (6.6, 4), "cross": (7.45, 4)},
+    "gm2": {"subckt": "nauta_long", "main": (0.36, 1), "diode": (0.306, 1), "cross": (0.36, 1)},
 }
 HEADER_PER_UNIT = 50.0
 FOOTER_PER_UNIT = 24.0
 BANKS = {                   # unit and fixed MIM areas in um2, switch width per unit in um, narrow-mode gate W in um
-    "c1": {"unit": 21.0, "fixed": 14.75, "sw": 7.03, "narrow_width": 19.7},
-    "c2": {"unit": 21.0, "fixed": 148.0, "sw": 7.03, "narrow_width": 15.3},
+    "c1": {"unit": 37.8, "fixed": 149.0, "sw": 12.65, "narrow_width": 35.5},
+    "c2": {"unit": 37.8, "fixed": 364.4, "sw": 12.65, "narrow_width": 27.5},
 }
 NARROW_LENGTH = 2.0         # narrow-mode gate L in um
-NARROW_FINGERS = 4
-DAMPING = {"width": 0.69, "length": 16.1, "switch": 10.0}    # res_high_po pair, switched on in wide mode
-DRIFT = {"width": 1.0, "length": 17.5, "switch": 40.0}       # res_generic_nd pairs, the second switched
+NARROW_FINGERS = 8
+DAMPING = {"width": 0.69, "length": 8.45, "switch": 18.0}    # res_high_po pair, switched on in wide mode
+DRIFT = {"width": 1.8, "length": 17.5, "switch": 72.0}       # res_generic_nd pairs, the second switched
 V2I = {"width": 5.0, "length": 7.4}                          # replica of the V2I gate on n1
 
 GRID = 0.005
@@ -290,8 +292,13 @@ def draw_nauta(lib, name, size):
                 ("cross", "outp", "outn", "outn", "outp")):
             units, fingers = size[role]
             width_per_unit, length = UNIT[size["subckt"]][side]
+            # a row is as tall as the widest finger of this role in any cell of the same subcircuit, so gm1,
+            # gm3 and gm4 share one outline
+            widest = max(other[role][0] / other[role][1] for other in NAUTA.values()
+                         if other["subckt"] == size["subckt"])
             devices.append({
                 "kind": kind, "role": role, "width": snap(width_per_unit * units / fingers), "length": length,
+                "reserve": snap(width_per_unit * widest),
                 "fingers": fingers, "source": (source_a, source_b), "gate": (gate_left, gate_right),
                 "drain": (drain_left, drain_right)})
     half = max(strip_width(device["fingers"] * 2 + 2, device["length"]) for device in devices)
@@ -388,19 +395,23 @@ def draw_nauta(lib, name, size):
 
     for device in devices[:3]:
         rows["n_" + device["role"]] = inverter_row(top, device)
-        top = tap_row("p", rows["n_" + device["role"]]["left"]["top"] + 0.6, "vss")
+        spare = device["reserve"] - device["width"]
+        top = tap_row("p", rows["n_" + device["role"]]["left"]["top"] + spare + 0.6, "vss")
     # the footers sit last, under the block's vss strap
     rows["footer"] = supply_row(top, "n", size["footer"], "vss", ("vddf", "vssa"), ("en", "vssb"))
-    top = tap_row("p", rows["footer"]["top"] + 0.6, "vss")
+    spare = size["footer_reserve"] - supply_finger(size["footer"])
+    top = tap_row("p", rows["footer"]["top"] + spare + 0.6, "vss")
 
     # nwell from here up
     well_bottom = top + 0.6
     top = tap_row("n", well_bottom + 0.3, "vddf")
     for device in devices[3:]:
         rows["p_" + device["role"]] = inverter_row(top, device)
-        top = tap_row("n", rows["p_" + device["role"]]["left"]["top"] + 0.6, "vddf")
+        spare = device["reserve"] - device["width"]
+        top = tap_row("n", rows["p_" + device["role"]]["left"]["top"] + spare + 0.6, "vddf")
     rows["header"] = supply_row(top, "p", size["header"], "vddf", ("vss", "vdda"), ("en_b", "vddb"))
-    top = tap_row("n", rows["header"]["top"] + 0.6, "vddf")
+    spare = size["header_reserve"] - supply_finger(size["header"])
+    top = tap_row("n", rows["header"]["top"] + spare + 0.6, "vddf")
     canvas.rect("nwell", left_edge - 0.3, well_bottom, right_edge + 0.3, top + 0.3)
     height = top + 0.6
 
@@ -711,7 +722,8 @@ NODE_STRAPS = ["n1p", "n1n", "outp", "outn"]
 SIGNAL_STRAPS = ["inp", "inn", "dampp", "dampn", "en", "en_b"]
 STRAP = 1.5
 STRAP_SPACE = 0.6
-VSS_STRAP = 20.0
+VSS_STRAP = 40.0
+VDDF_ABOVE = 18.0           # vddf strap carried on above the headers
 VSS_BASE = 23.8             # vss strap over the footers' source tracks
 MISC = 25.0                 # column left of everything for n1's damping, the V2I replica and risers
 BANK_SPACE = 44.0
@@ -729,7 +741,7 @@ LANE_ORDER = {"n1p": ("A1", "C1"), "n1n": ("A2", "C2"), "outp": ("B1", "A1"), "o
 JOGS = {"n1n": (0.0, 1.6), "n1p": (9.6, 11.2), "outp": (16.0, 17.2), "outn": (23.2, 24.4)}  # x from jog_x
 JOG_WIDTH = 25.7
 NECK = 0.8                  # a lane where another node crosses it
-DROP_WIDTH = 24.0
+DROP_WIDTH = 30.0
 LANDING = 2.8               # met4 above the plane for two rows of via4
 PAD = 3.4
 EN_RISER = (18.6, 19.6)
@@ -828,11 +840,17 @@ def draw_damping(canvas, straps):
     return {"v2i_riser": risers, "bottom": strip["bottom"] - 2.5}
 
 
+def supply_finger(total):
+    return snap(total / math.ceil(total / SUPPLY_FINGER - 1e-9))
+
+
 def nauta_size(name):
     size = dict(NAUTA[name])
-    units = sum(size[role][0] for role in ("main", "diode", "cross"))
-    size["header"] = HEADER_PER_UNIT * units
-    size["footer"] = FOOTER_PER_UNIT * units
+    units = {other: sum(NAUTA[other][role][0] for role in ("main", "diode", "cross")) for other in NAUTA
+             if NAUTA[other]["subckt"] == size["subckt"]}
+    for row, per_unit in (("header", HEADER_PER_UNIT), ("footer", FOOTER_PER_UNIT)):
+        size[row] = per_unit * units[name]
+        size[row + "_reserve"] = max(supply_finger(per_unit * count) for count in units.values())
     return size
 
 
@@ -847,7 +865,13 @@ def build():
              for bank in BANKS.values()]
     row_height = snap(max(sides) + 2.6)
     banks = {}
-    shapes = {name: draw_nauta(lib, "nauta_" + name, nauta_size(name)) for name in ("gm", "gm2")}
+    shapes = {name: draw_nauta(lib, "nauta_" + name, nauta_size(name)) for name in NAUTA}
+    # gm3 and gm4 differ from gm1 only in their cross-coupled fingers' width, so one outline serves all three
+    for name in ("gm3", "gm4"):
+        for key in ("left", "width", "height"):
+            if abs(shapes[name][key] - shapes["gm1"][key]) > 1e-6:
+                raise ValueError(f"{name}'s {key} differs from gm1's")
+    shapes["gm"] = shapes["gm1"]
     x = MISC
     for name, bank in BANKS.items():
         info = draw_capbank(lib, "capbank_" + name, dict(bank, row_height=row_height))
@@ -882,7 +906,7 @@ def build():
         raise ValueError("gm1 runs into gm4")
     cells = {}
     for name, origin in origins.items():
-        shape = gm2_shape if name == "gm2" else gm_shape
+        shape = shapes[name]
         base = GM2_BASE if name == "gm2" else ROW_BASE
         top.add(gdstk.Reference(shape["cell"], (origin, base)))
         cells[name] = dict(shape, origin=origin, base=base)
@@ -989,7 +1013,7 @@ def build():
     for net in SIGNAL_STRAPS:
         straps[net] = (y, y + STRAP)
         y += STRAP + STRAP_SPACE
-    straps["vddf"] = (header_bottom, cell_top)
+    straps["vddf"] = (header_bottom, cell_top + VDDF_ABOVE)
     if y > header_bottom:
         raise ValueError("straps do not fit below the headers")
     reach = {"en": (EN_RISER[0], right_edge), "en_b": (BANK_EN_RISER[0], right_edge), "vss": (0, right_edge),
@@ -1116,10 +1140,10 @@ SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0
 CUT_OHMS = {"mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41, "mimcc": 4.5, "via4": 0.38}
 
 # Wide-mode supply current of each cell in mA on vddf and on vss, from an ngspice operating point of the
-# schematic at tt: the four cells of spice/biquad2.sp wired as in biquad2, on gmtune's rail (1.305 V),
+# schematic at tt: the four cells of spice/biquad2.sp wired as in biquad2, on gmtune's rail (1.302 V),
 # inputs at vcm, each cell fed through its own 0 V source. Cells trade current through the shared nodes,
 # so the two rails differ cell by cell.
-CELL_CURRENT = {"gm1": (0.950, 0.937), "gm2": (0.038, 0.033), "gm3": (0.946, 0.946), "gm4": (0.939, 0.957)}
+CELL_CURRENT = {"gm1": (1.681, 1.660), "gm2": (0.061, 0.051), "gm3": (1.674, 1.674), "gm4": (1.663, 1.694)}
 PIN_X = 1.0
 NODE_LIMIT_OHMS = 0.1
 RAIL_LIMIT_MV = 1.0
