@@ -41,7 +41,7 @@ chw1bp w1b1p 0 1
 chw1bn w1b1n 0 1
 iiw1bp 0 w1b2p dc 0 ac 0.5
 iiw1bn 0 w1b2n dc 0 ac -0.5
-xloadw1b w1b2p w1b2n w1blp w1bln enw enbw vddfw 0 nauta      $ gm1 of biquad 2
+xloadw1b w1b2p w1b2n w1blp w1bln enw enbw vddfw 0 nauta main=18 mainf=18 diode=6.6 diodef=4 cross=7.2 crossf=4 supplyf=2   $ gm1 of biquad 2
 chw1blp w1blp 0 1
 chw1bln w1bln 0 1
 
@@ -82,7 +82,7 @@ chn1bp n1b1p 0 1
 chn1bn n1b1n 0 1
 iin1bp 0 n1b2p dc 0 ac 0.5
 iin1bn 0 n1b2n dc 0 ac -0.5
-xloadn1b n1b2p n1b2n n1blp n1bln enn enbn vddfn 0 nauta      $ gm1 of biquad 2
+xloadn1b n1b2p n1b2n n1blp n1bln enn enbn vddfn 0 nauta main=18 mainf=18 diode=6.6 diodef=4 cross=7.2 crossf=4 supplyf=2   $ gm1 of biquad 2
 chn1blp n1blp 0 1
 chn1bln n1bln 0 1
 

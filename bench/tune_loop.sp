@@ -36,12 +36,12 @@ xreg ampp ampn vddf vdd 0 gmtune_regulator
 
 * FILTER ON VDDF, AS IN THE TOP LEVEL
 xmode narrow en en_b vdd 0 modebuf
-xrc inp inn rcp rcn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 rcpole
+xrc inp inn rcp rcn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vdd 0 rcpole
 xbq1 rcp rcn b1p b1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf1 0 biquad1
 xbq2 b1p b1n outp outn q2n1p q2n1n q2n1p q2n1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf2 0 biquad2
 cwvddf vddf 0 0.2p
 rwvddf1 vddf vddf1 0.15
-rwvddf2 vddf vddf2 0.3
+rwvddf2 vddf vddf2 0.17
 cwen en 0 60f
 cwenb en_b 0 60f
 cwrc1 rcp 0 15f

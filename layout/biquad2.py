@@ -17,7 +17,7 @@ NAUTA = {
     "gm1": {"subckt": "nauta", "main": (18, 18), "diode": (6.6, 4), "cross": (7.2, 4)},
     "gm3": {"subckt": "nauta", "main": (18, 18), "diode": (6.6, 4), "cross": (6.95, 4)},
     "gm4": {"subckt": "nauta", "main": (18, 18), "diode": (6.6, 4), "cross": (7.45, 4)},
-    "gm2": {"subckt": "nauta_long", "main": (0.36, 1), "diode": (0.306, 1), "cross": (0.36, 1)},
+    "gm2": {"subckt": "nauta_long", "main": (0.43, 1), "diode": (0.306, 1), "cross": (0.36, 1)},
 }
 HEADER_PER_UNIT = 50.0
 FOOTER_PER_UNIT = 24.0
@@ -27,7 +27,7 @@ BANKS = {                   # unit and fixed MIM areas in um2, switch width per 
 }
 NARROW_LENGTH = 2.0         # narrow-mode gate L in um
 NARROW_FINGERS = 8
-DAMPING = {"width": 0.69, "length": 8.45, "switch": 18.0}    # res_high_po pair, switched on in wide mode
+DAMPING = {"width": 0.69, "length": 6.99, "switch": 18.0}    # res_high_po pair, switched on in wide mode
 DRIFT = {"width": 1.8, "length": 17.5, "switch": 72.0}       # res_generic_nd pairs, the second switched
 V2I = {"width": 5.0, "length": 7.4}                          # replica of the V2I gate on n1
 

@@ -132,7 +132,7 @@ def merge(text, ground=None, threshold=0.0):
                    f"ps={fmt(entry['ps'])}" + ("" if entry["mult"] == 1 else f" mult={fmt(entry['mult'])}"))
     for index, ((model, top, bottom, width, length), count) in enumerate(mim.items()):
         out.append(f"XC{index} {top} {bottom} {model} w={fmt(width)} l={fmt(length)} m={fmt(count)} "
-                   f"mf={fmt(count)}")
+                   f"mult={fmt(count)}")
     out.extend(body)
     for index, ((first, second), value) in enumerate(caps.items()):
         out.append(f"Cw{index} {first} {second} {value:.6e}")

@@ -3,7 +3,7 @@
 * N1 SIDE: gm1 in, gm2 damping, gm4 feedback, n1 array
 .subckt biquad2_n1 inp inn n1p n1n n2p n2n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm1 inp inn n1p n1n en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=7.2 crossf=4 supplyf=2   $ 36 units, 9.7 mS, 1.8 times the first drawing for Q under mismatch; gm1 = gm4 for unity gain
-xgm2 dampp dampn n1n n1p en en_b vddf vss nauta_long main=0.36 mainf=1 diode=0.306 diodef=1 cross=0.36 crossf=1   $ 1.8 times the first drawing's, which set Q2 to 4.88 at tt, 7% above design, so that fast_hot (4.47) and tt keep about the same margin to the ripple limit
+xgm2 dampp dampn n1n n1p en en_b vddf vss nauta_long main=0.43 mainf=1 diode=0.306 diodef=1 cross=0.36 crossf=1   $ sets Q2 to 4.81 at tt, 6% above design, so that fast_hot (4.35) and the mismatch samples keep about the same margin to the ripple limit
 xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=7.45 crossf=4 supplyf=2   $ outputs crossed for negative feedback; takes the cross-coupling that gm3 gives up
 xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=149.0   $ unit and switch 1.8 times the first drawing's; fixed MIM brings the extracted node to 1.8 times its C at every word
 
@@ -22,9 +22,9 @@ xmcn en n1n en vss sky130_fd_pr__nfet_01v8_lvt w=35.5 l=2 ad=6.43 as=6.43 pd=47 
 * WIDE-MODE DAMPING
 * Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference in wide mode
 * only. It is res_high_po, so it tracks gm through the tuning loop.
-xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=8.45   $ 4.51 kohm at tt, 1/1.8 of the first drawing's 8.11 kohm, for Q under mismatch
+xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=6.99   $ 3.8 kohm at tt; with gm2 it places Q2 alike in both modes
 xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ about 85 ohm on at slow_cold, 1% of the 9.0 kohm it switches; 1 um moved Q at 1.71 V
-xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=8.45
+xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=6.99
 
 * DRIFTING DAMPING
 * n+ diffusion has a larger temperature coefficient than the res_high_po that gm tracks, so this damping falls

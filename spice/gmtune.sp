@@ -12,7 +12,7 @@
 * Separate instances, so that each draws its own mismatch. 121 ohm, so routing in series with it
 * adds directly to R (1 ohm is 0.8% of gm).
 .subckt gmtune_rref a b vss
-xr1 a b vss sky130_fd_pr__res_high_po w=2.85 l=15.85     $ 1.95 kohm each, the width of the signal resistors
+xr1 a b vss sky130_fd_pr__res_high_po w=2.85 l=15.85     $ 1.95 kohm each, 2.85 um wide against the RC pole's 4.75 um
 xr2 a b vss sky130_fd_pr__res_high_po w=2.85 l=15.85
 xr3 a b vss sky130_fd_pr__res_high_po w=2.85 l=15.85
 xr4 a b vss sky130_fd_pr__res_high_po w=2.85 l=15.85

@@ -1,10 +1,11 @@
 * Nauta transconductor
 
-* Sizes are in units per half. Every inverter of nauta is the gmtune replica's unit (nMOS W 2 L 0.35,
-* pMOS W 4 L 0.5, 0.275 mS on the tuned rail), drawn as fingers of the unit's width so that it trips where
-* the replica does. nauta_long uses a long unit (nMOS W 2.6 L 0.5, pMOS W 7.2 L 0.7) with an intrinsic gain
-* of 54 at tt and 43 at fast_hot against the short unit's 37 and 27. It gives 1.06 of the short unit's gm
-* and trips 5 to 15 mV lower.
+* Sizes are in units per half. Every inverter of nauta is built from the gmtune replica's unit (nMOS W 2
+* L 0.35, pMOS W 4 L 0.5, 0.275 mS on the tuned rail). The main inverters are fingers of the unit's width, so
+* that they trip where the replica does. The diode and cross-coupled inverters take fewer, wider fingers,
+* 1.6 to 2.1 units each. nauta_long uses a long unit (nMOS W 2.6 L 0.5, pMOS W 7.2 L 0.7) with an intrinsic
+* gain of 54 at tt and 43 at fast_hot against the short unit's 37 and 27. It gives 1.06 of the short unit's
+* gm and trips 5 to 15 mV lower.
 * Sizes are written out in each line because signoff may bring this subcircuit in more than once,
 * and ngspice breaks on a redefined subcircuit that holds .param lines.
 .subckt nauta inp inn outp outn en en_b vddf vss main=6 mainf=6 diode=2.2 diodef=2 cross=2.4 crossf=2 supplyf=1

@@ -2,14 +2,14 @@
 
 .subckt rcpole inp inn outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vdd vss
 
-* WIDE SEGMENT, 499 OHM WITH THE 50 OHM SOURCE AND THE BYPASS GATE
+* WIDE SEGMENT, 462 OHM WITH THE 50 OHM SOURCE AND THE BYPASS GATE
 * res_high_po at w 4.75 um reads 86 ohm of heads plus 68.3 ohm/um at tt.
-xr1p inp midp vss sky130_fd_pr__res_high_po w=4.75 l=5.16      $ 438 ohm, 499 less the DAC's 50 ohm and the gate's 11 ohm
-xr1n inn midn vss sky130_fd_pr__res_high_po w=4.75 l=5.16
+xr1p inp midp vss sky130_fd_pr__res_high_po w=4.75 l=4.61      $ 401 ohm; the pole sits 7% above its pole-set ratio to biquad 1, which flattens the band edge against Q2 set high
+xr1n inn midn vss sky130_fd_pr__res_high_po w=4.75 l=4.61
 
 * NARROW SEGMENT, BYPASSED IN WIDE MODE
-xr2p midp outp vss sky130_fd_pr__res_high_po w=4.75 l=6.2    $ 615 ohm, puts the narrow pole at half the wide one with the gate's channel gone
-xr2n midn outn vss sky130_fd_pr__res_high_po w=4.75 l=6.2
+xr2p midp outp vss sky130_fd_pr__res_high_po w=4.75 l=5.14    $ 437 ohm, the narrow pole 11% above its pole-set ratio to biquad 1
+xr2n midn outn vss sky130_fd_pr__res_high_po w=4.75 l=5.14
 
 * The pMOS of the gate is weak at vcm (|VGS| 0.65 V), so the nMOS sets the on-resistance. It is wide because
 * its resistance rises by half at slow_cold, which moved the wide pole 5% against the narrow one at 67 um.
@@ -25,12 +25,14 @@ xcap outp outn trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=20.35 fixed=
 * Gate capacitance in place of most of the fixed MIM, so the pole node carries the biquads' share of MOS
 * capacitance and the RC pole follows them over the corners within 1%.
 xmnlp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 ad=11.3 as=11.3 pd=78.58 ps=78.58   $ inverted at vcm, 0.16 pF
-xmplp vddf outp vddf vddf sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.5 pd=210.6 ps=210.6   $ 0.45 pF, the cells' n to p gate ratio
+xmplp vddf outp vddf vddf sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.5 pd=210.6 ps=210.6   $ the cells' n to p gate ratio, on vddf like the cells' pMOS
 xmnln vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 ad=11.3 as=11.3 pd=78.58 ps=78.58
 xmpln vddf outn vddf vddf sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.5 pd=210.6 ps=210.6
 
 * NARROW-MODE BIT
-xbp en outp en vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=44.4 ps=44.4
+* The node loses the channel of biquad 1's half B and of the bypass gate in narrow mode. This gate, inverted
+* only while en is low, puts it back with capacitance of the same kind.
+xbp en outp en vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=44.4 ps=44.4   $ about 13% of the node; L of 2 keeps the wide-mode rest near a fifth
 xbn en outn en vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=44.4 ps=44.4
 
 * ESTIMATED WIRE LOADS

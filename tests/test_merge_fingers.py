@@ -35,7 +35,7 @@ def test_parallel_fingers_merge_with_their_areas():
 
 def test_units_and_wires_merge_and_resistor_stays():
     text, counts = merge_fingers.merge(CASE.read_text())
-    assert re.search(r"^XC0 a b sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86 m=2 mf=2$", text, re.M)
+    assert re.search(r"^XC0 a b sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86 m=2 mult=2$", text, re.M)
     wire = [line for line in text.splitlines() if line.startswith("Cw")]
     assert len(wire) == 1 and float(wire[0].split()[3]) == pytest.approx(4.0e-15)
     assert "X6 a b vss sky130_fd_pr__res_high_po_0p69 l=16.1" in text
