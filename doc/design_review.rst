@@ -185,6 +185,65 @@ in the same way. These are the findings of that reading.
        resistance on the top-level vddf route.
      - The layout script's report, held by ``tests/test_layout.py``; ``rwvddf1`` and ``rwvddf2`` in the top level.
 
+Third round
+-----------
+
+The drawn design (netlists, benches and the layout script) was read again with short single-threaded runs, and the
+kit's resistor statistics and a second draw of the mismatch samples were checked against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - 0.18 of gm of biquad 2's damping is n+ diffusion, while gm tracks res_high_po. The kit draws the two sheets
+       on independent variables (corners of +-10% and +14/-15%), and signoff's res corner moves them together, so
+       no corner shows the mixed case. With the layers at opposite corners at tt, Q2 reads 3.99 and 6.05 and the
+       ripple 1.39 and 2.31 dB.
+     - blocks ripple on silicon
+     - Not fixed. Damping on res_high_po alone holds both mixed cases by construction but drops Q2 to 4.08 at
+       fast_hot (1.43 dB), because no element of the kit follows the drains' drift (Q of the biquads over the
+       corners, below). The diffusion stays and the case stays open in ``signoff/pending``.
+     - ``make mixed-resistors`` (design copies with the diffusion lengths scaled, since ``--at`` cannot override
+       the kit's sheet), recorded in ``doc/crossings.md``.
+   * - 23
+     - The mismatch ripple rows pass on one draw and fail on another (1.375 dB wide and 2.05 dB narrow), because
+       Q2 spreads by 2.8 to 4.5% (wide) and 4.0 to 7.4% (narrow) at one sigma.
+     - blocks ripple under mismatch
+     - The spread was split by device group: the control inverters of gm1, gm3 and gm4 carry about 90% of its
+       variance. Biquad 2 is scaled by 1.8 (cells, arrays, damping and switches) within the 19 mW budget. The
+       measured bound shows that 2% and 2.8% need about three times the control gate area on top, which the trim
+       range cannot hold, so the rows stay open with that bound.
+     - ``trim`` with its 10 samples in CI, and a second draw (``--seed 7``) and the group split in
+       ``doc/mismatch.md``.
+   * - 24
+     - The offset bench holds one filter a mode, so the two rows read different devices. Over its 60 draws the
+       wide sigma is 5.20 mV, 15.6 mV at 3 sigma, while the wide row passes at 13.5 mV.
+     - hides a miss
+     - Not yet built: one filter read in both modes, and biquad 1's gm2 damping moved to res_high_po. Listed in
+       ``signoff/pending``.
+     - The offset rows, and a second draw of 30 samples.
+   * - 25
+     - The narrow-mode bits replace MOS gate capacitance (+-16% over the corners) with MIM (-13/+14%), and the RC
+       pole's MOS load sits on vdd, so each pole moves about 2% against the others at the extremes in narrow mode.
+     - degrades the pole placement
+     - Every narrow-mode bit is a low-VT gate with source and drain on en, which forms a channel only in narrow
+       mode, and the RC node has one too in place of most of its longer narrow segment. The RC pole's MOS load
+       sits on vddf.
+     - Section fits of ``trim`` at the three corners and the four crossings in both modes (``make crossings``).
+   * - 26
+     - n2 of biquad 2 keeps 8.0 uS (0.3% of gm) at slow_cold in narrow mode, and its mismatch spreads it by up to
+       33 uS at one sigma: on 10 samples at slow_cold, n2 of either biquad goes negative in 7.
+     - may turn a node negative on a die
+     - gm3 of each biquad gives up some cross-coupling and gm4 takes it, which moves net conductance from n1 to n2
+       at the same Q: 0.022 of gm in biquad 1 and 0.014 of gm in biquad 2, about 3 sigma.
+     - ``node_conductance`` at every corner, and 10 samples at slow_cold recorded in ``doc/mismatch.md``.
+
 Unit inverter
 -------------
 

@@ -19,6 +19,12 @@ three recorded attempts are marked as such in `signoff/pending`.
 - **Narrow pole above half the wide one.** The second resistor segment, sized as 832 ohm plus the gate's on
   resistance, left the narrow pole at 0.517 of the wide one. Fix: the segment was lengthened to 7.43 um (989 ohm),
   for a ratio of 0.505.
+- **Narrow-mode gate on the RC node too small.** The RC node loses about 13% of its capacitance in narrow mode
+  (biquad 1's gm1 half B and the bypass gate's channel), which the narrow segment had made up with 10% more
+  resistance. A first switched gate of W 40, L 0.5 um with the narrow segment cut to 533 ohm put the narrow pole at
+  52.3 MHz against 96.7 MHz wide, 8% above half (`signoff sim signoff/docalf.toml trim --corner tt --samples 0`,
+  design copy). That gate made up only 3.3% of the node. Fix: W 40, L 2 um on four fingers, about four times the
+  narrow-mode capacitance, and the narrow segment sized for the remaining ratio.
 
 ## Nauta cell and biquads
 
@@ -86,6 +92,14 @@ three recorded attempts are marked as such in `signoff/pending`.
 - **The RC bypass gate moved the wide pole at slow_cold.** At 67 um the gate's resistance rose by about half at ss,
   0 C, 1.71 V, and the wide RC pole sat 7% low against the narrow one. Fix: a 200 um nMOS (11 ohm at tt) with the
   segments re-trimmed.
+- **n2 margin from a resistor cost biquad 1 gain.** n2 of either biquad sits within 18 uS of zero at slow_cold and
+  spreads by up to 33 uS at one sigma of mismatch (Mismatch notes, Q of biquad 2 under mismatch). A first fix put
+  0.022 of gm of res_high_po across biquad 1's n2 (an always-on path and a wide-only one, as on n1) and took it
+  from gm2. n2 then held 126 uS (wide) and 63 uS (narrow) at slow_cold, but the loss on both nodes lowers the DC
+  gain by G1 G2 / gm^2, 1.9% at biquad 1's damping of 0.85 of gm, and the 49.5 MHz tone fell from -0.65 to
+  -0.81 dB at tt (`signoff sim signoff/docalf.toml function --corner tt`, design copy). Fix: gm3 of each biquad
+  gives up cross-coupled inverters and gm4 takes the same amount, which moves net conductance from n1 to n2 at
+  the same Q, and gm1 of biquad 1 is 1.9% larger than gm4 to hold the gain.
 
 ## gm tuning loop
 
@@ -303,6 +317,39 @@ figure.
   wide mode (met) and 0.58 to 1.20 dB in narrow mode (four above 1.0). Fix to try next: bottom-plate tracks with a
   vss shield between bits, or one bit a row, so that a floating bit no longer couples to its neighbours and the
   word's steps come out equal.
+
+- **Ripple at slow_cold and under mismatch (attempt 4).** Biquad 2 was scaled by 1.8 (cells, arrays, damping and
+  switches) to cut its Q spread under mismatch, its arrays were redrawn for even word steps (smallest step 85% of
+  the mean at tt on the model bench), and every narrow-mode bit became a switched gate. The first trim search on
+  that netlist read 1.06, 1.24 and 1.50 dB (wide) and 0.87, 0.93 and 1.35 dB (narrow) at tt, slow_cold and
+  fast_hot, with Q2 at 5.02 at tt and biquad 2 2.6% fast against biquad 1, because biquad 2's larger input loaded
+  biquad 1's n2. Each section's stored response at every word was then shifted by the ratio of its fitted
+  responses (the method of attempt 2), over the three corners and two draws of 10 samples, to place the RC pole,
+  biquad 1 and Q2. Fix: 51 um2 less fixed MIM on biquad 1's n2, gm2 of biquad 1 at 6.45 units, gm2 of biquad 2 at
+  0.43 units and its wide-only res_high_po at 3.8 kohm, the RC pole's wide segment at 401 ohm and its narrow one at
+  437 ohm, larger narrow-mode gates on biquad 1 with 5 um2 less fixed MIM. The trim bench then reads 0.62, 0.63 and
+  0.94 dB (wide) and 0.76, 0.71 and 0.95 dB (narrow) at tt, slow_cold and fast_hot, with the configuration's 10
+  samples at 0.55 to 0.95 dB (wide) and 0.58 to 0.87 dB (narrow), all met, and a second draw (`--seed 7`) at 0.52
+  to 0.93 dB (wide, met) and 0.51 to 1.45 dB (narrow, 3 of 10 above 1.0), each from `signoff sim
+  signoff/docalf.toml trim --corner C --samples 0` and `--corner tt --samples 10 [--seed 7]`, biquad 2 extracted.
+  Q2 spreads by 2.4% (wide) and 3.0% (narrow) at one sigma on the configuration's draw and by 2.0% and 4.3% on the
+  second, against the 2% and 2.8% aimed for (10 samples each). The second draw's narrow row stays open.
+- **Q2 on one resistor layer (attempt 1).** With the damping as drawn (0.18 of gm of n+ diffusion in biquad 2 and
+  0.21 in biquad 1), design copies with the diffusion lengths scaled for the two layers at opposite corners (`make
+  mixed-resistors`, tt) read Q2 of 3.96 and 5.90, and ripple of 1.44 and 2.24 dB (wide), 1.37 and 2.36 dB
+  (narrow), on the scaled design. Before the scaling the same cases read 3.99 and 6.05.
+- **Q2 on one resistor layer (attempt 2).** Every diffusion path of both biquads replaced by res_high_po of the same
+  conductance at tt (design copy of the netlists and of biquad 2's extraction, before the scaling). The mixed
+  cases then hold by construction, and Q2 reads 4.87, 5.04 and 4.08 (wide) at tt, slow_cold and fast_hot, with
+  1.36 and 1.43 dB of ripple at fast_hot (`signoff sim CONFIG trim --corner C --samples 0`). No element of the kit
+  follows the drains' drift (Design review, Q of the biquads over the corners), so the fast_hot case fails.
+- **Q2 on one resistor layer (attempt 3).** Half the diffusion: the always-on diffusion path of both biquads
+  replaced by res_high_po, the wide-only path kept (design copy of the scaled design). Narrow mode is then all
+  res_high_po and reads Q2 of 3.99 and 1.40 dB at fast_hot. Wide mode reads 4.18 at fast_hot (1.23 dB), and 4.34
+  and 5.30 in the mixed cases (0.86 and 1.29 dB). A linear fit of the three attempts in 1/Q2 over tt, the two sign-off
+  extremes and the mixed cases shows that no diffusion share keeps all five within the window that 1.0 dB of ripple
+  leaves, because fast_hot needs more diffusion and the mixed cases need less. The diffusion stays as drawn and the
+  mixed cases stay open.
 
 ## Layout of biquad 2
 

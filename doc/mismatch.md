@@ -321,6 +321,43 @@ a = 6.1 the array's fixed part grows from 72 to about 120 word steps and C(63)/C
 k = 1.95 and a = 3.0 it grows to about 90 steps, with C(63)/C(32) of 1.25. The part outside biquad 2 (about 1.1%) does
 not scale with either, and takes 29% of the wide-mode allowance.
 
+### Biquad 2 scaled by 1.8
+
+Biquad 2 now draws 1.8 times its first current (18.2 mW at tt against the 19 mW budget), which the bound puts at
+3.0% (wide) and 4.2% (narrow) of Q2 at one sigma. The RC pole, biquad 1 and Q2 were then placed on the corners and on
+two draws of 10 samples (Design failures, ripple at slow_cold and under mismatch, attempt 4). The trim bench at tt
+with biquad 2 extracted gives, for each sample, the best word, the ripple and Q2 in each mode:
+
+| Sample | Word | Ripple (dB) | Q2 | Word narrow | Ripple narrow (dB) | Q2 narrow |
+|---|---|---|---|---|---|---|
+| 1 | 22 | 0.60 | 4.83 | 21 | 0.86 | 4.95 |
+| 2 | 24 | 0.95 | 5.04 | 23 | 0.77 | 4.93 |
+| 3 | 22 | 0.60 | 4.63 | 21 | 0.58 | 4.65 |
+| 4 | 23 | 0.62 | 4.79 | 22 | 0.87 | 4.69 |
+| 5 | 22 | 0.55 | 4.77 | 21 | 0.72 | 4.64 |
+| 6 | 24 | 0.62 | 4.84 | 23 | 0.69 | 4.95 |
+| 7 | 21 | 0.66 | 4.69 | 20 | 0.69 | 4.80 |
+| 8 | 23 | 0.59 | 4.76 | 23 | 0.66 | 4.72 |
+| 9 | 22 | 0.57 | 4.70 | 22 | 0.86 | 4.93 |
+| 10 | 23 | 0.63 | 4.90 | 22 | 0.86 | 5.03 |
+| 70001 | 23 | 0.93 | 4.90 | 22 | 1.01 | 4.81 |
+| 70002 | 24 | 0.66 | 4.76 | 24 | 1.05 | 4.92 |
+| 70003 | 22 | 0.52 | 4.66 | 20 | 0.51 | 4.41 |
+| 70004 | 22 | 0.53 | 4.70 | 21 | 0.93 | 4.90 |
+| 70005 | 19 | 0.68 | 4.60 | 19 | 0.91 | 4.64 |
+| 70006 | 22 | 0.72 | 4.87 | 22 | 0.92 | 5.09 |
+| 70007 | 21 | 0.60 | 4.69 | 20 | 0.63 | 4.68 |
+| 70008 | 20 | 0.75 | 4.77 | 19 | 0.62 | 4.67 |
+| 70009 | 23 | 0.61 | 4.68 | 22 | 0.76 | 4.74 |
+| 70010 | 21 | 0.83 | 4.76 | 21 | 1.45 | 5.06 |
+
+Samples 1 to 10 are the configuration's draw (`signoff sim signoff/docalf.toml trim --corner tt --samples 10`) and
+70001 to 70010 the second draw (the same with `--seed 7`). Every wide-mode sample of both draws is within 1.0 dB, and
+so is every narrow-mode sample of the configuration's draw. Three narrow-mode samples of the second draw are not,
+with 1.45 dB at worst, where Q2 (5.06) and a low f0 of biquad 2 (132.3 MHz) meet. Q2 spreads by 2.4% (wide) and
+3.0% (narrow) at one sigma on the first draw and 2.0% and 4.3% on the second, against the 2% and 2.8% aimed for.
+The narrow-mode row therefore holds on the configuration's draw but not by construction.
+
 ### Node conductance at slow_cold
 
 The node conductance rows are judged without mismatch. On 10 fixed-seed samples at slow_cold, n1 never falls below
