@@ -203,12 +203,13 @@ kit's resistor statistics and a second draw of the mismatch samples were checked
    * - 22
      - 0.18 of gm of biquad 2's damping is n+ diffusion, while gm tracks res_high_po. The kit draws the two sheets
        on independent variables (corners of +-10% and +14/-15%), and signoff's res corner moves them together, so
-       no corner shows the mixed case. With the layers at opposite corners at tt, Q2 reads 3.99 and 6.05 and the
-       ripple 1.39 and 2.31 dB.
+       no corner shows the mixed case. With the layers at opposite corners at tt, Q2 reads 3.96 and 5.90 and the
+       ripple reaches 1.44 and 2.36 dB.
      - blocks ripple on silicon
      - Not fixed. Damping on res_high_po alone holds both mixed cases by construction but drops Q2 to 4.08 at
-       fast_hot (1.43 dB), because no element of the kit follows the drains' drift (Q of the biquads over the
-       corners, below). The diffusion stays and the case stays open in ``signoff/pending``.
+       fast_hot (1.43 dB), and half the diffusion fails both ways, because no element of the kit follows the
+       drains' drift (Q of the biquads over the corners, below). The diffusion stays and the case stays open in
+       ``signoff/pending``.
      - ``make mixed-resistors`` (design copies with the diffusion lengths scaled, since ``--at`` cannot override
        the kit's sheet), recorded in ``doc/crossings.md``.
    * - 23
@@ -216,9 +217,11 @@ kit's resistor statistics and a second draw of the mismatch samples were checked
        Q2 spreads by 2.8 to 4.5% (wide) and 4.0 to 7.4% (narrow) at one sigma.
      - blocks ripple under mismatch
      - The spread was split by device group: the control inverters of gm1, gm3 and gm4 carry about 90% of its
-       variance. Biquad 2 is scaled by 1.8 (cells, arrays, damping and switches) within the 19 mW budget. The
+       variance. Biquad 2 is scaled by 1.8 (cells, arrays, damping and switches) within the 19 mW budget, and the
+       RC pole, biquad 1 and Q2 are placed on the corners and on two draws. Both rows now hold on the
+       configuration's draw, and on the second draw the wide row holds while the narrow one reaches 1.45 dB. The
        measured bound shows that 2% and 2.8% need about three times the control gate area on top, which the trim
-       range cannot hold, so the rows stay open with that bound.
+       range cannot hold, so the second draw's narrow case stays open with that bound.
      - ``trim`` with its 10 samples in CI, and a second draw (``--seed 7``) and the group split in
        ``doc/mismatch.md``.
    * - 24

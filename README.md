@@ -9,7 +9,8 @@ replica loop tunes until a replica inverter's gm tracks the conductance of a res
 amplifier holds that rail against the cells' current steps. All five poles then move with R·C, and a 6-bit capacitor
 word trims what is left. Most of each biquad's damping is an n+ diffusion resistor across n1, whose conductance
 falls against gm where the inverters' output conductance rises, so Q moves less over the corners than a fixed
-Q-enhancement ratio allows.
+Q-enhancement ratio allows. That damping rests on the ratio of two resistor layers that the kit varies apart, and
+with the layers at opposite corners the ripple limit is missed (`doc/crossings.md`, `signoff/pending`).
 
 ```
                  R (res_high_po)        biquad 1                    biquad 2
@@ -25,44 +26,47 @@ Q-enhancement ratio allows.
 The datasheet is `doc/datasheet.md`, and the error budget and the trim calibration table are in
 `doc/error_budget.md` and `doc/calibration.md`.
 
-Figures from `signoff run signoff/docalf.toml` in `.ci/run` on a clean clone of commit 6d66ff2 (27.9 minutes on 8
-cores), with biquad 2 from its C-only extraction and the other blocks from their schematics, at tt (1.8 V, 27 C),
-slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows that use the best
-trim word take it from the 64-word search at each corner. Offset comes from 30 fixed-seed mismatch samples at tt,
-and the mismatch ripple rows from 10. The last two rows come from the model bench.
+Figures from `signoff run signoff/docalf.toml` in `.ci/run` on a clean clone of commit 7887dbb (12.2 minutes on 8
+cores, empty HOME), with biquad 2 from its C-only extraction and the other blocks from their schematics, at tt (1.8 V,
+27 C), slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). signoff's own table
+says "on the schematic" for every row, because gmtune, the mode buffer, the RC pole and biquad 1 are not drawn. Rows
+that use the best trim word take it from the 64-word search at each corner. Offset comes from 30 fixed-seed mismatch
+samples at tt, and the mismatch ripple rows from 10. The last two rows come from the model bench.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 281.9 | 282.4 | 279.8 | met |
-| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 140.4 | 140.2 | 140.2 | met |
-| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.79 | **1.13** | 0.90 | missed at slow_cold |
-| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.93 | 0.63 | 0.87 | met |
-| Ripple, wide, 10 mismatch samples (dB) | every one at most 1.0 | 0.56 to 0.96 | | | met |
-| Ripple, narrow, 10 mismatch samples (dB) | every one at most 1.0 | 0.58 to 1.20 | | | missed (4 of 10) |
-| Best word, wide | 0 to 63 | 21 | 7 | 44 | |
-| Q of biquad 2, wide (design 4.545, printed only) | | 4.88 | 4.64 | 4.47 | |
-| Attenuation at 600 MHz, wide (dB) | at least 40 | 48.1 | 47.7 | 48.0 | met |
-| Attenuation at 300 MHz, narrow (dB) | at least 40 | 48.1 | 47.8 | 47.7 | met |
-| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -45.7 | -43.2 | -47.7 | met, stretch met |
-| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 342 | 319 | 338 | met, stretch met |
-| Offset, wide, mean and 3 sigma (mV) | within 15 | -8.1 to 13.5 | | | met |
-| Offset, narrow, mean and 3 sigma (mV) | within 15 | -21.8 to 21.0 | | | missed |
-| Power, wide (mW) | at most 20 | 14.2 | | | met |
-| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.9 | | | met |
-| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.65 | -0.65 | -0.74 | met |
-| Least net node conductance (uS) | at least 0 | 24.5 | 8.9 | 83.7 | met |
-| Common-mode ringing (%) | at most 10 | 0.50 | 0.84 | 0.17 | met |
+| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 282.3 | 279.9 | 280.8 | met |
+| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 140.2 | 139.9 | 140.1 | met |
+| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.62 | 0.63 | 0.94 | met |
+| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.76 | 0.71 | 0.95 | met |
+| Ripple, wide, 10 mismatch samples (dB) | every one at most 1.0 | 0.55 to 0.95 | | | met |
+| Ripple, narrow, 10 mismatch samples (dB) | every one at most 1.0 | 0.58 to 0.87 | | | met |
+| Best word, wide and narrow | 0 to 63 | 22, 22 | 8, 7 | 44, 44 | |
+| Q of biquad 2, wide (design 4.545, printed only) | | 4.81 | 4.62 | 4.35 | |
+| Attenuation at 600 MHz, wide (dB) | at least 40 | 47.6 | 47.7 | 47.3 | met |
+| Attenuation at 300 MHz, narrow (dB) | at least 40 | 47.9 | 47.7 | 47.3 | met |
+| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -44.95 | -42.0 | -47.2 | met, stretch missed |
+| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 293 | 290 | 289 | met, stretch met |
+| Offset, wide, mean and 3 sigma (mV) | within 15 | -10.2 to 11.1 | | | met |
+| Offset, narrow, mean and 3 sigma (mV) | within 15 | **-23.6 to 24.1** | | | missed |
+| Power, wide (mW) | at most 20 | 18.3 | | | met |
+| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.1 | | | met |
+| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.74 | -0.73 | -0.80 | met |
+| Least net node conductance (uS) | at least 0 | 92.8 | 69.2 | 160.7 | met |
+| Common-mode ringing (%) | at most 10 | 1.84 | 4.22 | 0.32 | met |
 | Biquad 2 output after the kick (mV) | at most 20 | 0 | 0 | 0 | met |
-| gm tuning loop error (%) | -5 to 5 | 0.09 | -0.61 | 1.22 | met |
-| gm tuning loop phase margin (deg) | at least 45 | 76.2 | 73.4 | 80.2 | met |
-| Model cutoff against transistors, wide (%) | -3 to 3 | +0.26 | -0.23 | +0.14 | met |
-| Smallest array step against the mean step, model (%) | at least 0 (project row) | 66.6 | 69.6 | 63.3 | met |
+| gm tuning loop error (%) | -5 to 5 | 0.09 | -0.62 | 1.22 | met |
+| gm tuning loop phase margin (deg) | at least 45 | 75.7 | 72.6 | 79.9 | met |
+| Model cutoff against transistors, wide (%) | -3 to 3 | +0.24 | +0.10 | +0.28 | met |
+| Smallest array step against the mean step, model (%) | at least 0 (project row) | 85.4 | 86.6 | 84.0 | met |
 
-Biquad 2 drawn, `signoff run signoff/biquad2.toml` (extracted):
+Biquad 2 drawn, `signoff run signoff/biquad2.toml` in the same CI run (extracted): SIGNOFF PASS.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Least net node conductance of biquad 2 (uS) | at least 0 | 24.5 | 8.0 | 86.4 | met |
+| Least net node conductance of biquad 2 (uS) | at least 0 | 117.7 | 81.6 | 237.6 | met |
+
+Both planted faults of the whole filter and the layout fault of biquad 2 were caught in that run.
 
 ![Frequency response at the three corners](doc/response.png)
 
@@ -70,33 +74,29 @@ The plot compares the transistor-level response at the three corners, on the wor
 mode, with the ideal 0.5 dB Chebyshev response. It and the datasheet's other plots are generated by `docalf/plot.py`
 from the bench folders of the CI run named above (`make plots RUN=folder`) and committed.
 
-Biquad 2 is drawn by `layout/biquad2.py` and signed off in its own configuration, `signoff run
-signoff/biquad2.toml`: zero DRC errors in Magic and KLayout, an LVS match in netgen, and its node conductance row
-on the C-only extraction (table above). The script's own report gives 0.055 to 0.090 ohm in each integrating node's
-capacitor path against 0.1 ohm, and at most 0.50 mV of drop on vddf and 0.72 mV on vss at wide-mode current against
-1 mV. The whole-filter rows simulate biquad 2 from that extraction (`make extracted`: Magic's C-only netlist with
-each device's drawn fingers merged into one and couplings under 1 fF moved to vss, which keeps every net's total),
-and gmtune, the mode buffer, the RC pole and biquad 1 from their schematics. The drawn wiring and the arrays'
+Biquad 2 draws 1.8 times the current of its first drawing, for its Q spread under mismatch (about 90% of that spread
+comes from its cells' diode and cross-coupled inverters, `doc/mismatch.md`). It is drawn by `layout/biquad2.py` and
+signed off in its own configuration, `signoff run signoff/biquad2.toml`: zero DRC errors in Magic and KLayout, an LVS
+match in netgen, and its node conductance row on the C-only extraction. The block is 167,260 um2. The script's own
+report gives 0.053 to 0.081 ohm in each integrating node's capacitor path against 0.1 ohm, and at most 0.69 mV of
+drop on vddf and 0.82 mV on vss at wide-mode current against 1 mV. Bits 5 and 4 of each array fill rows of their
+own, and the other bits share two mirrored rows with short bottom-plate buses, so every word step is at least 84% of
+the mean step. The whole-filter rows simulate biquad 2 from that extraction (`make extracted`: Magic's C-only netlist
+with each device's drawn fingers merged into one and couplings under 1 fF moved to vss, which keeps every net's
+total), and gmtune, the mode buffer, the RC pole and biquad 1 from their schematics. The drawn wiring and the arrays'
 bottom-plate parasitics add about a fifth to each of biquad 2's nodes at the tt word, so every pole's array keeps a
 fixed part of 72 word steps (C(63)/C(32) = 1.30), and biquad 1 and the RC pole, which are not drawn, carry the same
 share as estimated wiring in their netlists (`doc/failures.md`, Layout of biquad 2).
 
 ![Biquad 2 layout](doc/layout_biquad2.png)
 
-Runs outside CI are recorded with their commands: the four crossing corners in `doc/crossings.md` (`make crossings`),
-the gm loop's 30-sample mismatch run and the biquads' section fits on 10 samples in `doc/mismatch.md` (`make
-tune-mismatch`), and the V2I load at 225 and 275 fF below. The crossings and the V2I load runs were made on the
-schematic before the arrays were resized for biquad 2's drawn wiring and have not been repeated (listed in
-`signoff/pending`). The trade study behind the damping is in `doc/design_review.rst` (Q of the biquads over the
-corners).
-
-| V2I load per side (fF) | Ripple wide (dB) | Ripple narrow (dB) | Q2 wide | Cutoff wide (MHz) |
-|---|---|---|---|---|
-| 225 | 0.73 | 0.79 | 4.90 | 282.6 |
-| 275 | 0.83 | 0.93 | 4.84 | 281.0 |
-
-These come from `make v2i-load` (the trim bench at tt on the schematic, word 31 in both cases), run before the arrays
-were resized for biquad 2's drawn wiring and not run since.
+Runs outside CI are recorded with their commands in `doc/crossings.md` (the four crossing corners, the two cases with
+n+ diffusion and res_high_po at opposite corners, and the V2I load at 225 and 275 fF) and in `doc/mismatch.md` (the
+gm loop's 30-sample run, the split of biquad 2's Q spread by device group, a second draw of the ripple samples and
+n2's conductance under mismatch at slow_cold). On commit b77e042, every crossing figure holds except narrow-mode
+ripple at ss_cold_low (1.05 dB), both mixed-resistor cases miss the ripple limit (up to 2.36 dB), and the second draw
+(`--seed 7`) holds every wide-mode sample but reaches 1.45 dB in narrow mode. The trade study behind the damping is
+in `doc/design_review.rst` (Q of the biquads over the corners).
 
 Where a row is judged in both modes, the worse mode is shown. Every open item, with its reason, is listed in
 `signoff/pending`, and the design failures met so far are kept in `doc/failures.md`.
@@ -132,17 +132,16 @@ Each configuration plants its own faults in a copy and must see the named row fa
 
 The specification has no logic, since mode and trim are static pins, so there is no logic flow or logic fault.
 
-The release check was run on a clean clone of commit e78b05b (`signoff run CONFIG --release`, which allows no
-open item). `signoff/biquad2.toml` gives SIGNOFF PASS. `signoff/docalf.toml` gives SIGNOFF FAIL, because the
-three rows that stand in `signoff/pending` (ripple_wide at slow_cold, ripple_narrow_mismatch and offset_narrow) are
-open and none of them is marked out of reach in the specification's limits. Every other row and both planted faults
-pass.
+The release check (`signoff run CONFIG --release`, which allows no open item) was last run on commit e78b05b,
+before biquad 2 was scaled, and has not been repeated. With offset_narrow open in `signoff/pending`, the whole
+filter cannot pass it.
 
 | Target | What it runs (outside CI) | Recorded in |
 |---|---|---|
 | `make crossings` | each block's shortest bench and the trim search at the four crossing corners | `doc/crossings.md` |
 | `make tune-mismatch` | 30 fixed-seed samples of the gm loop at tt, then `docalf/mismatch.py` | `doc/mismatch.md` |
-| `make v2i-load` | the trim search at tt with the V2I gate at 225 and 275 fF | this page |
+| `make v2i-load` | the trim search at tt with the V2I gate at 225 and 275 fF | `doc/crossings.md` |
+| `make mixed-resistors` | the trim search at tt on design copies with n+ diffusion and res_high_po at opposite corners | `doc/crossings.md` |
 | `make plots` | the datasheet plots from the bench folders of a whole run, and the layout picture | `doc/*.png` |
 | `make calibration` | the model bench at the three corners and 0, 27, 55 and 85 C, then the calibration table | `doc/calibration.md` |
 | `make budget` | the model bench at the three corners, then the error budget's tables | `doc/error_budget.md` |
@@ -154,7 +153,7 @@ pass.
 | `spice/` | one hand-written subcircuit a file: `nauta`, `capbank`, `biquad1`, `biquad2`, `rcpole`, `gmtune`, `modebuf`, and the top level `docalf` |
 | `bench/` | plain ngspice testbenches: function, power, offset, node_conductance, cm_step, startup, tune_loop, and biquad 2's own node conductance |
 | `layout/` | `biquad2.py`, the gdstk script that draws biquad 2 and reports its wire resistance and rail drop, and `merge_fingers.py`, which folds its extraction for the whole-filter benches |
-| `docalf/` | measurement code, the pole set, the model of errors and noise, the error budget, the gm/ID sweep, the mismatch tables, the plots and the command benches (trim search, noise, IM3, model) with their post scripts |
+| `docalf/` | measurement code, the pole set, the model of errors and noise, the error budget, the gm/ID sweep, the mismatch tables, the mixed-resistor design copies, the plots and the command benches (trim search, noise, IM3, model) with their post scripts |
 | `tests/` | pytest cases; `tests/cases/` holds the inputs that the tests write, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the list of open items |
 | `doc/` | datasheet, error budget, calibration table, design review, design failures, crossings, mismatch, and the plots |

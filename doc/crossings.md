@@ -15,54 +15,64 @@ which includes `signoff/docalf.toml` and adds these corners.
 
 ## Results
 
-The figures below are from the schematic netlists of the design before biquad 2 was simulated from its extraction
-and before the gm loop took its rail amplifier. Since then every pole's capacitor array has been resized for the drawn
-wiring (the tt word moved from 31 to 22) and the whole set has not been run again; only the common-mode ringing and
-the start-up rows were rerun with the rail amplifier, and those figures are given below the table. Where a run
-gives a figure in each mode, both are shown. The trim rows are at each mode's best word.
+The figures below come from `make crossings JOBS=5` on commit b77e042 (20 `signoff sim` runs of
+`signoff/crossings.toml` with `--samples 0`), with biquad 2 from its C-only extraction (scaled by 1.8, fingers
+merged) and the other blocks from their schematics. Where a run gives a figure in each mode, both are shown. The trim
+rows are at each mode's best word.
 
 | Figure | Limit | ss_cold_low | ss_hot_low | ff_hot_lowv | ff_cold_high |
 |---|---|---|---|---|---|
-| vddf at word 32, wide and narrow (V) | at most 1.5 with ss and passives low | 1.497, 1.498 | 1.410, 1.412 | 1.202, 1.205 | 1.195, 1.195 |
-| gm loop phase margin (deg) | at least 45 | 83.5, 77.0 | 85.1, 80.6 | 84.4, 82.2 | 79.5, 76.4 |
-| gm loop error after start-up (%) | -5 to 5 | 0.09, 0.37 | 0.18, 0.45 | 0.85, 1.23 | 1.19, 1.44 |
+| vddf, wide (V) | at most 1.5 with ss and passives low | 1.494 | 1.409 | 1.201 | 1.193 |
+| gm loop phase margin, wide and narrow (deg) | at least 45 | 67.5, 71.6 | 76.2, 78.6 | 79.9, 80.6 | 75.3, 76.3 |
+| gm loop error after start-up (%) | -5 to 5 | -0.80 to -0.79 | -0.23 to -0.22 | 0.46 to 0.47 | 0.65 |
 | Biquad 2 output after the kick (mV) | at most 20 | 0 | 0 | 0 | 0 |
-| Least node conductance (uS) | at least 0 | 15.7 | 33.8 | 85.1 | 27.4 |
-| Common-mode ringing (%) | at most 10 | 8.9 | 7.1 | 6.4 | **13.3** |
-| Best word, wide and narrow | 0 to 63 | 55, 56 | 50, 51 | 51, 52 | 20, 19 |
-| Cutoff, wide (MHz) | 265.62 to 293.58 | 279.7 | 280.2 | 281.6 | 281.1 |
-| Cutoff, narrow (MHz) | 132.81 to 146.79 | 140.2 | 141.0 | 140.8 | 141.2 |
-| Ripple, wide (dB) | at most 1.0 | **1.11** | **1.15** | 0.87 | 0.82 |
-| Ripple, narrow (dB) | at most 1.0 | **1.27** | **1.25** | 0.85 | 0.58 |
-| Attenuation, wide (dB) | at least 40 | 48.7 | 48.7 | 47.7 | 48.1 |
-| Attenuation, narrow (dB) | at least 40 | 48.5 | 48.3 | 47.5 | 47.7 |
-| Q of biquad 2, wide and narrow (design 4.545) | | 4.97, 5.01 | 5.07, 5.05 | 4.42, 4.34 | 4.69, 4.64 |
-| Passive pole over biquad 1's f0, wide and narrow (pole set 0.525) | | 0.512, 0.529 | 0.512, 0.530 | 0.505, 0.515 | 0.518, 0.551 |
+| Least node conductance (uS) | at least 0 | 95.6 | 108.4 | 159.4 | 88.9 |
+| Common-mode ringing (%) | at most 10 | 4.15 | 2.65 | 0.96 | 2.14 |
+| Best word, wide and narrow | 0 to 63 | 47, 47 | 42, 42 | 43, 43 | 11, 10 |
+| Cutoff, wide (MHz) | 265.62 to 293.58 | 281.9 | 280.9 | 281.0 | 279.8 |
+| Cutoff, narrow (MHz) | 132.81 to 146.79 | 140.7 | 140.6 | 140.2 | 139.9 |
+| Ripple, wide (dB) | at most 1.0 | 0.73 | 0.75 | 0.96 | 0.71 |
+| Ripple, narrow (dB) | at most 1.0 | **1.05** | 0.98 | 0.96 | 0.76 |
+| Attenuation, wide (dB) | at least 40 | 47.9 | 48.3 | 47.3 | 47.7 |
+| Attenuation, narrow (dB) | at least 40 | 48.0 | 48.1 | 47.2 | 47.6 |
+| Q of biquad 2, wide and narrow (design 4.545) | | 4.92, 5.02 | 5.00, 5.05 | 4.34, 4.31 | 4.59, 4.58 |
+| Q of biquad 1, wide and narrow (design 1.178) | | 1.170, 1.161 | 1.186, 1.177 | 1.154, 1.148 | 1.174, 1.157 |
 
-The first circuit held vddf at 1.50, 1.41, 1.20 and 1.19 V at these crossings, so the larger replica leaves the lock
-where it was. At ss_cold_low the rail is within 3 mV of its 1.5 V budget, with the pass gate still at about 0.47 V.
+At the same commit the trim bench gives Q2 of 4.81, 4.62 and 4.35 (wide) at tt, slow_cold and fast_hot. Over the
+three corners and the four crossings Q2 therefore spans -9.8% to +4.0% of its tt value (wide), against the 2%
+allocation, and Q1 stays within -2.1% and +0.6% of its tt value (1.179).
 
 ## What misses
 
-- Ripple at both ss crossings with passives low, 1.11 and 1.15 dB in wide mode and 1.27 and 1.25 dB in narrow mode.
-  Biquad 2's Q sits at 4.97 to 5.07 there against 4.87 at tt and 4.545 by design, and the passive pole sits 2.5%
-  low against biquad 1 in wide mode. The damping's drift against the drains leaves these two conditions high (design
-  review, Q of the biquads over the corners).
-- The passive pole against biquad 1 differs between the modes at the same rail (-1.3% wide and +5.0% narrow against
-  the pole set at ff_cold_high). The gm loop sets both modes alike, and its lock moves by at most 0.8% against tt
-  over these conditions (see the mismatch notes), so this follows the RC pole's mode switch. It has not cost a
-  ripple row at the ff crossings.
-- Common-mode ringing at ff_cold_high, 13.3% on n1 of biquad 1 in wide mode (10.7% in narrow mode), as at tt and
-  slow_cold, where vddf's answer to the change of cell current gives the overshoot. With the rail amplifier in the
-  gm loop it reads 0.68% (`signoff sim signoff/crossings.toml cm_step --corner ff_cold_high --samples 0`, schematic),
-  and start-up reads 0 mV of kick with a loop error of -0.79% at ss_cold_low and +0.65% at ff_cold_high.
+- Ripple in narrow mode at ss_cold_low, 1.05 dB, where Q2 reads 5.02 against 4.83 at tt. Both slow crossings with
+  passives low hold Q2 near 5.0, the fast and hot ones near 4.3, and the placement of the RC pole, biquad 1 and Q2 at
+  tt sits between them (Design failures, ripple at slow_cold and under mismatch, attempt 4). The ripple at ss_hot_low
+  (0.98 dB) and at ff_hot_lowv (0.96 dB) has little margin for the same reason. The case is listed in
+  `signoff/pending`.
 
-The gm loop meets its own rows at all four crossings, and biquad 2 starts cleanly at each.
+Every other figure holds at all four crossings, and the rail stays within its 1.5 V budget at ss_cold_low.
 
-## How the figures were made
+## Mixed resistor layers
 
-`make crossings JOBS=3` runs 20 `signoff sim` runs of `signoff/crossings.toml` with `--samples 0`, one output folder
-each under `build/sim/crossings/`, three at a time, and prints each run's summary line. The target keeps going past
-a missed row (the common-mode run at ff_cold_high) and keeps its log. Biquad 2's own node conductance at the
-crossings, on its extraction, was run from a configuration outside the project that includes
-`signoff/biquad2.toml` and adds these corners: 16.2, 34.3, 86.4 and 26.6 uS.
+Biquad 2's Q rests partly on the ratio of n+ diffusion to res_high_po, which the kit draws on independent variables
+and signoff's res corner moves together. `make mixed-resistors` writes design copies of the netlists and of biquad
+2's extraction with every diffusion length scaled by the two sheets' corner ratio (0.790 for diffusion low against
+res_high_po high, 1.291 for the reverse) and runs the trim search at tt on each. On commit b77e042:
+
+| Case | Q2, wide and narrow | Q1, wide and narrow | Ripple, wide and narrow (dB) | Word, wide and narrow |
+|---|---|---|---|---|
+| Diffusion low, res_high_po high | 3.96, 3.95 | 1.111, 1.099 | **1.44**, **1.37** | 19, 19 |
+| Diffusion high, res_high_po low | 5.90, 5.96 | 1.243, 1.230 | **2.24**, **2.36** | 24, 23 |
+
+Both cases miss the ripple limit. The three attempts at damping on one layer are in the design failure log (Rows
+missed by the first cut), and the case stays open in `signoff/pending`.
+
+## V2I load
+
+`make v2i-load` runs the trim bench at tt with the V2I gate on each output at 225 and 275 fF, while n1's replica
+stays at 250 fF (commit b77e042, biquad 2 extracted):
+
+| V2I load per side (fF) | Ripple, wide and narrow (dB) | Q2, wide | Cutoff, wide (MHz) | Word, wide |
+|---|---|---|---|---|
+| 225 | 0.57, 0.72 | 4.81 | 279.9 | 23 |
+| 275 | 0.66, 0.80 | 4.80 | 281.9 | 22 |

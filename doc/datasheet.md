@@ -46,7 +46,7 @@ than ripple.
 
 ## Performance
 
-Unless noted, the figures come from the clean-clone CI run of commit 6d66ff2 (`signoff run signoff/docalf.toml`,
+Unless noted, the figures come from the clean-clone CI run of commit 7887dbb (`signoff run signoff/docalf.toml`,
 empty HOME, 8 cores). Transistor figures are simulated with biquad 2 from its C-only extraction and the RC pole,
 biquad 1, gmtune and the mode buffer from their schematics. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C,
 passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows that use the best word take it from the 64-word
@@ -54,29 +54,34 @@ search at each corner.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 281.9 | 282.4 | 279.8 | transistors, trim bench |
-| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 140.4 | 140.2 | 140.2 | transistors, trim bench |
-| Best word, wide and narrow | | 21, 21 | 7, 6 | 44, 44 | transistors, trim bench |
-| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.79 | **1.13** | 0.90 | transistors, trim bench |
-| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.93 | 0.63 | 0.87 | transistors, trim bench |
-| Ripple, wide, 10 mismatch samples (dB) | every one at most 1.0 | 0.56 to 0.96 | | | transistors, trim bench, 10 mismatch samples at tt |
-| Ripple, narrow, 10 mismatch samples (dB) | every one at most 1.0 | 0.58 to **1.20** | | | transistors, trim bench, 10 mismatch samples at tt |
-| Attenuation at 600 MHz, wide (dB) | at least 40 | 48.1 | 47.7 | 48.0 | transistors, trim bench |
-| Attenuation at 300 MHz, narrow (dB) | at least 40 | 48.1 | 47.8 | 47.7 | transistors, trim bench |
-| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 | -45.7 | -43.2 | -47.7 | transistors, im3 bench |
-| Output noise, 1 to 264 MHz, wide (uVrms) | at most 500 | 342 | 319 | 338 | transistors, .noise |
-| Output offset, wide, mean and 3 sigma (mV) | within 15 | -8.1 to 13.5 | | | transistors, 30 mismatch samples at tt |
-| Output offset, narrow, mean and 3 sigma (mV) | within 15 | **-21.8 to 21.0** | | | transistors, 30 mismatch samples at tt |
-| Supply power, wide, word 32 (mW) | at most 20 | 14.2 | | | transistors, power bench |
-| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.9 | | | transistors, function bench |
-| Gain of a 49.5 MHz full-scale tone, word 32 (dB) | -1 to 1 | -0.65 | -0.65 | -0.74 | transistors, function bench |
-| Least net node conductance (uS) | at least 0 | 24.5 | 8.9 | 83.7 | transistors, node_conductance bench |
-| Common-mode step ringing (%) | at most 10 | 0.50 | 0.84 | 0.17 | transistors, cm_step bench |
+| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 282.3 | 279.9 | 280.8 | transistors, trim bench |
+| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 140.2 | 139.9 | 140.1 | transistors, trim bench |
+| Best word, wide and narrow | | 22, 22 | 8, 7 | 44, 44 | transistors, trim bench |
+| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.62 | 0.63 | 0.94 | transistors, trim bench |
+| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.76 | 0.71 | 0.95 | transistors, trim bench |
+| Ripple, wide, 10 mismatch samples (dB) | every one at most 1.0 | 0.55 to 0.95 | | | transistors, trim bench, 10 mismatch samples at tt |
+| Ripple, narrow, 10 mismatch samples (dB) | every one at most 1.0 | 0.58 to 0.87 | | | transistors, trim bench, 10 mismatch samples at tt |
+| Attenuation at 600 MHz, wide (dB) | at least 40 | 47.6 | 47.7 | 47.3 | transistors, trim bench |
+| Attenuation at 300 MHz, narrow (dB) | at least 40 | 47.9 | 47.7 | 47.3 | transistors, trim bench |
+| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 | -44.95 | -42.0 | -47.2 | transistors, im3 bench |
+| Output noise, 1 to 264 MHz, wide (uVrms) | at most 500 | 293 | 290 | 289 | transistors, .noise |
+| Output offset, wide, mean and 3 sigma (mV) | within 15 | -10.2 to 11.1 | | | transistors, 30 mismatch samples at tt |
+| Output offset, narrow, mean and 3 sigma (mV) | within 15 | **-23.6 to 24.1** | | | transistors, 30 mismatch samples at tt |
+| Supply power, wide, word 32 (mW) | at most 20 | 18.3 | | | transistors, power bench |
+| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.1 | | | transistors, function bench |
+| Gain of a 49.5 MHz full-scale tone, word 32 (dB) | -1 to 1 | -0.74 | -0.73 | -0.80 | transistors, function bench |
+| Least net node conductance (uS) | at least 0 | 92.8 | 69.2 | 160.7 | transistors, node_conductance bench |
+| Common-mode step ringing (%) | at most 10 | 1.84 | 4.22 | 0.32 | transistors, cm_step bench |
 | Biquad 2 output after a kick (mV) | at most 20 | 0 | 0 | 0 | transistors, startup bench |
-| gm loop error (%) | -5 to 5 | 0.09 | -0.61 | 1.22 | transistors, startup bench |
-| gm loop phase margin (deg) | at least 45 | 76.2 | 73.4 | 80.2 | transistors, tune_loop bench |
+| gm loop error (%) | -5 to 5 | 0.09 | -0.62 | 1.22 | transistors, startup bench |
+| gm loop phase margin (deg) | at least 45 | 75.7 | 72.6 | 79.9 | transistors, tune_loop bench |
 
-Figures in bold miss the specification and are listed as open items in `signoff/pending`.
+Figures in bold miss the specification and are listed as open items in `signoff/pending`. The IM3 stretch goal of
+-45 dBc at tt is missed by 0.05 dB, and the noise stretch goal of 350 uVrms is met at every corner.
+
+Outside CI, the four crossing corners hold every figure except narrow-mode ripple at slow transistors, 0 C, 1.71 V
+and passives low (1.05 dB), and a second draw of the 10 ripple samples (`--seed 7`) holds every wide-mode sample and
+reaches 1.45 dB in narrow mode (`doc/crossings.md`, `doc/mismatch.md`).
 
 ## Model against transistors
 
@@ -89,65 +94,61 @@ the transistors on that word. The same CI run gives:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Model word, wide and narrow | 22, 21 | 7, 6 | 44, 44 |
-| Cutoff, wide, model and transistors (MHz) | 280.1, 279.4 | 281.8, 282.4 | 280.2, 279.8 |
-| Cutoff, wide, model against transistors (%) | +0.26 | -0.23 | +0.14 |
-| Cutoff, narrow, model against transistors (%) | +0.30 | -0.16 | +0.21 |
-| Ripple, wide, model and transistors (dB) | 0.73, 0.71 | 0.98, 1.13 | 0.87, 0.90 |
-| Ripple, narrow, model and transistors (dB) | 0.92, 0.93 | 0.59, 0.63 | 0.80, 0.87 |
-| Output noise, wide, model and transistors (uVrms) | 344, 345 | 324, 319 | 339, 338 |
-| Smallest array step against the mean step (%) | 66.6 | 69.6 | 63.3 |
+| Model word, wide and narrow | 23, 22 | 8, 7 | 44, 44 |
+| Cutoff, wide, model and transistors (MHz) | 280.2, 279.5 | 280.2, 279.9 | 281.6, 280.8 |
+| Cutoff, wide, model against transistors (%) | +0.24 | +0.10 | +0.28 |
+| Cutoff, narrow, model against transistors (%) | +0.24 | +0.02 | +0.27 |
+| Ripple, wide, model and transistors (dB) | 0.65, 0.62 | 0.65, 0.63 | 0.85, 0.94 |
+| Ripple, narrow, model and transistors (dB) | 0.82, 0.76 | 0.75, 0.71 | 0.83, 0.95 |
+| Output noise, wide, model and transistors (uVrms) | 296, 296 | 292, 290 | 289, 289 |
+| Smallest array step against the mean step (%) | 85.4 | 86.6 | 84.0 |
 
 The specification asks for the model's wide cutoff within 3% of the transistors' at every corner. The model's word
-is the transistors' own best word at slow_cold and fast_hot. At tt the model puts word 22 at 280.1 MHz, where the
-transistors give 279.4 MHz, just under the target, so the trim search on the transistors takes word 21. The model's
-ripple follows the transistors' within 0.16 dB and lies below it at five of six points. The worst wide-mode ripple
-(1.13 dB at slow_cold) is predicted as 0.98 dB. The error budget (`doc/error_budget.md`, `make budget` on commit
-e78b05b) breaks these figures down by term and block. There, biquad 2's w0 against biquad 1 takes 0.29 dB of the
-slow_cold ripple, and the cells of biquad 1 and biquad 2 give about 55% and 40% of the output noise power at every
-corner.
+is the transistors' own best word at slow_cold and fast_hot. At tt the model puts word 23 at 280.2 MHz, where the
+transistors give 279.5 MHz, just under the target, so the trim search on the transistors takes word 22. The model's
+ripple follows the transistors' within 0.12 dB. The error budget (`doc/error_budget.md`, `make budget`) breaks these
+figures down by term and block.
 
-The smallest step row shows that every array stays monotonic in both modes. Biquad 2's drawn array adds more per
-bit when the other bits are off, so its steps range from about 0.6 to 2.0 word steps, the largest at the carry into
-trim5. The RC pole's and biquad 1's arrays, not drawn, step within 2% of their mean.
+The smallest step row shows that every array stays monotonic in both modes, with no step under 84% of the mean. Biquad
+2's drawn arrays give bits 5 and 4 rows of their own and share two mirrored rows among the other bits, which keeps a
+floating bottom plate off its neighbours. The RC pole's and biquad 1's arrays, not drawn, step within 2% of their
+mean.
 
 ## Trim calibration
 
 The model gives the word for each process corner over temperature, with each corner's own supply and passives
-(`make calibration`, which runs the model bench at the three corners and 0, 27, 55 and 85 C on commit e78b05b and
-writes `doc/calibration.md` with `docalf/budget.py`). The words below are copied from there, wide / narrow.
+(`make calibration`, which runs the model bench at the three corners and 0, 27, 55 and 85 C on the netlists of commit
+b77e042 and writes `doc/calibration.md` with `docalf/budget.py`). The words below are copied from there, wide /
+narrow.
 
 | Corner | 0 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|
-| tt (1.8 V) | 23 / 22 | 22 / 21 | 20 / 20 | 19 / 19 |
-| ss, 1.71 V, passives high | 7 / 6 | 6 / 5 | 6 / 4 | 5 / 3 |
-| ff, 1.89 V, passives low | 49 / 50 | 48 / 48 | 46 / 47 | 44 / 44 |
+| tt (1.8 V) | 24 / 23 | 23 / 22 | 21 / 21 | 20 / 19 |
+| ss, 1.71 V, passives high | 8 / 7 | 7 / 6 | 6 / 5 | 5 / 4 |
+| ff, 1.89 V, passives low | 50 / 50 | 49 / 49 | 47 / 47 | 44 / 44 |
 
-From 0 to 85 C the word falls by 4 at tt, by 2 to 3 with slow transistors and passives high, and by 5 to 6 with
-fast transistors and passives low. On the transistors, each of these words puts the cutoff within 0.1% below to
-1.7% above its target. The same runs give the output noise over temperature (transistors on the model's word, wide mode,
-1 to 264 MHz; the model is within 1.6%):
+From 0 to 85 C the word falls by 4 at tt, by 3 with slow transistors and passives high, and by 6 with fast
+transistors and passives low. On the transistors, each of these words puts the cutoff within 0.14% below to 0.9%
+above its target. The same runs give the output noise over temperature (transistors on the model's word, wide mode,
+1 to 264 MHz; the model is within 0.8%):
 
 | Corner | 0 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|
-| tt (1.8 V), uVrms | 320 | 345 | 364 | 383 |
-| ss, 1.71 V, passives high, uVrms | 319 | 344 | 377 | 407 |
-| ff, 1.89 V, passives low, uVrms | 300 | 319 | 329 | 338 |
+| tt (1.8 V), uVrms | 277 | 296 | 312 | 331 |
+| ss, 1.71 V, passives high, uVrms | 290 | 310 | 334 | 356 |
+| ff, 1.89 V, passives low, uVrms | 257 | 273 | 284 | 289 |
 
-The specification's 500 uVrms holds in every one of these runs. The plan's 350 uVrms is exceeded from about 30 C
-up at tt and with slow transistors, and it is listed as an open item.
+The specification's 500 uVrms holds in every one of these runs. The plan's 350 uVrms is exceeded only with slow
+transistors at 85 C, and that is listed as an open item.
 
 ## Open items
 
-The filter is not signed off. Three rows of the specification are missed, each after three recorded attempts
-(`doc/failures.md`):
-- ripple in wide mode at slow_cold, 1.13 dB against 1.0 dB, where the search lands on word 7 and biquad 2's w0 sits
-  1.3% above biquad 1's in the model,
-- ripple in narrow mode over the 10 mismatch samples, 1.20 dB at worst, from the spread of biquad 2's Q,
-- the narrow-mode offset, -21.8 to 21.0 mV at 3 sigma against 15 mV.
-
-The project's own budgets that are not met, the crossing corners not yet repeated on this design, and the reasons
-for each are listed in `signoff/pending`.
+The filter is not signed off. One row of the specification is missed, the narrow-mode offset (-23.6 to 24.1 mV at
+3 sigma against 15 mV), after three recorded attempts (`doc/failures.md`). Outside CI, narrow-mode ripple misses at
+one crossing corner (1.05 dB) and on a second draw of the mismatch samples (1.45 dB), the two cases with n+
+diffusion and res_high_po at opposite corners miss the ripple limit (up to 2.36 dB), and Q2 moves by -9.8% to +4.0%
+over the corners and crossings. These, the project's own budgets that are not met, and the reasons for each are
+listed in `signoff/pending`.
 
 ## Plots
 
@@ -168,6 +169,7 @@ RUN=...`), and the layout picture by `layout/biquad2.py`.
 
 Biquad 2 and its capacitor arrays are drawn by `layout/biquad2.py` and signed off in their own configuration
 (`signoff run signoff/biquad2.toml`): zero DRC errors in Magic and KLayout, an LVS match in netgen, and the node
-conductance row on the C-only extraction (24.5, 8.0 and 86.4 uS at tt, slow_cold and fast_hot). The drawn block is
-132,439 um². The script reports 0.055 to 0.090 ohm in each integrating node's capacitor path against 0.1 ohm, and at
-most 0.50 mV of drop on vddf and 0.72 mV on vss at wide-mode current.
+conductance row on the C-only extraction (117.7, 81.6 and 237.6 uS at tt, slow_cold and fast_hot, CI run of
+7887dbb). Biquad 2 carries 1.8 times the current of its first drawing, for its Q spread under mismatch. The drawn
+block is 167,260 um2. The script reports 0.053 to 0.081 ohm in each integrating node's capacitor path against
+0.1 ohm, and at most 0.69 mV of drop on vddf and 0.82 mV on vss at wide-mode current.

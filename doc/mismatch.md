@@ -384,6 +384,13 @@ held under mismatch. Q stays positive because the damping of each biquad is the 
 --samples 10 -j 3` and `signoff sim signoff/biquad2.toml node_conductance --corner slow_cold --samples 10 -j 3`,
 biquad 2 extracted in both and the other blocks from their schematics. signoff accepted samples at that corner.
 
+After gm3 of each biquad gave up cross-coupling to gm4 (0.022 of gm in biquad 1 and 0.014 of gm in biquad 2), and with
+biquad 2 scaled, the same whole-filter bench on the same 10 samples reads a least figure of 49.9 to 87.0 uS per
+sample. Every node of every sample is positive. n2 of biquad 1 spans 111 to 167 uS (wide) and 50 to 125 uS
+(narrow), and n2 of biquad 2 spans 70 to 200 uS and 62 to 138 uS (`signoff sim signoff/docalf.toml node_conductance
+--corner slow_cold --samples 10 -j 1` on the netlists of commit b77e042, biquad 2 extracted). Biquad 2's own bench was
+not rerun on samples.
+
 Not run: the long unit drawn into the control inverters (a design copy of the extraction with the long unit's sizes is
 refused, because it no longer matches biquad 2's schematic), any corner but tt for the group split, and the node
 conductance samples at fast_hot.
