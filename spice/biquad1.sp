@@ -41,7 +41,7 @@ xmpln vddf n1n vddf vddf sky130_fd_pr__pfet_01v8_lvt w=148 l=0.5 ad=42.9 as=42.9
 
 * N2 SIDE: gm3 and n2 array
 .subckt biquad1_n2 n1p n1n n2p n2n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
-xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=3.78 crossf=2   $ gm3 = gm4; 0.22 units less cross-coupling keeps n2 about 120 uS positive, three sigma of its mismatch
+xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=3.78 crossf=2   $ gm3 = gm4; 0.22 units less cross-coupling moves about 120 uS onto n2, three sigma of its mismatch
 xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=121   $ tops n2 up to n1, with biquad 2's input load
 
 * NARROW-MODE BIT

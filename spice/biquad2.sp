@@ -23,7 +23,7 @@ xmcn en n1n en vss sky130_fd_pr__nfet_01v8_lvt w=35.5 l=2 ad=6.43 as=6.43 pd=47 
 * Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference in wide mode
 * only. It is res_high_po, so it tracks gm through the tuning loop.
 xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=6.99   $ 3.8 kohm at tt; with gm2 it places Q2 alike in both modes
-xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ about 85 ohm on at slow_cold, 1% of the 9.0 kohm it switches; 1 um moved Q at 1.71 V
+xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ about 85 ohm on at slow_cold, 1% of the 7.6 kohm it switches; 1 um moved Q at 1.71 V
 xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=6.99
 
 * DRIFTING DAMPING
@@ -39,7 +39,7 @@ xrb2 rb2 n1n vss sky130_fd_pr__res_generic_nd w=1.8 l=17.5
 
 * N2 SIDE: gm3 and n2 array
 .subckt biquad2_n2 n1p n1n n2p n2n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
-xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=6.95 crossf=4 supplyf=2   $ gm3 = gm4; 0.25 units less cross-coupling keeps n2 about 140 uS positive, three sigma of its mismatch
+xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=6.95 crossf=4 supplyf=2   $ gm3 = gm4; 0.25 units less cross-coupling moves about 140 uS onto n2, three sigma of its mismatch
 xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=364.4   $ as on n1; fixed MIM tops n2 up to n1, drawn wiring included
 
 * NARROW-MODE BIT
