@@ -194,6 +194,11 @@ three recorded attempts are marked as such in `signoff/pending`.
 - **cm_step shortened too far.** Moving the common-mode step from 1.2 to 0.7 us, to save run time, read 8.6%
   where 3.5% had been read before, because the nodes' common mode was still drifting by several mV at 0.7 us. Fix:
   the step stays at 1.2 us, and only the time step went from 50 to 100 ps, which reads the same ring within 0.01%.
+- **Two benches behind the netlists.** After the RC pole took a `vddf` port, `tune_loop` stopped with "Too few
+  parameters for subcircuit type rcpole" (`signoff sim signoff/docalf.toml tune_loop --corner slow_cold`), because
+  the bench repeats the top level by hand. Fix: the bench's RC pole and its biquad 2 rail estimate follow
+  `spice/docalf.sp`. `node_conductance` loaded biquad 1's n2 with a nauta cell at its default sizes in place of
+  biquad 2's gm1. Fix: the load takes gm1's sizes, which only its gate capacitance at 1 MHz depends on.
 
 ## Rows missed by the first cut
 
