@@ -228,9 +228,11 @@ kit's resistor statistics and a second draw of the mismatch samples were checked
      - The offset bench holds one filter a mode, so the two rows read different devices. Over its 60 draws the
        wide sigma is 5.20 mV, 15.6 mV at 3 sigma, while the wide row passes at 13.5 mV.
      - hides a miss
-     - Not yet built: one filter read in both modes, and biquad 1's gm2 damping moved to res_high_po. Listed in
-       ``signoff/pending``.
-     - The offset rows, and a second draw of 30 samples.
+     - The offset bench holds one filter and reads both modes in one transient. Moving biquad 1's gm2 damping to
+       res_high_po was tried and not kept: gm2 is also n1's common-mode load, and the 8 units that the
+       common-mode step needs keep most of its offset (design failure log, offset attempts 4 to 8).
+     - The offset rows in CI; a second draw of 30 samples (``--seed 7``) and each cell's part on one draw in
+       ``doc/mismatch.md``. The narrow row stays in ``signoff/pending`` with the measured bound.
    * - 25
      - The narrow-mode bits replace MOS gate capacitance (+-16% over the corners) with MIM (-13/+14%), and the RC
        pole's MOS load sits on vdd, so each pole moves about 2% against the others at the extremes in narrow mode.

@@ -194,59 +194,88 @@ the whole run's 10 samples read 0.56 to 0.96 dB in wide mode and 0.58 to 1.20 dB
 
 ## Output offset
 
-The offset bench holds two filters in one deck, one in each mode, and each draws its own devices. The wide row is
-therefore read on one draw and the narrow row on another. Runs that keep the bench's device order keep its draws,
-which lets us run each filter in the other mode and look inside it (copies of the offset deck that are not kept in
-the project, 30 fixed-seed samples at tt, schematic, each run as `signoff sim CONFIG BENCH --corner tt --samples 30
--j 2`).
+### One draw for both modes
 
-| Filter of the offset bench | Wide sigma (mV) | Narrow sigma (mV) | Narrow over wide | Correlation |
+The offset bench holds one filter and reads both modes on its devices in one transient: wide mode from the start,
+read at 1.3 to 1.5 us, then the narrow pin raised at 1.5 us and narrow mode read at 2.8 to 3.0 us. Both rows
+therefore come from the same 30 draws. Reads 0.3 us earlier in each mode differ by at most 0.2 uV, so both are
+settled. An earlier bench held one filter a mode, so its two rows read different devices (design review, finding
+24); its narrow row read -23.6 to 24.1 mV on the second filter's draw.
+
+Runs of the offset bench at tt, 30 fixed-seed samples, biquad 2 extracted (`signoff sim signoff/docalf.toml offset
+--corner tt --samples 30`, and the same with `--seed 7` for the second draw):
+
+| Draw | Wide, mean and 3 sigma (mV) | Narrow, mean and 3 sigma (mV) | Wide sigma | Narrow sigma |
 |---|---|---|---|---|
-| First (read by the wide row) | 3.81 | 6.45 | 1.69 | 0.69 |
-| Second (read by the narrow row) | 6.22 | 8.43 | 1.36 | 0.76 |
-| Both, 60 draws | 5.20 | 7.57 | 1.46 | |
+| Configuration's | -10.2 to 11.1 | -14.0 to 15.2 | 3.54 | 4.88 |
+| Second, `--seed 7` | -11.9 to 13.7 | -18.0 to 19.2 | 4.27 | 6.21 |
 
-On the same devices narrow mode gives about 1.4 times the offset of wide mode, which is what half of every cell
-predicts (the correlation of 0.71 that it predicts is there too). The ratio of 2.2 between the two rows compares two
-different draws, and the wide row is met on the more favourable one: the second filter's own wide-mode figure is
--18.4 to 18.9 mV.
+On the same devices narrow mode gives 1.38 and 1.45 times the wide sigma, as the half of each cell that stays on
+predicts, with a correlation of 0.7 between the modes.
 
-The first filter, run in both modes with its inner nodes saved, gives each block's part (sigma in mV):
+### Each cell's part
 
-| Point | Wide | Narrow |
+A design copy of the netlists gives every nauta instance a mismatch scale: mult = 1e8 on one cell's devices removes
+its draw and leaves every other device's draw in place. The output offset is linear in the draws, so one run a cell,
+subtracted sample by sample from the run with every draw in place, gives that cell's part of each sample. The table
+is from such runs of a copy of the offset bench that also reads biquad 1's output (schematic throughout, so that
+biquad 2's cells can take the scale; 30 samples at tt, configuration's draw; the copies are not kept). Sigma in mV:
+
+| Part | Wide | Narrow |
 |---|---|---|
-| RC pole output | below 0.001 | below 0.001 |
-| Biquad 1 output | 3.31 | 5.13 |
-| Biquad 2's own part (output less biquad 1's) | 2.56 | 4.04 |
-| Filter output | 3.81 | 6.45 |
+| Biquad 1, gm1 | 1.93 | 2.70 |
+| Biquad 1, gm2 (damping) | 1.62 | 2.65 |
+| Biquad 1, gm3 | 1.67 | 1.96 |
+| Biquad 1, gm4 | 1.81 | 2.46 |
+| Biquad 2, gm1 | 1.36 | 2.12 |
+| Biquad 2, gm2 (damping) | 0.17 | 0.30 |
+| Biquad 2, gm3 | 0.42 | 0.46 |
+| Biquad 2, gm4 | 1.21 | 2.15 |
+| Everything else (RC pole, gm loop, mode buffer, switches, loads) | 0.10 | 0.24 |
+| Biquad 1's output | 3.28 | 4.24 |
+| Biquad 2's own part (output less biquad 1's) | 1.62 | 2.92 |
+| Filter output | 3.28 | 4.84 |
 
-vcm spreads by 2.2 mV but moves only the common mode. A cell bench with each cell's inputs and outputs held at vcm on
-a 1.304 V rail gives the input offsets below (sigma in mV, 30 samples, four short cells pooled):
+The cells' variances add to 15.9 mV² (wide) and 33.6 mV² (narrow). Independent draws add so on average, so the
+expected sigma of the design is 4.0 mV (wide) and 5.8 mV (narrow), and 3 sigma is 12.0 and 17.4 mV. This draw's own
+sums, 3.28 and 4.84 mV, are lower because its cells' parts happen to partly cancel; the second draw (6.21 mV) lies
+on the other side. The narrow row is therefore missed by the design, not by one draw: it is met at 15.2 mV on
+neither draw, and the expected figure is 17.4 mV. Biquad 1's four cells carry 24.2 of the 33.6 mV² in narrow mode.
 
-| Cell | Both halves on | Half B off | Ratio |
-|---|---|---|---|
-| Short cell (gm1, gm3, gm4 of both biquads) | 1.90 | 2.54 | 1.34 |
-| gm2 of biquad 1 | 2.90 | 4.06 | 1.40 |
-| gm2 of biquad 2 (long unit, 0.11 mS) | 13.4 | 20.8 | 1.55 |
+### Bound
 
-The off half-B devices, the mode buffer and the RC bypass gate add nothing that can be seen. The output offset is the
-sum of the cells' input offsets, each weighted by its gain to the output: gm1 and gm4 of each biquad by one, gm3 by
-1/Q of its biquad, and a gm2 by gm2/gm4. With 1.9 mV a cell this predicts 3.65 mV for biquad 1 and 2.7 mV for biquad
-2 in wide mode, against 3.31 and 2.56 mV measured. Biquad 1 carries about 60% of the output variance on the first
-filter, and about 45% on the second (from the long-unit attempt below, which scales biquad 1's part alone).
+Every cell is built from the gm loop's replica unit (nMOS W 2 L 0.35, pMOS W 4 L 0.5, low VT). At the trip point,
+with the tuned rail at tt, one unit has 0.277 mS, 13.2 fF of gate load and 5.02 mV of input offset sigma (kit
+matching constants 5.46 and 10.89 mV um for the low-VT nMOS and pMOS). A cell of n units has 5.02/sqrt(n) mV, so at
+this unit a cell's offset variance falls only as the inverse of its units, which is its gate area and its current
+alike. The filter draws about 0.093 mW a unit (from the change of supply power when biquad 1's gm2 went from 12.7 to
+4.7 units in a design copy, 0.74 mW).
 
-All four cells of biquad 1 on the long unit, at the same gm and with biquad 1's gate loads shrunk to hold the node
-capacitance, gave 3.30 mV (wide) and 7.16 mV (narrow) of sigma on the bench's own draws, -11.0 to 8.8 mV and -21.4
-to 21.6 mV at 3 sigma. To meet 15 mV on the narrow row's draw the sigma must fall to 5.0 mV, a third of the variance.
-Biquad 2's part alone is about 6 mV there, so every cell of both biquads would need about three times its gate area.
+- Area at the same gm needs a longer channel. A unit of nMOS W 2.6 L 0.5 and pMOS W 9.4 L 0.7 trips at the
+  replica's point at tt and halves the variance at equal gm, for 2.23 times the gate load. It does not track the
+  replica over the corners: its trip moves -6 mV at slow_cold and +12 mV at fast_hot against the replica's, and its
+  gm +0.6% and +1.1%. Biquad 1's nodes multiply a trip error into common mode, and biquad 2 multiplies it again, so
+  with gm1 and gm4 on such a unit the output common mode moved by 94 mV at fast_hot and Q2 fell to 3.6. Of the
+  units tried (nMOS L 0.35 to 0.7, pMOS L 0.4 to 1.0), those that keep the nMOS at L 0.35 and lengthen only the
+  pMOS hold their trip within 1 mV over the corners while it sits 10 to 25 mV below the replica's; widened to trip
+  with the replica, they move by 4 to 7 mV, and their gm moves 2 to 4.5% against the replica's. Longer units also move more capacitance over
+  the corners (gate load -15% and +15% at slow_cold and fast_hot, against -11% and +9% for the replica's unit and
+  +14% and -13% for MIM), so a node must keep its share of MIM. Runs and figures: design failure log, offset
+  attempts 4 to 6.
+- Damping without offset removes only what the common-mode loop does not need. gm2 of biquad 1 is also n1's
+  common-mode load: with none, n1's common-mode resistance rises from 100 to 370 ohm, and with 4.7 units it is 190
+  ohm and the common-mode step rings by 15.3% at slow_cold against 10%. It needs about 8 of its 12.7 units for
+  that (8.5%), so res_high_po can take its differential part while its 7.0 mV² in narrow mode falls only to about
+  4.4, and 2.6 of the 33.6 mV² leave. Design failure log, offset attempt 7.
+- Impedance scaling is the remaining lever. The specification's 20 mW leaves 1.74 mW over the present 18.26 mW,
+  which scales biquad 1 (6.1 mW) by 1.29: narrow mode's expected variance becomes 24.2/1.29 + 9.4 = 28.2 mV², or
+  15.9 mV at 3 sigma, and with gm2's differential part on res_high_po as above about 15.4 mV. The plan's 12 mV needs
+  16 mV², which biquad 2's 9.4 mV² and biquad 1's 24.2 reach only with both biquads scaled by about 2.1, some 16 mW
+  more.
 
-The draws follow the order of the devices in the netlist, so a device added to or removed from gmtune, the mode
-buffer, the RC pole or biquad 1 hands every later device a new draw. Both offset rows then move by as much as a new
-draw does, and the two filters above differ by 1.6 times in sigma on the same circuit. A change of sizes alone keeps
-the draws. With the pole placement above, which changes biquad 1's gm2 and loads but no device count, the offset
-bench reads -13.0 to 9.9 mV (wide) and -25.1 to 25.2 mV (narrow) on the gm loop without its rail amplifier. The rail
-amplifier adds devices ahead of the filter, and with it the same bench reads -9.3 to 13.6 mV and -21.5 to 25.7 mV
-(sigma 3.81 and 7.87 mV, `signoff sim signoff/docalf.toml offset --corner tt --samples 30`, schematic).
+The narrow row's 15 mV is therefore at the edge of what 20 mW holds with the replica's unit, and the plan's 12 mV
+budget is out of reach within the specification's power; both stay pending with these figures. The wide row is met
+on both draws, and its expected 3 sigma is 12.0 mV.
 
 ## Q of biquad 2 under mismatch
 
