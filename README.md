@@ -26,12 +26,13 @@ with the layers at opposite corners the ripple limit is missed (`doc/crossings.m
 The datasheet is `doc/datasheet.md`, and the error budget and the trim calibration table are in
 `doc/error_budget.md` and `doc/calibration.md`.
 
-Figures from `signoff run signoff/docalf.toml` in `.ci/run` on a clean clone of commit 7887dbb (12.2 minutes on 8
+Figures from `signoff run signoff/docalf.toml` in `.ci/run` on a clean clone of commit 280090e (11.1 minutes on 8
 cores, empty HOME), with biquad 2 from its C-only extraction and the other blocks from their schematics, at tt (1.8 V,
 27 C), slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). signoff's own table
 says "on the schematic" for every row, because gmtune, the mode buffer, the RC pole and biquad 1 are not drawn. Rows
 that use the best trim word take it from the 64-word search at each corner. Offset comes from 30 fixed-seed mismatch
-samples at tt, and the mismatch ripple rows from 10. The last two rows come from the model bench.
+samples at tt, both modes read on the same filter in one transient, and the mismatch ripple rows from 10. The last
+two rows come from the model bench.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -48,7 +49,7 @@ samples at tt, and the mismatch ripple rows from 10. The last two rows come from
 | IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -44.95 | -42.0 | -47.2 | met, stretch missed |
 | Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 293 | 290 | 289 | met, stretch met |
 | Offset, wide, mean and 3 sigma (mV) | within 15 | -10.2 to 11.1 | | | met |
-| Offset, narrow, mean and 3 sigma (mV) | within 15 | **-23.6 to 24.1** | | | missed |
+| Offset, narrow, mean and 3 sigma (mV) | within 15 | **-14.0 to 15.2** | | | missed |
 | Power, wide (mW) | at most 20 | 18.3 | | | met |
 | First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.1 | | | met |
 | Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.74 | -0.73 | -0.80 | met |

@@ -46,7 +46,7 @@ than ripple.
 
 ## Performance
 
-Unless noted, the figures come from the clean-clone CI run of commit 7887dbb (`signoff run signoff/docalf.toml`,
+Unless noted, the figures come from the clean-clone CI run of commit 280090e (`signoff run signoff/docalf.toml`,
 empty HOME, 8 cores). Transistor figures are simulated with biquad 2 from its C-only extraction and the RC pole,
 biquad 1, gmtune and the mode buffer from their schematics. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C,
 passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows that use the best word take it from the 64-word
@@ -66,7 +66,7 @@ search at each corner.
 | IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 | -44.95 | -42.0 | -47.2 | transistors, im3 bench |
 | Output noise, 1 to 264 MHz, wide (uVrms) | at most 500 | 293 | 290 | 289 | transistors, .noise |
 | Output offset, wide, mean and 3 sigma (mV) | within 15 | -10.2 to 11.1 | | | transistors, 30 mismatch samples at tt |
-| Output offset, narrow, mean and 3 sigma (mV) | within 15 | **-23.6 to 24.1** | | | transistors, 30 mismatch samples at tt |
+| Output offset, narrow, mean and 3 sigma (mV) | within 15 | **-14.0 to 15.2** | | | transistors, 30 mismatch samples at tt |
 | Supply power, wide, word 32 (mW) | at most 20 | 18.3 | | | transistors, power bench |
 | First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.1 | | | transistors, function bench |
 | Gain of a 49.5 MHz full-scale tone, word 32 (dB) | -1 to 1 | -0.74 | -0.73 | -0.80 | transistors, function bench |
@@ -143,8 +143,11 @@ transistors at 85 C, and that is listed as an open item.
 
 ## Open items
 
-The filter is not signed off. One row of the specification is missed, the narrow-mode offset (-23.6 to 24.1 mV at
-3 sigma against 15 mV), after three recorded attempts (`doc/failures.md`). Outside CI, narrow-mode ripple misses at
+The filter is not signed off. One row of the specification is missed, the narrow-mode offset (-14.0 to 15.2 mV at
+3 sigma against 15 mV, read on the same filter and draw as the wide row, and -18.0 to 19.2 mV on a second draw),
+after eight recorded attempts (`doc/failures.md`). The cells' parts put its expected figure at 17.4 mV, and the
+measured bound in `doc/mismatch.md` at about 15.4 mV with all of the specification's power spent on biquad 1. The wide
+offset is met on both draws (11.1 and 13.7 mV). Outside CI, narrow-mode ripple misses at
 one crossing corner (1.05 dB) and on a second draw of the mismatch samples (1.45 dB), the two cases with n+
 diffusion and res_high_po at opposite corners miss the ripple limit (up to 2.36 dB), and Q2 moves by -9.8% to +4.0%
 over the corners and crossings. These, the project's own budgets that are not met, and the reasons for each are
@@ -170,6 +173,6 @@ RUN=...`), and the layout picture by `layout/biquad2.py`.
 Biquad 2 and its capacitor arrays are drawn by `layout/biquad2.py` and signed off in their own configuration
 (`signoff run signoff/biquad2.toml`): zero DRC errors in Magic and KLayout, an LVS match in netgen, and the node
 conductance row on the C-only extraction (117.7, 81.6 and 237.6 uS at tt, slow_cold and fast_hot, CI run of
-7887dbb). Biquad 2 carries 1.8 times the current of its first drawing, for its Q spread under mismatch. The drawn
+280090e). Biquad 2 carries 1.8 times the current of its first drawing, for its Q spread under mismatch. The drawn
 block is 167,260 um2. The script reports 0.053 to 0.081 ohm in each integrating node's capacitor path against
 0.1 ohm, and at most 0.69 mV of drop on vddf and 0.82 mV on vss at wide-mode current.
