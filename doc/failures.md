@@ -265,12 +265,12 @@ figure.
   biquad 2 alone leaves about 6 mV of sigma. Meeting 15 mV there needs about three times the gate area in every cell
   of both biquads, which the node capacitance cannot hold, or a DC loop around the filter whose corner sits far below
   the band.
-- **Offset at tt (attempt 4).** With the offset bench reading one filter in both modes (-14.0 to 15.2 mV narrow on
-  the configuration's draw, -18.0 to 19.2 mV with `--seed 7`), gm1, gm3 and gm4 of biquad 1 went on the long unit at
-  the same gm (about twice the gate area), gm2 was removed and all of its damping went to res_high_po (an always-on
-  path and a wide-only path), and the MOS loads, fixed MIM and narrow-mode bits were re-sized so that a node meter
-  (AC current into each node with the other held, C at 100 MHz, G at 1 MHz) read each node as before within 0.3%.
-  The offset bench gave -13.9 to 13.6 mV (narrow) and -9.5 to 8.7 mV (wide) on its draw, but the trim bench gave 1.08 and
+- **Offset at tt (attempt 4).** With the offset bench reading one filter in both modes (-14.0 to 15.2 mV narrow on the
+  configuration's draw, -18.0 to 19.2 mV with `--seed 7`), gm1, gm3 and gm4 of biquad 1 went on the long unit at the
+  same gm (about twice the gate area), gm2 was removed and all of its damping went to res_high_po (an always-on path
+  and a wide-only path), and the MOS loads, fixed MIM and narrow-mode bits were re-sized so that a node meter (AC
+  current into each node with the other held, C at 100 MHz, G at 1 MHz) read each node as before within 0.3%. The
+  offset bench gave -13.9 to 13.6 mV (narrow) and -9.5 to 8.7 mV (wide) on its draw, but the trim bench gave 1.08 and
   1.10 dB at tt and 1.46 and 1.58 dB at fast_hot, with Q2 down from 4.81 to 4.32 at tt (design copies, `signoff sim`
   of the offset and trim benches). Cause: gm2 was also n1's common-mode load, and without it n1's common-mode
   resistance rose from 100 to about 450 ohm, so the long unit's trip, 12 mV below the replica's, moved n1 by -45 mV,
@@ -285,32 +285,32 @@ figure.
   and +3.5% against the old design, because the long unit's gate load moves -15% and +15% over the corners (-11% and
   +9% for the replica's unit, +14% and -13% for MIM) and n2 had given 349 fF of its MIM to those gates. Fix to try
   next: keep each node's MIM share, with fewer cells on the long unit.
-- **Offset at tt (attempt 6).** gm3 back on the replica's unit, n2's MIM restored, gm1 and gm4 on the long unit with
-  a 9.1 um pMOS so that biquad 1's output common mode matched the old design's at tt. The node meter then read every
-  node within 1.8% of the old design at the three corners (n2 -1.3% and +1.8% in wide mode), and the offset bench gave -11.6 to 12.3 mV and -14.0 to
-  14.4 mV (narrow, the two draws). At fast_hot Q2 fell to 3.60 and narrow ripple reached 1.28 dB. Cause: the long
-  unit trips -7 mV (slow_cold) and +10 mV (fast_hot) off the replica, and the common-mode chain moved biquad 1's n1 by
-  +36 mV, biquad 2's n1 by +66 mV and the output by -94 mV against the old design at fast_hot. Unit sweeps (nMOS L 0.35 to 0.7,
-  pMOS L 0.4 to 1.0) found none that holds both trip and gm to the replica over the corners (mismatch notes, Output
-  offset, Bound). Not kept: the cells stay on the replica's unit.
+- **Offset at tt (attempt 6).** gm3 back on the replica's unit, n2's MIM restored, gm1 and gm4 on the long unit with a
+  9.1 um pMOS so that biquad 1's output common mode matched the old design's at tt. The node meter then read every
+  node within 1.8% of the old design at the three corners (n2 -1.3% and +1.8% in wide mode), and the offset bench gave
+  -11.6 to 12.3 mV and -14.0 to 14.4 mV (narrow, the two draws). At fast_hot Q2 fell to 3.60 and narrow ripple reached
+  1.28 dB. Cause: the long unit trips -7 mV (slow_cold) and +10 mV (fast_hot) off the replica, and the common-mode
+  chain moved biquad 1's n1 by +36 mV, biquad 2's n1 by +66 mV and the output by -94 mV against the old design at
+  fast_hot. Unit sweeps (nMOS L 0.35 to 0.7, pMOS L 0.4 to 1.0) found none that holds both trip and gm to the replica
+  over the corners (mismatch notes, Output offset, Bound). Not kept: the cells stay on the replica's unit.
 - **Offset at tt (attempt 7).** Cells on the replica's unit, gm2 cut to 4.7 units for the common mode, its
   differential part on res_high_po (always-on and wide-only paths), the diffusion share halved and n1's MIM share
   restored, so that the node meter read n1's C within 0.3% and its G within 0.4% of the old design at the three
-  corners. Ripple was within 0.04 dB of the old design at the three corners, and the offset bench gave -12.3 to 14.1 mV and -15.6 to 15.3 mV
-  (narrow, the two draws), but the common-mode step rang by 15.3% at slow_cold (biquad 1's n1, wide mode) against
-  10%. 1.8 pF of MIM on the always-on path's midpoint, which damps the common mode through the resistors, gave 14.4%.
-  A gm2 of 8 units gave 8.5%, 4.4% and 0.9% at the three corners, -13.2 to 14.7 mV and -16.1 to 15.8 mV (narrow),
-  and 0.95 dB of ripple at fast_hot (0.935 before). Not kept: with the 8 units that the common mode needs, gm2's
-  part of the narrow variance falls only from 7.0 to about 4.4 mV² of 33.6, less than one draw's spread, while the
-  common-mode margin halves. The added resistors also hand biquad 2 a new draw, on which 5 of 10 samples of the trim
-  bench exceed 1.0 dB in narrow mode (Q2 from 4.45 to 5.31), the weakness that the second draw already shows.
+  corners. Ripple was within 0.04 dB of the old design at the three corners, and the offset bench gave -12.3 to 14.1
+  mV and -15.6 to 15.3 mV (narrow, the two draws), but the common-mode step rang by 15.3% at slow_cold (biquad 1's n1,
+  wide mode) against 10%. 1.8 pF of MIM on the always-on path's midpoint, which damps the common mode through the
+  resistors, gave 14.4%. A gm2 of 8 units gave 8.5%, 4.4% and 0.9% at the three corners, -13.2 to 14.7 mV and -16.1 to
+  15.8 mV (narrow), and 0.95 dB of ripple at fast_hot (0.935 before). Not kept: with the 8 units that the common mode
+  needs, gm2's part of the narrow variance falls only from 7.0 to about 4.4 mV² of 33.6, less than one draw's spread,
+  while the common-mode margin halves. The added resistors also hand biquad 2 a new draw, on which 5 of 10 samples of
+  the trim bench exceed 1.0 dB in narrow mode (Q2 from 4.45 to 5.31), the weakness that the second draw already shows.
 - **Offset at tt (attempt 8).** Biquad 1 scaled by 1.25 (cells, arrays, damping, loads and wiring estimate, an
   estimated 18.9 mW with attempt 7's damping), with the node meter reading n1 at 1.25 times its old C and G within
-  0.3% at the three corners, and n2 and the RC node as the larger cells and biquad 2's fixed input call for. The offset bench gave -16.7 to 15.5 mV and -18.9 to 17.9 mV (narrow, the two draws),
-  inside one draw's spread of the 7% that the scaling predicts, and the trim bench 1.03 and 1.12 dB at tt (Q1 +1.3%,
-  f0 of biquad 1 +0.5%, from the larger cells' excess phase). Not kept. The bound in the mismatch notes puts the
-  narrow row's expected 3 sigma at about 15.4 mV with all of the specification's power spent on biquad 1, and the
-  plan's 12 mV about 16 mW beyond it.
+  0.3% at the three corners, and n2 and the RC node as the larger cells and biquad 2's fixed input call for. The
+  offset bench gave -16.7 to 15.5 mV and -18.9 to 17.9 mV (narrow, the two draws), inside one draw's spread of the 7%
+  that the scaling predicts, and the trim bench 1.03 and 1.12 dB at tt (Q1 +1.3%, f0 of biquad 1 +0.5%, from the
+  larger cells' excess phase). Not kept. The bound in the mismatch notes puts the narrow row's expected 3 sigma at
+  about 15.4 mV with all of the specification's power spent on biquad 1, and the plan's 12 mV about 16 mW beyond it.
 - **Ripple under mismatch (attempt 2).** The trim bench keeps each section's response at every word, so a change to
   one section can be tried on the stored responses with the bench's own word rule before it is simulated: the
   section's response is multiplied by the ratio of its fitted response after and before the change. On the first cut's

@@ -239,8 +239,8 @@ biquad 2's cells can take the scale; 30 samples at tt, configuration's draw; the
 The cells' variances add to 15.9 mV² (wide) and 33.6 mV² (narrow). Independent draws add so on average, so the
 expected sigma of the design is 4.0 mV (wide) and 5.8 mV (narrow), and 3 sigma is 12.0 and 17.4 mV. This draw's own
 sums, 3.28 and 4.84 mV, are lower because its cells' parts happen to partly cancel; the second draw (6.21 mV) lies
-on the other side. The narrow row is therefore missed by the design, not by one draw: it is met at 15.2 mV on
-neither draw, and the expected figure is 17.4 mV. Biquad 1's four cells carry 24.2 of the 33.6 mV² in narrow mode.
+on the other side. The narrow row is therefore missed by the design, not by one draw: it misses on both draws (15.2
+and 19.2 mV), and the expected figure is 17.4 mV. Biquad 1's four cells carry 24.2 of the 33.6 mV² in narrow mode.
 
 ### Bound
 
@@ -251,17 +251,17 @@ this unit a cell's offset variance falls only as the inverse of its units, which
 alike. The filter draws about 0.093 mW a unit (from the change of supply power when biquad 1's gm2 went from 12.7 to
 4.7 units in a design copy, 0.74 mW).
 
-- Area at the same gm needs a longer channel. A unit of nMOS W 2.6 L 0.5 and pMOS W 9.4 L 0.7 trips at the
-  replica's point at tt and halves the variance at equal gm, for 2.23 times the gate load. It does not track the
-  replica over the corners: its trip moves -6 mV at slow_cold and +12 mV at fast_hot against the replica's, and its
-  gm +0.6% and +1.1%. Biquad 1's nodes multiply a trip error into common mode, and biquad 2 multiplies it again, so
-  with gm1 and gm4 on such a unit the output common mode moved by 94 mV at fast_hot and Q2 fell to 3.6. Of the
-  units tried (nMOS L 0.35 to 0.7, pMOS L 0.4 to 1.0), those that keep the nMOS at L 0.35 and lengthen only the
-  pMOS hold their trip within 1 mV over the corners while it sits 10 to 25 mV below the replica's; widened to trip
-  with the replica, they move by 4 to 7 mV, and their gm moves 2 to 4.5% against the replica's. Longer units also move more capacitance over
-  the corners (gate load -15% and +15% at slow_cold and fast_hot, against -11% and +9% for the replica's unit and
-  +14% and -13% for MIM), so a node must keep its share of MIM. Runs and figures: design failure log, offset
-  attempts 4 to 6.
+- Area at the same gm needs a longer channel. A unit of nMOS W 2.6 L 0.5 and pMOS W 9.4 L 0.7 trips at the replica's
+  point at tt and halves the variance at equal gm, for 2.23 times the gate load. It does not track the replica over
+  the corners: its trip moves -6 mV at slow_cold and +12 mV at fast_hot against the replica's, and its gm +0.6% and
+  +1.1%. Biquad 1's nodes multiply a trip error into common mode, and biquad 2 multiplies it again, so with gm1 and
+  gm4 on such a unit the output common mode moved by 94 mV at fast_hot and Q2 fell to 3.6. Of the units tried (nMOS L
+  0.35 to 0.7, pMOS L 0.4 to 1.0), those that keep the nMOS at L 0.35 and lengthen only the pMOS hold their trip
+  within 1 mV over the corners while it sits 10 to 25 mV below the replica's; widened to trip with the replica, they
+  move by 4 to 7 mV, and their gm moves 2 to 4.5% against the replica's. Longer units also move more capacitance over
+  the corners (gate load -15% and +15% at slow_cold and fast_hot, against -11% and +9% for the replica's unit and +14%
+  and -13% for MIM), so a node must keep its share of MIM. Runs and figures: design failure log, offset attempts 4 to
+  6.
 - Damping without offset removes only what the common-mode loop does not need. gm2 of biquad 1 is also n1's
   common-mode load: with none, n1's common-mode resistance rises from 100 to 370 ohm, and with 4.7 units it is 190
   ohm and the common-mode step rings by 15.3% at slow_cold against 10%. It needs about 8 of its 12.7 units for
@@ -273,7 +273,7 @@ alike. The filter draws about 0.093 mW a unit (from the change of supply power w
   16 mV², which biquad 2's 9.4 mV² and biquad 1's 24.2 reach only with both biquads scaled by about 2.1, some 16 mW
   more.
 
-The narrow row's 15 mV is therefore at the edge of what 20 mW holds with the replica's unit, and the plan's 12 mV
+The narrow row's 15 mV therefore lies just beyond what 20 mW holds with the replica's unit, and the plan's 12 mV
 budget is out of reach within the specification's power; both stay pending with these figures. The wide row is met
 on both draws, and its expected 3 sigma is 12.0 mV. The bound covers the cells alone: a DC loop around the filter,
 whose own offset would replace theirs, is not part of the architecture and has not been tried.
