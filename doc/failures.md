@@ -304,6 +304,9 @@ figure.
   needs, gm2's part of the narrow variance falls only from 7.0 to about 4.4 mV² of 33.6, less than one draw's spread,
   while the common-mode margin halves. The added resistors also hand biquad 2 a new draw, on which 5 of 10 samples of
   the trim bench exceed 1.0 dB in narrow mode (Q2 from 4.45 to 5.31), the weakness that the second draw already shows.
+  The ripple and trim-sample figures of the 4.7-unit copy come from runs in which an editing slip had left n2's pMOS
+  load at 67.5 um in place of 70 (about 8 fF of 4.25 pF on n2); the common-mode step and every 8-unit figure come
+  from copies with n2 as drawn in the netlist.
 - **Offset at tt (attempt 8).** Biquad 1 scaled by 1.25 (cells, arrays, damping, loads and wiring estimate, an
   estimated 18.9 mW with attempt 7's damping), with the node meter reading n1 at 1.25 times its old C and G within
   0.3% at the three corners, and n2 and the RC node as the larger cells and biquad 2's fixed input call for. The
