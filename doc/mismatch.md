@@ -276,7 +276,9 @@ alike. The filter draws about 0.093 mW a unit (from the change of supply power w
 The narrow row's 15 mV therefore lies just beyond what 20 mW holds with the replica's unit, and the plan's 12 mV
 budget is out of reach within the specification's power; both stay pending with these figures. The wide row is met
 on both draws, and its expected 3 sigma is 12.0 mV. The bound covers the cells alone: a DC loop around the filter,
-whose own offset would replace theirs, is not part of the architecture and has not been tried.
+whose own offset would replace theirs, would take away the unity DC gain that the specification sets for the
+biquads, is not one of the plan's means for the offset budget (damping without offset, device area and impedance
+scaling), and has not been tried.
 
 ## Q of biquad 2 under mismatch
 
