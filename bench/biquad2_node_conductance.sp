@@ -35,16 +35,16 @@ cw1op w1op 0 1
 cw1on w1on 0 1
 iw1p 0 w1p dc 0 ac 0.5
 iw1n 0 w1n dc 0 ac -0.5
-xvw1p 0 w1op 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ V2I gate, 250 fF
-xvw1n 0 w1on 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvw1p 0 w1op 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6   $ V2I gate, 250 fF
+xvw1n 0 w1on 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
 
 xw2 vcmw vcmw w2op w2on w2p w2n w2p w2n enw enbw trim5 trim4 trim3 trim2 trim1 trim0 vddfw 0 biquad2
 cw2p w2p 0 1
 cw2n w2n 0 1
 iw2p 0 w2op dc 0 ac 0.5
 iw2n 0 w2on dc 0 ac -0.5
-xvw2p 0 w2op 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xvw2n 0 w2on 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvw2p 0 w2op 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
+xvw2n 0 w2on 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
 
 * NARROW MODE
 xtunen vddfn vcmn vdd 0 gmtune
@@ -58,16 +58,16 @@ cn1op n1op 0 1
 cn1on n1on 0 1
 in1p 0 n1p dc 0 ac 0.5
 in1n 0 n1n dc 0 ac -0.5
-xvn1p 0 n1op 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xvn1n 0 n1on 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvn1p 0 n1op 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
+xvn1n 0 n1on 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
 
 xn2 vcmn vcmn n2op n2on n2p n2n n2p n2n enn enbn trim5 trim4 trim3 trim2 trim1 trim0 vddfn 0 biquad2
 cn2p n2p 0 1
 cn2n n2n 0 1
 in2p 0 n2op dc 0 ac 0.5
 in2n 0 n2on dc 0 ac -0.5
-xvn2p 0 n2op 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xvn2n 0 n2on 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvn2p 0 n2op 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
+xvn2n 0 n2on 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
 
 .control
 set num_threads=1

@@ -59,8 +59,8 @@ chw2bp w2b1p 0 1
 chw2bn w2b1n 0 1
 iiw2bp 0 w2b2p dc 0 ac 0.5
 iiw2bn 0 w2b2n dc 0 ac -0.5
-xloadw2bp 0 w2b2p 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadw2bn 0 w2b2n 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadw2bp 0 w2b2p 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
+xloadw2bn 0 w2b2n 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
 
 * NARROW MODE
 xtunen vddfn vcmn vdd 0 gmtune
@@ -100,8 +100,8 @@ chn2bp n2b1p 0 1
 chn2bn n2b1n 0 1
 iin2bp 0 n2b2p dc 0 ac 0.5
 iin2bn 0 n2b2n dc 0 ac -0.5
-xloadn2bp 0 n2b2p 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadn2bn 0 n2b2n 0 0 sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadn2bp 0 n2b2p 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
+xloadn2bn 0 n2b2n 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
 
 .control
 set num_threads=1

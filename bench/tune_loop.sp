@@ -37,11 +37,13 @@ xreg ampp ampn vddf vdd 0 gmtune_regulator
 * FILTER ON VDDF, AS IN THE TOP LEVEL
 xmode narrow en en_b vdd 0 modebuf
 xrc inp inn rcp rcn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vdd 0 rcpole
-xbq1 rcp rcn b1p b1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf1 0 biquad1
-xbq2 b1p b1n outp outn q2n1p q2n1n q2n1p q2n1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf2 0 biquad2
+xbq1 rcp rcn b1p b1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf1 vss1 biquad1
+xbq2 b1p b1n outp outn q2n1p q2n1n q2n1p q2n1n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf2 vss2 biquad2
 cwvddf vddf 0 0.2p
 rwvddf1 vddf vddf1 0.15
 rwvddf2 vddf vddf2 0.17
+rwvss1 vss1 0 0.15
+rwvss2 vss2 0 0.17
 cwen en 0 60f
 cwenb en_b 0 60f
 cwrc1 rcp 0 15f
@@ -50,10 +52,11 @@ cwb1p b1p 0 18f
 cwb1n b1n 0 18f
 
 * V2I INPUT LOAD
-* An nfet_01v8 gate at vcm, 250 fF per side at tt (v2i_ff scales it for the load-tolerance runs)
+* An nfet_01v8 gate at vcm of the shortest channel, 250 fF per side at tt (v2i_ff scales its width for the
+* load-tolerance runs)
 .param v2i_ff=250
-xloadp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=5 l={7.4*v2i_ff/250} ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w={200*v2i_ff/250} l=0.15 nf=20 ad={30.45*v2i_ff/250} as={30.45*v2i_ff/250} pd={210*v2i_ff/250+0.58} ps={210*v2i_ff/250+0.58}
+xloadn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w={200*v2i_ff/250} l=0.15 nf=20 ad={30.45*v2i_ff/250} as={30.45*v2i_ff/250} pd={210*v2i_ff/250+0.58} ps={210*v2i_ff/250+0.58}
 
 * A crossing that is not found leaves its measure failed, and the run fails with it.
 .control

@@ -5,13 +5,14 @@
 xgm1 inp inn n1p n1n en en_b vddf vss nauta main=10.19 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ 20 units, 5.4 mS, 1.67 times the first cut for noise; 1.9% above gm4, which makes up the DC gain that n2's margin costs
 xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=6.45 mainf=4 diode=3 diodef=2 cross=3.25 crossf=2   $ gm/Q less the drifting damping, Q 1.18 at tt with n2's margin; the short unit, whose trip matches gm1's and gm4's input common mode
 xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4.22 crossf=2   $ outputs crossed for negative feedback; takes the cross-coupling that gm3 gives up
-xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=51   $ C(0) is 72 words of unit with the estimated wiring, as at every pole
+xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=41.4   $ C(0) is 72 words of unit with the estimated wiring, as at every pole; less the narrow-mode gate's wide-mode rest
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This gate, inverted only while en is low,
 * puts it back with capacitance of the same kind, so the node's narrow-to-wide ratio holds over the corners.
-xmbp en n1p en vss sky130_fd_pr__nfet_01v8_lvt w=23.3 l=2 nf=4 ad=4.22 as=4.22 pd=29.1 ps=29.1   $ half B's loss and 2% more, which places biquad 1 against Q2 in narrow mode
-xmbn en n1n en vss sky130_fd_pr__nfet_01v8_lvt w=23.3 l=2 nf=4 ad=4.22 as=4.22 pd=29.1 ps=29.1
+* L of 0.5 keeps the channel's loss under 0.1% of the narrow-mode damping.
+xmbp en n1p en vss sky130_fd_pr__nfet_01v8_lvt w=101 l=0.5 nf=10 ad=16.1 as=16.1 pd=111.7 ps=111.7   $ half B's loss and 2% more, which places biquad 1 against Q2 in narrow mode
+xmbn en n1n en vss sky130_fd_pr__nfet_01v8_lvt w=101 l=0.5 nf=10 ad=16.1 as=16.1 pd=111.7 ps=111.7
 
 * WIDE-MODE DAMPING
 * Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference, 117 uS, in
@@ -42,12 +43,12 @@ xmpln vddf n1n vddf vddf sky130_fd_pr__pfet_01v8_lvt w=148 l=0.5 ad=42.9 as=42.9
 * N2 SIDE: gm3 and n2 array
 .subckt biquad1_n2 n1p n1n n2p n2n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=3.78 crossf=2   $ gm3 = gm4; 0.22 units less cross-coupling moves about 120 uS onto n2, three sigma of its mismatch
-xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=121   $ tops n2 up to n1, with biquad 2's input load
+xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=103.2   $ tops n2 up to n1, with biquad 2's input load and less the narrow-mode gate's wide-mode rest
 
 * NARROW-MODE BIT
 * As on n1, with the Miller part of biquad 2's input in narrow mode
-xmbp en n2p en vss sky130_fd_pr__nfet_01v8_lvt w=38.5 l=2 nf=4 ad=6.98 as=6.98 pd=44.3 ps=44.3   $ as on n1
-xmbn en n2n en vss sky130_fd_pr__nfet_01v8_lvt w=38.5 l=2 nf=4 ad=6.98 as=6.98 pd=44.3 ps=44.3
+xmbp en n2p en vss sky130_fd_pr__nfet_01v8_lvt w=169 l=0.5 nf=16 ad=26.0 as=26.0 pd=180.2 ps=180.2   $ as on n1
+xmbn en n2n en vss sky130_fd_pr__nfet_01v8_lvt w=169 l=0.5 nf=16 ad=26.0 as=26.0 pd=180.2 ps=180.2
 
 * MOS LOAD
 * As on n1

@@ -5,19 +5,21 @@
 xgm1 inp inn n1p n1n en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=7.2 crossf=4 supplyf=2   $ 36 units, 9.7 mS, 1.8 times the first drawing for Q under mismatch; gm1 = gm4 for unity gain
 xgm2 dampp dampn n1n n1p en en_b vddf vss nauta_long main=0.43 mainf=1 diode=0.306 diodef=1 cross=0.36 crossf=1   $ sets Q2 to 4.81 at tt, 6% above design, so that fast_hot (4.35) and the mismatch samples keep about the same margin to the ripple limit
 xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=7.45 crossf=4 supplyf=2   $ outputs crossed for negative feedback; takes the cross-coupling that gm3 gives up
-xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=149.0   $ unit and switch 1.8 times the first drawing's; fixed MIM brings the extracted node to 1.8 times its C at every word
+xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=135.6   $ unit and switch 1.8 times the first drawing's; fixed MIM brings the extracted node to 1.8 times its C at every word, less the narrow-mode gate's wide-mode rest
 
 * V2I GATE REPLICA
-* The same gate as the load on n2, so C1 = C2 holds over the corners
-xl1p vss n1p vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xl1n vss n1n vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The same gate as the load on n2, so C1 = C2 holds over the corners. The kit's models charge a gate through no
+* channel resistance, so the gate is kept at the shortest channel, whose loss is under 0.2% of the damping.
+xl1p vss n1p vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6   $ 250 fF at vcm, 160 ohm of channel at tt
+xl1n vss n1n vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off, and these gates put it back with the same
 * kind of capacitance. en is low in narrow mode, so a channel forms under each gate at vcm, and at vdd in wide
-* mode, which leaves only overlap and depletion.
-xmcp en n1p en vss sky130_fd_pr__nfet_01v8_lvt w=35.5 l=2 ad=6.43 as=6.43 pd=47 ps=47   $ 1.8 times the gate that matched the first drawing's 11.64 um MIM bit; L of 2 keeps the wide-mode rest near a fifth
-xmcn en n1n en vss sky130_fd_pr__nfet_01v8_lvt w=35.5 l=2 ad=6.43 as=6.43 pd=47 ps=47
+* mode, which leaves only overlap and depletion. L of 0.5 keeps the channel's loss near 0.15% of the
+* narrow-mode damping, and the wider gate's larger wide-mode rest comes out of the fixed MIM.
+xmcp en n1p en vss sky130_fd_pr__nfet_01v8_lvt w=152 l=0.5 nf=16 ad=23.4 as=23.4 pd=162.1 ps=162.1   $ 393 fF between the modes, as the L 2 gate that matched the first drawing's MIM bit at 1.8 times
+xmcn en n1n en vss sky130_fd_pr__nfet_01v8_lvt w=152 l=0.5 nf=16 ad=23.4 as=23.4 pd=162.1 ps=162.1
 
 * WIDE-MODE DAMPING
 * Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference in wide mode
@@ -40,12 +42,12 @@ xrb2 rb2 n1n vss sky130_fd_pr__res_generic_nd w=1.8 l=17.5
 * N2 SIDE: gm3 and n2 array
 .subckt biquad2_n2 n1p n1n n2p n2n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=6.95 crossf=4 supplyf=2   $ gm3 = gm4; 0.25 units less cross-coupling moves about 140 uS onto n2, three sigma of its mismatch
-xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=364.4   $ as on n1; fixed MIM tops n2 up to n1, drawn wiring included
+xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=353.1   $ as on n1; fixed MIM tops n2 up to n1, drawn wiring included
 
 * NARROW-MODE BIT
 * As on n1.
-xmcp en n2p en vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=2 ad=4.99 as=4.99 pd=39.1 ps=39.1   $ 1.8 times the gate that matched the first drawing's 10.28 um MIM bit
-xmcn en n2n en vss sky130_fd_pr__nfet_01v8_lvt w=27.5 l=2 ad=4.99 as=4.99 pd=39.1 ps=39.1
+xmcp en n2p en vss sky130_fd_pr__nfet_01v8_lvt w=118 l=0.5 nf=12 ad=18.5 as=18.5 pd=128.4 ps=128.4   $ 306 fF between the modes, as the L 2 gate that matched the first drawing's MIM bit at 1.8 times
+xmcn en n2n en vss sky130_fd_pr__nfet_01v8_lvt w=118 l=0.5 nf=12 ad=18.5 as=18.5 pd=128.4 ps=128.4
 .ends biquad2_n2
 
 .subckt biquad2 inp inn outp outn n1p n1n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss

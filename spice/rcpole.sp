@@ -19,7 +19,7 @@ xgnn midn en outn vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 
 xgpn midn en_b outn vdd sky130_fd_pr__pfet_01v8 w=66.7 l=0.15 ad=19.3 as=19.3 pd=134 ps=134
 
 * POLE CAPACITANCE, 3.4 PF PER SIDE AT WORD 22 WITH BIQUAD 1 ATTACHED
-xcap outp outn trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=20.35 fixed=30 sw=5.52   $ C(0) is 72 words of unit with the wiring estimate, as at every pole
+xcap outp outn trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=20.35 fixed=11.6 sw=5.52   $ C(0) is 72 words of unit with the wiring estimate, as at every pole; less the narrow-mode gate's wide-mode rest
 
 * MOS LOAD
 * Gate capacitance in place of most of the fixed MIM, so the pole node carries the biquads' share of MOS
@@ -32,8 +32,8 @@ xmpln vddf outn vddf vddf sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.
 * NARROW-MODE BIT
 * The node loses the channel of biquad 1's half B and of the bypass gate in narrow mode. This gate, inverted
 * only while en is low, puts it back with capacitance of the same kind.
-xbp en outp en vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=44.4 ps=44.4   $ about 13% of the node; L of 2 keeps the wide-mode rest near a fifth
-xbn en outn en vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=44.4 ps=44.4
+xbp en outp en vss sky130_fd_pr__nfet_01v8_lvt w=175 l=0.5 nf=16 ad=27.0 as=27.0 pd=186.5 ps=186.5   $ about 13% of the node; L of 0.5 keeps the channel's loss near 0.1% of the narrow-mode damping
+xbn en outn en vss sky130_fd_pr__nfet_01v8_lvt w=175 l=0.5 nf=16 ad=27.0 as=27.0 pd=186.5 ps=186.5
 
 * ESTIMATED WIRE LOADS
 cwinp inp vss 10f

@@ -13,9 +13,9 @@ TOP = ROOT / "spice" / "docalf.sp"
 TRIM_PINS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 MID_WORD = 32
 
-# V2I input gate: W 5 um, L 7.4 um gives 250 fF at vcm (tt), and its length scales the load
+# V2I input gate: W 200 um, L 0.15 um on 20 fingers gives 250 fF at vcm (tt), and its width scales the load
 V2I_FF = 250.0
-V2I_LENGTH_UM = 7.4
+V2I_WIDTH_UM = 200.0
 
 VDDF_RANGE = (0.9, 1.6)
 VCM_RANGE = (0.4, 0.9)
@@ -55,10 +55,10 @@ def word_bits(word):
 
 # BENCH CIRCUIT
 
-def load_length(farads_ff):
+def load_width(farads_ff):
     if not 100 <= farads_ff <= 500:
         raise SimulationError(f"a V2I load of {farads_ff:g} fF is outside 100 to 500 fF")
-    return V2I_LENGTH_UM * farads_ff / V2I_FF
+    return V2I_WIDTH_UM * farads_ff / V2I_FF
 
 
 def circuit(environment, dac, supply="dc {vdd}", narrow=0, word=MID_WORD):
@@ -95,17 +95,17 @@ def pin_lines(environment, narrow=0, word=MID_WORD):
 def instance(environment, suffix=""):
     """DAC source resistors, the filter and its V2I loads; every net but the pins takes the suffix."""
     s = suffix
-    length = load_length(environment.v2i_ff)
+    width = load_width(environment.v2i_ff)
+    junction = f"ad={0.145 * width * 1.05:.4g} as={0.145 * width * 1.05:.4g} pd={width * 1.05 + 0.58:.4g} " \
+        f"ps={width * 1.05 + 0.58:.4g}"   # 20 fingers
     return [
         f"xsourcep{s} dacp{s} inp{s} 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15",
         f"xsourcen{s} dacn{s} inn{s} 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15",
         f"xdut{s} inp{s} inn{s} outp{s} outn{s} vcm{s} narrow " + " ".join(TRIM_PINS) + " vdd 0 docalf",
         "",
         "* V2I INPUT LOAD, NFET GATE AT VCM",
-        f"xloadp{s} 0 outp{s} 0 0 sky130_fd_pr__nfet_01v8 w=5 l={length:.4g} "
-        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
-        f"xloadn{s} 0 outn{s} 0 0 sky130_fd_pr__nfet_01v8 w=5 l={length:.4g} "
-        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        f"xloadp{s} 0 outp{s} 0 0 sky130_fd_pr__nfet_01v8 w={width:.4g} l=0.15 nf=20 {junction}",
+        f"xloadn{s} 0 outn{s} 0 0 sky130_fd_pr__nfet_01v8 w={width:.4g} l=0.15 nf=20 {junction}",
     ]
 
 
