@@ -21,15 +21,18 @@ NAUTA = {
 }
 HEADER_PER_UNIT = 50.0
 FOOTER_PER_UNIT = 24.0
-BANKS = {                   # unit and fixed MIM areas in um2, switch width per unit in um, narrow-mode gate W in um
-    "c1": {"unit": 37.8, "fixed": 149.0, "sw": 12.65, "narrow_width": 35.5},
-    "c2": {"unit": 37.8, "fixed": 364.4, "sw": 12.65, "narrow_width": 27.5},
+# The fixed MIMs are the schematic's (135.6 and 353.1 um2) less the wiring that this drawing adds on each node:
+# 3.2 and 3.6 fF more on n1p and n1n, 4.1 and 4.8 fF less on outp and outn, at 4 fF a side per um2.
+# Unit and fixed MIM areas in um2, switch width per unit in um, narrow-mode gate W in um over its fingers, which
+# are the schematic's nf.
+BANKS = {
+    "c1": {"unit": 37.8, "fixed": 134.7, "sw": 12.65, "narrow_width": 152.0, "narrow_fingers": 16},
+    "c2": {"unit": 37.8, "fixed": 354.3, "sw": 12.65, "narrow_width": 118.0, "narrow_fingers": 12},
 }
-NARROW_LENGTH = 2.0         # narrow-mode gate L in um
-NARROW_FINGERS = 8
+NARROW_LENGTH = 0.5         # narrow-mode gate L in um, short so that its channel's loss stays near 0.15%
 DAMPING = {"width": 0.69, "length": 6.99, "switch": 18.0}    # res_high_po pair, switched on in wide mode
 DRIFT = {"width": 1.8, "length": 17.5, "switch": 72.0}       # res_generic_nd pairs, the second switched
-V2I = {"width": 5.0, "length": 7.4}                          # replica of the V2I gate on n1
+V2I = {"width": 200.0, "length": 0.15, "fingers": 20}        # replica of the V2I gate on n1, W in um over all fingers
 
 GRID = 0.005
 
@@ -553,7 +556,7 @@ def draw_capbank(lib, name, bank):
     # extra row: narrow-mode gate on each side, and the fixed MIM from p to n below the p grid
     extra_top = grid_bottom - PLATE_SPACE
     extra_bottom = extra_top - bank["row_height"]
-    narrow = narrow_shape(bank["narrow_width"])
+    narrow = narrow_shape(bank["narrow_width"], bank["narrow_fingers"])
     for side_name in ("p", "n"):
         if side_name == "p":
             x0 = p_right - TAB - MARGIN - narrow["span"]
@@ -561,7 +564,7 @@ def draw_capbank(lib, name, bank):
             x0 = n_left + TAB + MARGIN
         y0 = extra_bottom + 2.0
         strip = draw_strip(canvas, x0, y0, "n", narrow["finger"], NARROW_LENGTH,
-                           ["en"] * (NARROW_FINGERS + 1), "node", ["en"], TRACK)
+                           ["en"] * (bank["narrow_fingers"] + 1), "node", ["en"], TRACK)
         # gate up to the plane in a met1 tongue, clear of the diffusion's stubs
         gy0, gy1 = strip["gate"]
         canvas.rect("met1", strip["x0"], gy0, strip["x1"], gy1 + 2.0)
@@ -665,9 +668,9 @@ def draw_capbank(lib, name, bank):
             "gates": gates, "counts": counts}
 
 
-def narrow_shape(width):
-    finger = snap(width / NARROW_FINGERS)
-    return {"finger": finger, "span": strip_width(NARROW_FINGERS, NARROW_LENGTH)}
+def narrow_shape(width, fingers):
+    finger = snap(width / fingers)
+    return {"finger": finger, "span": strip_width(fingers, NARROW_LENGTH)}
 
 
 # RESISTOR
@@ -822,10 +825,12 @@ def draw_damping(canvas, straps):
 
     # V2I gate replicas, gates up the met3 of ra1 (n1p) and ra2 (n1n)
     bar_top = middle - 1.5
-    y0 = bar_top - BAR - BAR_GAP - V2I["width"]
+    v2i_finger = snap(V2I["width"] / V2I["fingers"])
+    y0 = bar_top - BAR - BAR_GAP - v2i_finger
     risers = {}
     for net, x0, stub in (("n1p", 1.0, "ra1"), ("n1n", 12.0, "ra2")):
-        strip = draw_strip(canvas, x0, y0, "n", V2I["width"], V2I["length"], ["vss", "vss"], net, ["vss"], TRACK,
+        strip = draw_strip(canvas, x0, y0, "n", v2i_finger, V2I["length"], ["vss"] * (V2I["fingers"] + 1), net,
+                           ["vss"], TRACK,
                            lvt=False)
         sx0, sy0, sx1, sy1 = upper[stub]
         gy0, gy1 = strip["gate"]
@@ -861,7 +866,7 @@ def build():
     report = {}
 
     # capacitor banks side by side, planes' top at y = 0
-    sides = [max(math.sqrt(bank["fixed"]) - 0.15, narrow_shape(bank["narrow_width"])["finger"] + 5.0)
+    sides = [max(math.sqrt(bank["fixed"]) - 0.15, narrow_shape(bank["narrow_width"], bank["narrow_fingers"])["finger"] + 5.0)
              for bank in BANKS.values()]
     row_height = snap(max(sides) + 2.6)
     banks = {}
