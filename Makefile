@@ -21,7 +21,8 @@ inverter: gmid
 test:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations, whole and side by side; crossings.toml serves the runs outside CI
+# both configurations in signoff/, whole and side by side; crossings.toml, outside signoff/, serves the
+# crossing runs outside CI
 .PHONY: signoff-docalf signoff-biquad2
 signoff:
 	$(MAKE) -j2 -O signoff-docalf signoff-biquad2
@@ -107,7 +108,7 @@ crossings:
 
 build/sim/crossings/%.log:
 	mkdir -p $(@D)
-	-signoff sim signoff/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) --samples 0 -j 1 \
+	-signoff sim crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) --samples 0 -j 1 \
 		--out build/sim/crossings/$* > $@.part 2>&1
 	mv $@.part $@
 
