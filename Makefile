@@ -131,3 +131,10 @@ budget:
 	signoff sim signoff/docalf.toml model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/sim/budget
 	$(PYTHON) -m docalf.budget budget build/sim/budget --mismatch $(MISMATCH_RUN) --mismatch-label "$(MISMATCH_LABEL)" \
 		--out doc/error_budget.md
+
+# MOS CAPACITORS ON SIGNAL NODES
+# Outside CI. doc/mos_capacitors.md is generated here and committed.
+.PHONY: moscaps
+
+moscaps:
+	$(PYTHON) -m docalf.moscap --out build/moscap --doc doc/mos_capacitors.md
