@@ -911,7 +911,8 @@ def document(rows, cases, corner_list, levels):
             "times the line figure from their own R and C. The channel's depletion capacitance to the body "
             "holds the inner nodes nearer AC ground, which matters most where wRC is large. The line figure "
             "leaves that capacitance out, so it overstates the loss. Both agree in the limit of small wRC, and "
-            "the gates of the table run at 64 times less wRC than these long ones.",
+            f"the table's own gates, 1/{SEGMENTS} as long as the first gates here, run at 1/{SEGMENTS ** 2} "
+            "of their wRC.",
             f"- A chain of short segments does not keep the long gate's channel resistance. The kit's models "
             f"differ with length, and the chains' R comes out {min(resistance):.2f} to {max(resistance):.2f} "
             "times the long gates' own. Against the line figure from the long gate's R and C, a chain therefore "
