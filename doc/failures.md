@@ -25,6 +25,13 @@ three recorded attempts are marked as such in `signoff/pending`.
   52.3 MHz against 96.7 MHz wide, 8% above half (`signoff sim signoff/docalf.toml trim --corner tt --samples 0`,
   design copy). That gate made up only 3.3% of the node. Fix: W 40, L 2 um on four fingers, about four times the
   narrow-mode capacitance, and the narrow segment sized for the remaining ratio.
+- **pMOS load's channel loss above 0.5% of the damping.** The RC pole's pMOS load (pfet_01v8_lvt, W 105, L 0.5 um,
+  source, drain and body on vddf) has its gate only 0.55 V below vddf at fast_hot (0.64 V at tt), near its
+  threshold, so its channel reads 389 ohm end to end. Its distributed loss at 279.6 MHz is then 12.7 uS per side,
+  0.59% of the node's 2.16 mS (0.53% at tt), while every other MOS capacitor stays under 0.4% (`make moscaps`,
+  MOS capacitors, Results, from the model of each device alone at the schematic's operating point). Not yet fixed.
+  At equal C the loss goes as L squared, so the kit's shortest low-VT pMOS length of 0.35 um would bring it to
+  about 0.29%.
 
 ## Nauta cell and biquads
 
