@@ -146,6 +146,7 @@ filter cannot pass it.
 | `make plots` | the datasheet plots from the bench folders of a whole run, and the layout picture | `doc/*.png` |
 | `make calibration` | the model bench at the three corners and 0, 27, 55 and 85 C, then the calibration table | `doc/calibration.md` |
 | `make budget` | the model bench at the three corners, then the error budget's tables | `doc/error_budget.md` |
+| `make moscaps` | each MOS gate used as a capacitor on a signal node, alone at its bias at the three corners, and the segmented-channel check | `doc/mos_capacitors.md` |
 
 ## Repository
 
@@ -163,8 +164,8 @@ filter cannot pass it.
 
 - Every transient starts from a 50 ns supply ramp with `uic`, because an operating point can hide a start-up fault.
   The DAC is a source between `vcm` and a res_high_po of 50 ohm on each side (the DAC sits on the same die, so its
-  resistance tracks the RC pole's). Each output carries the V2I input, an nfet_01v8 gate of 250 fF at vcm (W 5 um,
-  L 7.4 um), and n1 of biquad 2 carries the same gate.
+  resistance tracks the RC pole's). Each output carries the V2I input, an nfet_01v8 gate of 250 fF at vcm (W 200 um,
+  L 0.15 um on 20 fingers), and n1 of biquad 2 carries the same gate.
 - The sign-off netlist brings `nauta` and `capbank` in once for every cell that uses them. ngspice keeps the first
   copy and warns of the rest, and it refuses repeated subcircuits that hold `.param` lines, so the cells write
   their sizes inline.
