@@ -34,10 +34,10 @@ xrb2 rb2 n1n vss sky130_fd_pr__res_generic_nd w=1 l=15
 * Gate capacitance in place of 0.4 pF of fixed MIM, so this node carries the same share of MOS capacitance
 * as biquad 2's and follows it over the corners (biquad 2 has no room for more MIM). On n1 it also stands in
 * for the larger gate area that a long-unit gm2 would have.
-xmnlp vss n1p vss vss sky130_fd_pr__nfet_01v8_lvt w=53 l=0.5 ad=15.4 as=15.4 pd=106.6 ps=106.6   $ inverted at vcm, 0.2 pF
-xmplp vddf n1p vddf vddf sky130_fd_pr__pfet_01v8_lvt w=148 l=0.5 ad=42.9 as=42.9 pd=296.6 ps=296.6   $ 0.6 pF, the cells' n to p gate ratio
-xmnln vss n1n vss vss sky130_fd_pr__nfet_01v8_lvt w=53 l=0.5 ad=15.4 as=15.4 pd=106.6 ps=106.6
-xmpln vddf n1n vddf vddf sky130_fd_pr__pfet_01v8_lvt w=148 l=0.5 ad=42.9 as=42.9 pd=296.6 ps=296.6
+xmnlp vss n1p vss vss sky130_fd_pr__nfet_01v8_lvt w=53 l=0.5 nf=5 ad=9.2 as=9.2 pd=64.2 ps=64.2   $ inverted at vcm, 0.2 pF
+xmplp vddf n1p vddf vddf sky130_fd_pr__pfet_01v8_lvt w=148 l=0.5 nf=15 ad=22.9 as=22.9 pd=158.4 ps=158.4   $ 0.4 pF, the cells' n to p gate ratio; fingers of 10 um keep the poly's own resistance off the node
+xmnln vss n1n vss vss sky130_fd_pr__nfet_01v8_lvt w=53 l=0.5 nf=5 ad=9.2 as=9.2 pd=64.2 ps=64.2
+xmpln vddf n1n vddf vddf sky130_fd_pr__pfet_01v8_lvt w=148 l=0.5 nf=15 ad=22.9 as=22.9 pd=158.4 ps=158.4
 .ends biquad1_n1
 
 * N2 SIDE: gm3 and n2 array
@@ -52,10 +52,10 @@ xmbn en n2n en vss sky130_fd_pr__nfet_01v8_lvt w=169 l=0.5 nf=16 ad=26.0 as=26.0
 
 * MOS LOAD
 * As on n1
-xmnlp vss n2p vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmplp vddf n2p vddf vddf sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6
-xmnln vss n2n vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmpln vddf n2n vddf vddf sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6
+xmnlp vss n2p vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=2 ad=5.44 as=5.44 pd=38.1 ps=38.1
+xmplp vddf n2p vddf vddf sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xmnln vss n2n vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=2 ad=5.44 as=5.44 pd=38.1 ps=38.1
+xmpln vddf n2n vddf vddf sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=80.6 ps=80.6
 .ends biquad1_n2
 
 .subckt biquad1 inp inn outp outn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss

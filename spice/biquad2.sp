@@ -9,14 +9,14 @@ xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 f
 
 * V2I GATE REPLICA
 * The same gate as the load on n2, so C1 = C2 holds over the corners. The kit's models charge a gate through no
-* channel resistance, so the gate is kept at the shortest channel, whose loss is under 0.2% of the damping.
+* channel resistance, so the gate is kept at the shortest channel, whose loss is under 0.3% of the damping.
 xl1p vss n1p vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6   $ 250 fF at vcm, 160 ohm of channel at tt
 xl1n vss n1n vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=30.45 as=30.45 pd=210.6 ps=210.6
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off, and these gates put it back with the same
 * kind of capacitance. en is low in narrow mode, so a channel forms under each gate at vcm, and at vdd in wide
-* mode, which leaves only overlap and depletion. L of 0.5 keeps the channel's loss near 0.15% of the
+* mode, which leaves only overlap and depletion. L of 0.5 keeps the channel's loss near 0.2% of the
 * narrow-mode damping, and the wider gate's larger wide-mode rest comes out of the fixed MIM.
 xmcp en n1p en vss sky130_fd_pr__nfet_01v8_lvt w=152 l=0.5 nf=16 ad=23.4 as=23.4 pd=162.1 ps=162.1   $ 393 fF between the modes, as the L 2 gate that matched the first drawing's MIM bit at 1.8 times
 xmcn en n1n en vss sky130_fd_pr__nfet_01v8_lvt w=152 l=0.5 nf=16 ad=23.4 as=23.4 pd=162.1 ps=162.1

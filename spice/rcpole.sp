@@ -24,15 +24,15 @@ xcap outp outn trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=20.35 fixed=
 * MOS LOAD
 * Gate capacitance in place of most of the fixed MIM, so the pole node carries the biquads' share of MOS
 * capacitance and the RC pole follows them over the corners within 1%.
-xmnlp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 ad=11.3 as=11.3 pd=78.58 ps=78.58   $ inverted at vcm, 0.16 pF
-xmplp vddf outp vddf vddf sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.5 pd=210.6 ps=210.6   $ the cells' n to p gate ratio, on vddf like the cells' pMOS
-xmnln vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 ad=11.3 as=11.3 pd=78.58 ps=78.58
-xmpln vddf outn vddf vddf sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.5 as=30.5 pd=210.6 ps=210.6
+xmnlp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 nf=4 ad=7.07 as=7.07 pd=49.3 ps=49.3   $ inverted at vcm, 0.14 pF
+xmplp vddf outp vddf vddf sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=13 ad=20.0 as=20.0 pd=138.4 ps=138.4   $ the cells' n to p gate ratio, on vddf like the cells' pMOS; L 0.35, since at 0.5 its channel lost 0.59% of the damping at fast_hot
+xmnln vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 nf=4 ad=7.07 as=7.07 pd=49.3 ps=49.3
+xmpln vddf outn vddf vddf sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=13 ad=20.0 as=20.0 pd=138.4 ps=138.4
 
 * NARROW-MODE BIT
 * The node loses the channel of biquad 1's half B and of the bypass gate in narrow mode. This gate, inverted
 * only while en is low, puts it back with capacitance of the same kind.
-xbp en outp en vss sky130_fd_pr__nfet_01v8_lvt w=175 l=0.5 nf=16 ad=27.0 as=27.0 pd=186.5 ps=186.5   $ about 13% of the node; L of 0.5 keeps the channel's loss near 0.1% of the narrow-mode damping
+xbp en outp en vss sky130_fd_pr__nfet_01v8_lvt w=175 l=0.5 nf=16 ad=27.0 as=27.0 pd=186.5 ps=186.5   $ about 13% of the node; L of 0.5 keeps the channel's loss near 0.2% of the narrow-mode damping
 xbn en outn en vss sky130_fd_pr__nfet_01v8_lvt w=175 l=0.5 nf=16 ad=27.0 as=27.0 pd=186.5 ps=186.5
 
 * ESTIMATED WIRE LOADS
