@@ -125,12 +125,15 @@ def merge(text, ground=None, threshold=0.0):
         else:
             body.append(line)
 
+    # Devices are written in an order of their own nets and sizes, not Magic's, because ngspice deals the mismatch
+    # draws in netlist order and Magic's order moves with the drawing. A redrawn block of the same circuit then
+    # keeps each device's draw.
     out = list(header)
-    for index, ((model, gate, bulk, (drain, source), length, _), entry) in enumerate(mos.items()):
+    for index, ((model, gate, bulk, (drain, source), length, _), entry) in enumerate(sorted(mos.items())):
         out.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={fmt(entry['w'])} l={fmt(length)} "
                    f"nf={fmt(entry['nf'])} ad={fmt(entry['ad'])} as={fmt(entry['as'])} pd={fmt(entry['pd'])} "
                    f"ps={fmt(entry['ps'])}" + ("" if entry["mult"] == 1 else f" mult={fmt(entry['mult'])}"))
-    for index, ((model, top, bottom, width, length), count) in enumerate(mim.items()):
+    for index, ((model, top, bottom, width, length), count) in enumerate(sorted(mim.items())):
         out.append(f"XC{index} {top} {bottom} {model} w={fmt(width)} l={fmt(length)} m={fmt(count)} "
                    f"mult={fmt(count)}")
     out.extend(body)

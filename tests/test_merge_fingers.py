@@ -63,3 +63,17 @@ def test_small_coupling_goes_to_ground_from_both_nets():
     assert wires[("a", "vss")] == pytest.approx(4.4e-15)
     assert wires[("b", "vss")] == pytest.approx(0.4e-15)
     assert wires[("a", "b")] == pytest.approx(3e-15)
+
+
+def test_device_order_does_not_follow_the_extraction_order():
+    lines = merge_fingers.logical_lines(CASE.read_text())
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt")) + 1
+    body = [line for line in lines[start:] if line.startswith("X")]
+    rest = [line for line in lines[start:] if not line.startswith("X")]
+    forward = "\n".join(lines[:start] + body + rest) + "\n"
+    backward = "\n".join(lines[:start] + body[::-1] + rest) + "\n"
+    first, _ = merge_fingers.merge(forward)
+    second, _ = merge_fingers.merge(backward)
+    devices_of = lambda text: [line for line in text.splitlines() if line.startswith(("XM", "XC"))]
+    assert devices_of(first) == devices_of(second)
+    assert len(devices_of(first)) == 3
