@@ -249,6 +249,63 @@ kit's resistor statistics and a second draw of the mismatch samples were checked
        at the same Q: 0.022 of gm in biquad 1 and 0.014 of gm in biquad 2, about 3 sigma.
      - ``node_conductance`` at every corner, and 10 samples at slow_cold recorded in ``doc/mismatch.md``.
 
+Fourth round
+------------
+
+The netlists, benches and layout script were read again after the Q and offset work, with short single-threaded
+runs, a design copy with biquad 1's damping moved to n2 on three draws of 30 samples, and a DC run of the V2I gate
+replica's channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 27
+     - The offset bound leaves out where the damping sits. With the damping on n1 a cell's offset current reaches
+       the output at weight 1 if it lands on n1 and at G1/gm if it lands on n2, so biquad 1's gm2 and gm3 pass at 1
+       and 0.83 and carry 10.9 of the 33.6 mV² of narrow-mode variance. A design copy with biquad 1's damping on n2
+       gave 15.7, 17.1 and 17.6 mV at 3 sigma on three draws against 15.2, 19.2 and 20.9 mV as built.
+     - the narrow offset row is not yet shown out of reach
+     - Not fixed in this round. Biquad 1's damping moves to its output node, with n1 kept positive by less
+       cross-coupling in gm1 and gm4 and the power left under 20 mW spent on biquad 1 (revision 4 of the plan).
+     - The offset rows in CI, with offset_narrow and its bound in ``signoff/pending`` until that work is done.
+   * - 28
+     - The kit's models are quasi-static, so a MOS gate used as a capacitor shows no channel loss in any
+       simulation. The V2I gate replica on biquad 2's n1 (nfet_01v8 W 5 L 7.4, 47.7 kohm of channel) would lose
+       about 129 uS at 268.7 MHz against 2.0 mS of damping, about 6% of Q2 on silicon, and every testbench loaded
+       the output with the same gate. The L 2 narrow-mode gates lost about 2.6% of the narrow-mode damping.
+     - hides a loss on the Q2 nodes
+     - The V2I gate replica and every testbench's V2I load are nfet_01v8 W 200 L 0.15 on 20 fingers (250 fF at
+       vcm), the narrow-mode gates are 0.5 um long with the fixed MIM less their larger wide-mode rest, the RC
+       pole's pMOS load is 0.35 um long, and every MOS load is drawn on 10 um fingers. No MOS capacitor on a
+       signal node is longer than 0.5 um, and every one loses under 0.4% of its node's damping at the band edge.
+     - ``make moscaps`` writes the table in ``doc/mos_capacitors.md`` (every device at the three corners, and a
+       segmented-channel check); the ripple rows at the corners in CI and at the crossings.
+   * - 29
+     - Both mismatch ripple rows held on the configuration's draw only: a draw that the project had not seen read
+       1.153 dB (wide, 2 of 10 over 1.0 dB) and 1.128 dB (narrow, 5 of 10), and the placement of the RC pole,
+       biquad 1 and Q2 had been chosen on the two draws that judge the rows.
+     - yield at tt about one half
+     - Placements are judged on a draw that judges nothing (``--seed 11``, the placement draw), and README and
+       datasheet give each mismatch row on the configuration's draw and on the second draw (``--seed 7``), with the
+       samples over the limit.
+     - ``trim`` with its 10 samples in CI; the second and placement draws in ``doc/mismatch.md``.
+   * - 30
+     - The top level estimated the vddf spine but not the vss return, and the layout report used the tt current.
+       A vss spine like the vddf one drops about 2.1 mV at biquad 2 and 1.3 mV at biquad 1 at fast_hot, about
+       -0.65% of biquad 2's gm, which the gm loop does not see. The node-path limit of 0.1 ohm had been set for a
+       2 pF node, and biquad 2's node is now about 5.75 pF.
+     - shifts w0 of biquad 2 against biquad 1
+     - A vss return estimate drawn like the vddf spine in the top level (and in ``tune_loop``), the layout report
+       at fast_hot cell currents on both rails, and the node-path limit scaled with the node's capacitance, to
+       0.035 ohm.
+     - ``python3 layout/biquad2.py --report``, held by ``tests/test_layout.py``; the ripple rows in CI.
+
 Unit inverter
 -------------
 

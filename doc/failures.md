@@ -207,6 +207,15 @@ three recorded attempts are marked as such in `signoff/pending`.
   `spice/docalf.sp`. `node_conductance` loaded biquad 1's n2 with a nauta cell at its default sizes in place of
   biquad 2's gm1. Fix: the load takes gm1's sizes, which only its gate capacitance at 1 MHz depends on.
 
+- **Redrawing biquad 2 dealt the mismatch draw anew.** After biquad 2 was redrawn with its MOS capacitors at short
+  channel, the whole run's 10 ripple samples changed although the nominal figures did not (Q2 4.80 and ripple 0.62
+  and 0.74 dB at tt before and after). Sample 1, for one, read Q2 4.68 in place of 4.83 on the same seed. The
+  merged extraction listed its devices in Magic's order, which moves with the drawing, and ngspice deals the
+  mismatch draws in netlist order, so each device took another value from the same seed: a device of another model
+  earlier in the list moves every draw after it (a two-device deck shows it). Fix: `layout/merge_fingers.py` writes
+  its devices in the order of their nets and sizes, so a redrawn block of the same circuit keeps each device's
+  draw. The rows judged on the configuration's draw before had rested on one draw of one drawing.
+
 ## Rows missed by the first cut
 
 These are the first recorded attempts at rows that the first cut misses. Each stays in `signoff/pending` with its
