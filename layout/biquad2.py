@@ -21,13 +21,16 @@ NAUTA = {
 }
 HEADER_PER_UNIT = 50.0
 FOOTER_PER_UNIT = 24.0
-# The fixed MIMs are the schematic's (135.6 and 353.1 um2) less the wiring that this drawing adds on each node:
-# 3.2 and 3.6 fF more on n1p and n1n, 4.1 and 4.8 fF less on outp and outn, at 4 fF a side per um2.
+# The fixed MIMs are the schematic's sizes for the wiring of b7e5903's drawing (135.6 and 353.1 um2) less the
+# wiring that this drawing adds, at 4 fF a side per um2: 57.4 and 60.4 fF more on n1p and n1n, 20.4 and 25.3 fF
+# more on outp and outn (Cw elements of signoff extract, the couplings to a node's own bottom plates left out and
+# p to n counted twice), most of it the vss strap over the nMOS rows, the MOS capacitors' gates contacted at both
+# ends and the wider drops.
 # Unit and fixed MIM areas in um2, switch width per unit in um, narrow-mode gate W in um over its fingers, which
 # are the schematic's nf.
 BANKS = {
-    "c1": {"unit": 37.8, "fixed": 134.7, "sw": 12.65, "narrow_width": 152.0, "narrow_fingers": 16},
-    "c2": {"unit": 37.8, "fixed": 354.3, "sw": 12.65, "narrow_width": 118.0, "narrow_fingers": 12},
+    "c1": {"unit": 37.8, "fixed": 120.9, "sw": 12.65, "narrow_width": 152.0, "narrow_fingers": 16},
+    "c2": {"unit": 37.8, "fixed": 347.4, "sw": 12.65, "narrow_width": 118.0, "narrow_fingers": 12},
 }
 NARROW_LENGTH = 0.5         # narrow-mode gate L in um, short so that its channel's loss stays near 0.15%
 DAMPING = {"width": 0.69, "length": 6.99, "switch": 18.0}    # res_high_po pair, switched on in wide mode
@@ -121,6 +124,7 @@ STUB = 0.26                # met1 stub width, so a via fits with 0.055 at the si
 TRACK_SPACE = 0.3
 BAR_GAP = 0.35             # diffusion top to gate bar
 BAR = 0.35                 # gate bar height
+GATE_JOIN = 0.6            # a MOS capacitor's two gate bars join in met1 this far beside its diffusion
 
 
 def strip_width(fingers, length):
@@ -134,8 +138,9 @@ def draw_strip(canvas, x0, y0, kind, width, length, nets, gate, tracks, track_he
     With dummies, the outer finger at each end has its gate tied to its diffusion, whose two
     columns must then carry the same net, so that LVS drops it as a shorted device.
 
-    tracks is the order of the met2 tracks below the strip, top first. Returns the geometry that
-    the caller routes to: track boxes by net, the gate wire box and the strip's extent.
+    tracks is the order of the met2 tracks below the strip, top first, each track_height tall, or as
+    tall as track_height gives for its net where that is a dict. Returns the geometry that the caller
+    routes to: track boxes by net, the gate wire box and the strip's extent.
     """
     fingers = len(nets) - 1
     pitch = CONTACT + 2 * GATE_SPACE + length
@@ -151,8 +156,9 @@ def draw_strip(canvas, x0, y0, kind, width, length, nets, gate, tracks, track_he
     track_box = {}
     top = y0 - 0.13 - 0.25 if track_top is None else min(track_top, y0 - 0.38)
     for index, net in enumerate(tracks):
-        track_box[net] = (top - track_height, top)
-        top -= track_height + (first_space if index == 0 else TRACK_SPACE)
+        height = track_height[net] if isinstance(track_height, dict) else track_height
+        track_box[net] = (top - height, top)
+        top -= height + (first_space if index == 0 else TRACK_SPACE)
     bottom = top + TRACK_SPACE
 
     # diffusion columns
@@ -211,6 +217,76 @@ def draw_strip(canvas, x0, y0, kind, width, length, nets, gate, tracks, track_he
     }
 
 
+def gate_bar(canvas, first_gate, last_gate, bar_low, left, right):
+    """Poly bar across the gates' ends with licon, li, mcon and a met1 bar from left to right."""
+    bar_high = bar_low + BAR
+    contact_left = first_gate + 0.08
+    contact_right = last_gate - 0.08
+    if contact_right - contact_left < CONTACT:
+        contact_left = (first_gate + last_gate) / 2 - CONTACT / 2
+        contact_right = contact_left + CONTACT
+    bar_left = min(first_gate, contact_left - 0.08)
+    bar_right = max(last_gate, contact_right + 0.08)
+    canvas.rect("poly", bar_left, bar_low, bar_right, bar_high)
+    contacts = canvas.cuts("licon", contact_left, bar_low + 0.09, contact_right, bar_high - 0.09, 0.17, 0.17)
+    canvas.rect("npc", bar_left - 0.02, bar_low - 0.01, bar_right + 0.02, bar_high + 0.01)
+    canvas.rect("li", bar_left, bar_low + 0.01, bar_right, bar_high - 0.01)
+    canvas.cuts("mcon", bar_left, bar_low + 0.09, bar_right, bar_high - 0.09, 0.17, 0.19)
+    box = (bar_low + 0.03, bar_high - 0.03)
+    canvas.rect("met1", min(left, bar_left), box[0], max(right, bar_right), box[1])
+    return box, contacts
+
+
+def draw_gate_cap(canvas, x0, y0, width, length, fingers, track_net, lvt=True):
+    """MOS capacitor of fingers at (x0, y0), diffusion bottom-left, source and drain all on one net.
+
+    Every finger's gate is contacted at both ends, by a bar above and a bar below the diffusion, which
+    cuts the poly's resistance to a quarter of a bar at one end. The bars join in met1 beside the strip.
+    The diffusion columns join in a met2 bus across the middle of the strip, which runs down over the
+    first column to a met2 track below the lower bar. Returns the bars' met1 boxes, the track and the extent.
+    """
+    pitch = CONTACT + 2 * GATE_SPACE + length
+    x1 = x0 + strip_width(fingers, length)
+    canvas.rect("diff", x0, y0, x1, y0 + width)
+    canvas.rect("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
+    if lvt:
+        canvas.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + width + 0.18)
+    licon_rows = int(math.floor((width - 2 * 0.06 + 0.17) / 0.34 + 1e-9))
+    licon_span = licon_rows * 0.34 - 0.17
+    licon_bottom = snap(y0 + (width - licon_span) / 2)
+    li_bottom = licon_bottom - 0.08
+    li_top = licon_bottom + licon_span + 0.08
+    bus = (snap(y0 + width / 2 - 0.5), snap(y0 + width / 2 + 0.5))
+    lower_low = y0 - BAR_GAP - BAR
+    track = (lower_low - TRACK_SPACE - TRACK, lower_low - TRACK_SPACE)
+    for index in range(fingers + 1):
+        cx = x0 + DIFF_END + index * pitch
+        for row in range(licon_rows):
+            cy = licon_bottom + row * 0.34
+            canvas.rect("licon", cx, cy, cx + CONTACT, cy + CONTACT)
+        canvas.rect("li", cx, li_bottom, cx + CONTACT, li_top)
+        canvas.cuts("mcon", cx, li_bottom, cx + CONTACT, li_top, 0.17, 0.19)
+        stub_left = cx + CONTACT / 2 - STUB / 2
+        canvas.rect("met1", stub_left, li_bottom - 0.06, stub_left + STUB, li_top + 0.06)
+        canvas.cuts("via", stub_left + 0.055, bus[0] + 0.085, stub_left + STUB - 0.055, bus[1] - 0.085, 0.15, 0.17)
+        if index == 0:
+            # the bus down to the track over the first column's stub
+            canvas.rect("met2", stub_left, track[0], stub_left + STUB, bus[1])
+    canvas.rect("met2", x0, bus[0], x1, bus[1])
+    first_gate = x0 + DIFF_END + CONTACT + GATE_SPACE
+    last_gate = first_gate + (fingers - 1) * pitch + length
+    for finger in range(fingers):
+        gx = first_gate + finger * pitch
+        canvas.rect("poly", gx, lower_low, gx + length, y0 + width + BAR_GAP + BAR)
+    left, right = x0 - GATE_JOIN, x1 + GATE_JOIN
+    upper, upper_contacts = gate_bar(canvas, first_gate, last_gate, y0 + width + BAR_GAP, left, right)
+    lower, lower_contacts = gate_bar(canvas, first_gate, last_gate, lower_low, left, right)
+    for jx0, jx1 in ((left, x0 - 0.14), (x1 + 0.14, right)):
+        canvas.rect("met1", jx0, lower[0], jx1, upper[1])
+    return {"x0": left, "x1": right, "gate": upper, "lower": lower, "track": track, "bus": bus,
+            "bottom": track[0], "top": upper[1] + 0.04, "gate_contacts": upper_contacts + lower_contacts}
+
+
 def draw_dummy_tie(canvas, gx, length, y0, width, column_x):
     """Dummy gate tied down to the outer diffusion column in li, below the diffusion."""
     centre = gx + length / 2
@@ -247,6 +323,7 @@ TRACK = 0.8
 ROW_GAP = 0.75
 SUPPLY_FINGER = 20.0       # header and footer fingers, tall to keep the extracted netlist small
 SUPPLY_TRACK = 1.6
+SOURCE_TRACK = 2.4          # header's and footer's source track, tall for the via2 under its rail bus
 INPUT_SPACE = 4.0
 DRAIN_SPACE = 1.3           # output track to the first source track, against their coupling
 HOLE = 1.5                  # vss strap's met4 kept this far from a node bus below it
@@ -351,14 +428,15 @@ def draw_nauta(lib, name, size):
         """Header or footer: half A's device left of half B's, both on tall fingers."""
         fingers = math.ceil(total / SUPPLY_FINGER - 1e-9)
         width = snap(total / fingers)
-        y0 = y + ROW_GAP + 0.38 + 3 * (SUPPLY_TRACK + TRACK_SPACE)
+        y0 = y + ROW_GAP + 0.38 + SOURCE_TRACK + 2 * SUPPLY_TRACK + 3 * TRACK_SPACE
         tracks = [source, half_a[1], half_b[1]]
         split = (pick_bus(half_a[0], None)[1] + pick_bus(half_b[0], None)[0]) / 2
         span = strip_width(fingers, 0.15)
         strips = []
         for (gate, drain), x0, side in ((half_a, split - 0.5 - span, "left"), (half_b, split + 0.5, "right")):
             nets = alternate(fingers, source, drain)
-            strip = draw_strip(canvas, x0, y0, kind, width, 0.15, nets, gate, tracks, SUPPLY_TRACK, lvt=False)
+            heights = {source: SOURCE_TRACK, half_a[1]: SUPPLY_TRACK, half_b[1]: SUPPLY_TRACK}
+            strip = draw_strip(canvas, x0, y0, kind, width, 0.15, nets, gate, tracks, heights, lvt=False)
             gy0, gy1 = strip["gate"]
             reach = bus_reach(gate, side)
             canvas.rect("met1", min(strip["x0"], reach), gy0, max(strip["x1"], reach), gy1)
@@ -440,6 +518,10 @@ SWITCH_FINGER = 10.0       # widest switch finger
 BANK_BUS = 0.5             # bottom-plate buses, narrow and 1.7 um apart against their coupling
 BANK_BUS_SPACE = 1.7
 LSB_BUS_SPACE = 2.5         # added on each side of the LSB buses' pair
+PLATE_INSET = 0.5          # met5 plate inside its met4 plane's edges
+NARROW_BASE = 2.7          # narrow-mode gate's diffusion above the extra row's bottom, its track and lower bar below
+FIXED_TAB = 3.2            # the fixed MIM's bottom-plate tab, two via4 columns wide
+BRIDGE_LAND = 10.0         # width of the fixed MIM's met5 bridge where it joins the n plate
 
 
 def centroid_map(bits):
@@ -553,25 +635,34 @@ def draw_capbank(lib, name, bank):
                 canvas.rect("via2", centre_x - 0.1, ty + 0.1, centre_x + 0.1, ty + 0.3)
     grid_bottom = grid_top - GRID_SIZE * pitch_y + PLATE_SPACE
 
-    # extra row: narrow-mode gate on each side, and the fixed MIM from p to n below the p grid
+    # extra row: narrow-mode gate on each side, and the fixed MIM from p to n below the p grid, next to the
+    # centre column, so that its bottom plate reaches the n plane over the shortest met5 bridge
     extra_top = grid_bottom - PLATE_SPACE
     extra_bottom = extra_top - bank["row_height"]
     narrow = narrow_shape(bank["narrow_width"], bank["narrow_fingers"])
+    fixed_side = snap(math.sqrt(bank["fixed"]) - 0.15)
+    tab_right = p_right - 1.0
+    tab_left = tab_right - FIXED_TAB
+    fixed_x = tab_left - 0.7 - fixed_side
+    fixed_y = extra_top - MARGIN - fixed_side
+    gate_info = {}
     for side_name in ("p", "n"):
         if side_name == "p":
-            x0 = p_right - TAB - MARGIN - narrow["span"]
+            x0 = fixed_x - MARGIN - PLATE_SPACE - GATE_JOIN - narrow["span"]
         else:
-            x0 = n_left + TAB + MARGIN
-        y0 = extra_bottom + 2.0
-        strip = draw_strip(canvas, x0, y0, "n", narrow["finger"], NARROW_LENGTH,
-                           ["en"] * (bank["narrow_fingers"] + 1), "node", ["en"], TRACK)
+            x0 = n_left + TAB + MARGIN + GATE_JOIN
+        y0 = extra_bottom + NARROW_BASE
+        strip = draw_gate_cap(canvas, x0, y0, narrow["finger"], NARROW_LENGTH, bank["narrow_fingers"], "en")
         # gate up to the plane in a met1 tongue, clear of the diffusion's stubs
         gy0, gy1 = strip["gate"]
         canvas.rect("met1", strip["x0"], gy0, strip["x1"], gy1 + 2.0)
-        canvas.stack("met1", "met4", strip["x0"], gy1 + 0.2, strip["x1"], gy1 + 2.0)
+        stack = canvas.stack("met1", "met4", strip["x0"], gy1 + 0.2, strip["x1"], gy1 + 2.0)
         canvas.rect("met4", strip["x0"], gy1 + 0.2, strip["x1"], extra_top)
+        gate_info[side_name] = {"stack": stack, "width": strip["x1"] - strip["x0"],
+                                "tongue": extra_top - (gy1 + 1.1), "tongue_bottom": gy1 + 0.2,
+                                "gate_contacts": strip["gate_contacts"]}
         # en from the track to its bus
-        ty0, ty1 = strip["tracks"]["en"]
+        ty0, ty1 = strip["track"]
         bx0, bx1 = buses["en"]
         canvas.rect("met2", min(strip["x0"], bx0), ty0, max(strip["x1"], bx1), ty1)
         canvas.stack("met2", "met3", bx0, ty0, bx1, ty1)
@@ -585,31 +676,47 @@ def draw_capbank(lib, name, bank):
         canvas.stack("met1", "met2", tap_x, tap_low - 1.2, tap_x + 0.71, tap_low + 0.71)
         canvas.stack("met2", "met3", buses["vss"][0], tap_low - 1.2, buses["vss"][1], tap_low - 0.4)
         reach["vss"].append(tap_low - 0.4)
-        if side_name == "p":
-            narrow_p_x = strip["x0"] - 1.5
+    if fixed_y - MARGIN < strip["track"][1] + 1.5:
+        raise ValueError("the fixed MIM runs down onto the narrow-mode gates' tracks")
 
-    # fixed MIM left of the p side's narrow-mode gate, so the met4 from its bottom plate to the n plane is short
-    fixed_side = snap(math.sqrt(bank["fixed"]) - 0.15)
-    fixed_x = narrow_p_x - MARGIN - PLATE_SPACE - 1.9 - fixed_side
-    fixed_y = extra_top - MARGIN - fixed_side
+    # fixed MIM: top plate up into the p plane, bottom plate's tab up to a met4 pad and by via4 to the bridge
     canvas.rect("capm", fixed_x, fixed_y, fixed_x + fixed_side, fixed_y + fixed_side)
-    counts["p"] += canvas.cuts("via3", fixed_x + 0.14, fixed_y + 0.14, fixed_x + fixed_side - 0.14,
-                               fixed_y + fixed_side - 0.14, 0.2, 0.2)
+    fixed_contacts = canvas.cuts("via3", fixed_x + 0.14, fixed_y + 0.14, fixed_x + fixed_side - 0.14,
+                                 fixed_y + fixed_side - 0.14, 0.2, 0.2)
+    counts["p"] += fixed_contacts
     canvas.rect("met4", fixed_x, fixed_y, fixed_x + fixed_side, extra_top)
-    tab_left = fixed_x + fixed_side + 0.7
-    tab_right = tab_left + 1.2
     canvas.rect("met3", fixed_x - MARGIN, fixed_y - MARGIN, tab_right, fixed_y + fixed_side + MARGIN)
-    canvas.stack("met3", "met4", tab_left, fixed_y - MARGIN, tab_right, extra_top - 0.5)
-    tongue = (extra_bottom, extra_bottom + 1.5)
-    canvas.rect("met4", tab_left, tongue[0], tab_right, extra_top - 0.5)
-    rise = n_left + TAB + MARGIN + narrow["span"] + 1.0 + 0.71 + 1.0
-    canvas.rect("met4", tab_left, tongue[0], rise + 2.0, tongue[1])
-    canvas.rect("met4", rise, tongue[0], rise + 2.0, extra_top)
+    pad = (tab_left, fixed_y - MARGIN, tab_right, extra_top - 0.5)
+    tab_via3 = canvas.stack("met3", "met4", *pad)["via3"]
 
-    # met4 planes, each down over its side's gap below the grid
+    # met4 planes, each down over its side's gap below the grid, and a met5 plate over each, joined to it by
+    # via4 rows in the channels between unit rows (via4 may not sit over the units' MIM contacts)
     plane = {"p": (p_left, extra_top, p_right, grid_top), "n": (n_left, extra_top, n_right, grid_top)}
-    for box in plane.values():
-        canvas.rect("met4", *box)
+    plate = {name: (x0 + PLATE_INSET, y0 + PLATE_INSET, x1 - PLATE_INSET, y1)
+             for name, (x0, y0, x1, y1) in plane.items()}
+    plate_via4 = {}
+    for name in ("p", "n"):
+        canvas.rect("met4", *plane[name])
+        canvas.rect("met5", *plate[name])
+        x0, _, x1, _ = plate[name]
+        plate_via4[name] = 0
+        for row in range(GRID_SIZE - 1):
+            capm_bottom = grid_top - (row + 1) * pitch_y + PLATE_SPACE + MARGIN
+            capm_top = capm_bottom - pitch_y + side
+            plate_via4[name] += canvas.cuts("via4", x0 + 0.31, capm_top + 0.4, x1 - 0.31, capm_bottom - 0.4, 0.8,
+                                            0.8)
+
+    # met5 bridge from the pad over the centre column to the n plate's bottom-left corner, below the p plate
+    # and clear of the n side's narrow-mode gate, whose tongue it lands on
+    bridge_top = extra_top + PLATE_INSET - 1.7
+    land = (n_left + PLATE_INSET, n_left + PLATE_INSET + BRIDGE_LAND)
+    canvas.rect("met5", pad[0], pad[1], n_left + TAB + MARGIN - 0.1, bridge_top)
+    canvas.rect("met5", land[0], gate_info["n"]["tongue_bottom"], land[1], extra_top + PLATE_INSET + 1.0)
+    pad_via4 = canvas.cuts("via4", pad[0] + 0.31, pad[1] + 0.31, pad[2] - 0.31, bridge_top - 0.31, 0.8, 0.8)
+    fixed_info = {
+        "contacts": fixed_contacts, "tab_via3": tab_via3, "pad_via4": pad_via4,
+        "bridge": ((pad[0] + pad[2]) / 2, (land[0] + land[1]) / 2, bridge_top - pad[1]),
+        "land": BRIDGE_LAND, "width": fixed_side, "plane_width": p_right - p_left}
 
     # switch rows, LSB nearest the grid so that the short buses stay short
     left, right = p_left - MARGIN, n_right + MARGIN
@@ -665,7 +772,8 @@ def draw_capbank(lib, name, bank):
     for net, (bx0, bx1) in buses.items():
         canvas.rect("met3", bx0, min(reach[net]), bx1, max(reach[net]))
     return {"cell": cell, "buses": buses, "plane": plane, "left": left, "right": right, "bottom": y - 0.3,
-            "gates": gates, "counts": counts}
+            "gates": gates, "counts": counts, "plate": plate, "plate_via4": plate_via4, "fixed": fixed_info,
+            "narrow": gate_info}
 
 
 def narrow_shape(width, fingers):
@@ -725,9 +833,9 @@ NODE_STRAPS = ["n1p", "n1n", "outp", "outn"]
 SIGNAL_STRAPS = ["inp", "inn", "dampp", "dampn", "en", "en_b"]
 STRAP = 1.5
 STRAP_SPACE = 0.6
-VSS_STRAP = 40.0
-VDDF_ABOVE = 18.0           # vddf strap carried on above the headers
-VSS_BASE = 23.8             # vss strap over the footers' source tracks
+VSS_STRAP = 60.0            # from the nMOS rows up over the footers, 9.6 um clear of the C lanes
+VDDF_ABOVE = 26.0           # vddf strap carried on above the headers
+VSS_BASE = 6.0              # vss strap's bottom above the row's base
 MISC = 25.0                 # column left of everything for n1's damping, the V2I replica and risers
 BANK_SPACE = 44.0
 ROW_BASE = 56.0             # transconductor row above the node channel
@@ -744,7 +852,9 @@ LANE_ORDER = {"n1p": ("A1", "C1"), "n1n": ("A2", "C2"), "outp": ("B1", "A1"), "o
 JOGS = {"n1n": (0.0, 1.6), "n1p": (9.6, 11.2), "outp": (16.0, 17.2), "outn": (23.2, 24.4)}  # x from jog_x
 JOG_WIDTH = 25.7
 NECK = 0.8                  # a lane where another node crosses it
-DROP_WIDTH = 30.0
+DROP_WIDTH = 30.0           # least width of a drop
+JOG_CLEAR = 1.6             # met5 space from a drop to another node's jog
+DROP_REACH = {"n1n": "n1p"}  # a met5 drop widened back to this space from the other node's drop
 LANDING = 2.8               # met4 above the plane for two rows of via4
 PAD = 3.4
 EN_RISER = (18.6, 19.6)
@@ -828,18 +938,16 @@ def draw_damping(canvas, straps):
     v2i_finger = snap(V2I["width"] / V2I["fingers"])
     y0 = bar_top - BAR - BAR_GAP - v2i_finger
     risers = {}
-    for net, x0, stub in (("n1p", 1.0, "ra1"), ("n1n", 12.0, "ra2")):
-        strip = draw_strip(canvas, x0, y0, "n", v2i_finger, V2I["length"], ["vss"] * (V2I["fingers"] + 1), net,
-                           ["vss"], TRACK,
-                           lvt=False)
+    for net, x0, stub in (("n1p", GATE_JOIN, "ra1"), ("n1n", 12.0, "ra2")):
+        strip = draw_gate_cap(canvas, x0, y0, v2i_finger, V2I["length"], V2I["fingers"], "vss", lvt=False)
         sx0, sy0, sx1, sy1 = upper[stub]
         gy0, gy1 = strip["gate"]
         canvas.rect("met1", min(strip["x0"], sx0), gy0, max(strip["x1"], sx1), gy1)
         canvas.stack("met1", "met3", sx0, gy0 - 0.1, sx1, gy1 + 0.1)
         canvas.rect("met3", sx0, gy0 - 0.1, sx1, sy0)
         risers[net] = (sx1 - sx0, sy0 - gy0)
-        ty0, ty1 = strip["tracks"]["vss"]
-        canvas.rect("met2", 0.5, ty0, strip["x1"], ty1)
+        ty0, ty1 = strip["track"]
+        canvas.rect("met2", 0.5, ty0, strip["x1"] - GATE_JOIN, ty1)
     canvas.stack("met2", "met5", 0.5, ty0 - 0.35, 6.5, ty1 + 0.35)
     tap_to_vss(snap(strip["bottom"] - 2.5))
     return {"v2i_riser": risers, "bottom": strip["bottom"] - 2.5}
@@ -866,9 +974,10 @@ def build():
     report = {}
 
     # capacitor banks side by side, planes' top at y = 0
-    sides = [max(math.sqrt(bank["fixed"]) - 0.15, narrow_shape(bank["narrow_width"], bank["narrow_fingers"])["finger"] + 5.0)
+    sides = [max(math.sqrt(bank["fixed"]) - 0.15,
+                 narrow_shape(bank["narrow_width"], bank["narrow_fingers"])["finger"] + 5.0)
              for bank in BANKS.values()]
-    row_height = snap(max(sides) + 2.6)
+    row_height = snap(max(sides) + 4.0)
     banks = {}
     shapes = {name: draw_nauta(lib, "nauta_" + name, nauta_size(name)) for name in NAUTA}
     # gm3 and gm4 differ from gm1 only in their cross-coupled fingers' width, so one outline serves all three
@@ -928,10 +1037,27 @@ def build():
         first, second = LANE_ORDER[net]
         return LANES[first] if x < jog_x + JOGS[net][0] else LANES[second]
 
+    # Each drop runs from the input bus that senses the node across the whole width of its plane, so that the
+    # plane is fed along all of its top edge, and stops short of any other node's jog.
     drop_x = {}
     for net, (cell_name, port, bank_name, side) in DROP_SENSE.items():
         bx0, bx1 = bus_boxes(cell_name, net)[0]
-        drop_x[net] = (bx1 - DROP_WIDTH, bx1) if side == "p" else (bx0, bx0 + DROP_WIDTH)
+        px0, _, px1, _ = banks[bank_name]["plane"][side]
+        origin = banks[bank_name]["origin"]
+        if side == "p":
+            x0, x1 = min(bx1 - DROP_WIDTH, origin + px0), bx1
+        else:
+            x0, x1 = bx0, max(bx0 + DROP_WIDTH, origin + px1)
+        for other, (start, stop) in JOGS.items():
+            if other != net and x0 < jog_x + stop + JOG_CLEAR and jog_x + start - JOG_CLEAR < x1:
+                if side == "p":
+                    x0 = jog_x + stop + JOG_CLEAR
+                else:
+                    x1 = jog_x + start - JOG_CLEAR
+        drop_x[net] = (snap(x0), snap(x1))
+    # n1n climbs over n1p's lane in met5, so its drop also reaches back over the centre column towards n1p's
+    for net, other in DROP_REACH.items():
+        drop_x[net] = (snap(drop_x[other][1] + JOG_CLEAR), drop_x[net][1])
 
     # what climbs through the channel: drops from the plane to their lane, buses from their lane to the
     # row, n1's met5 jogs
@@ -1080,10 +1206,27 @@ def build():
         x0, x1 = drop_x[net]
         sy0 = lane(net, x0)
         sy1 = sy0 + LANE
+        feed = (max(x0, px0 + PLATE_INSET), min(x1, px1 - PLATE_INSET))
         drop = {"x0": x0, "x1": x1, "plate": (max(x0, px0), py0, min(x1, px1), py1), "strap": (sy0, sy1),
-                "bank": bank_name, "mimcc": bank["counts"][side]}
+                "bank": bank_name, "mimcc": bank["counts"][side], "plate_via4": bank["plate_via4"][side],
+                "fixed": bank["fixed"], "narrow": bank["narrow"][side],
+                "fixed_share": FIXED_FF_PER_UM2 * BANKS[bank_name]["fixed"] * 1e-15 / NODE_C,
+                "narrow_share": NARROW_GATE_FF_PER_UM2 * BANKS[bank_name]["narrow_width"] * NARROW_LENGTH * 1e-15
+                / NODE_C}
         crossed = [other for other, (lx0, ly0, lx1, ly1) in lane_boxes
                    if other != net and lx0 < x1 and lx1 > x0 and ly0 < sy0 and ly1 > py1]
+        # the lanes' own jogs carry via4 at the lanes, which the drop's arrays keep clear of
+        own = [(jog_x + start - 0.5, jog_x + stop + 0.5) for other, (start, stop) in JOGS.items()
+               if other == net and net.startswith("n1") and x0 < jog_x + stop and jog_x + start < x1]
+
+        def via4_rows(y0, y1, left, right):
+            count, x = 0, left
+            for hx0, hx1 in sorted(own) + [(right, right)]:
+                if hx0 - x > 1.6:
+                    count += canvas.cuts("via4", x + 0.31, y0, min(hx0, right) - 0.31, y1, 0.8, 0.8)
+                x = max(x, hx1)
+            return count
+
         if not crossed:
             # nothing between lane and array: the lane's met4 runs straight down onto the plane
             canvas.rect("met4", x0, py1, x1, sy1)
@@ -1092,9 +1235,11 @@ def build():
             canvas.rect("met4", x0, py1, x1, py1 + LANDING)
             canvas.rect("met4", x0, sy0, x1, sy0 + PAD)
             canvas.rect("met5", x0, py1 - 0.5, x1, sy0 + PAD)
-            drop["strap_via4"] = canvas.cuts("via4", x0 + 0.31, sy0 + 0.19, x1 - 0.31, sy0 + PAD - 0.19, 0.8, 0.8)
-            drop["plane_via4"] = canvas.cuts("via4", x0 + 0.31, py1 + 0.19, x1 - 0.31, py1 + LANDING - 0.19, 0.8,
-                                             0.8)
+            drop["strap_via4"] = via4_rows(sy0 + 0.19, sy0 + PAD - 0.19, x0, x1)
+        # the plane's met5 plate is fed along the same edge, through via4 rows on the landing
+        canvas.rect("met5", feed[0], py1 - 0.5, feed[1], py1 + LANDING + 0.2)
+        drop["landing_via4"] = via4_rows(py1 + 0.19, py1 + LANDING - 0.19, feed[0], feed[1])
+        drop["feed"] = feed
         drops[net] = drop
 
     # trim gates and en run through both banks
@@ -1145,13 +1290,33 @@ SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0
 CUT_OHMS = {"mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41, "mimcc": 4.5, "via4": 0.38}
 
 # Wide-mode supply current of each cell in mA on vddf and on vss, from an ngspice operating point of the
-# schematic at tt: the four cells of spice/biquad2.sp wired as in biquad2, on gmtune's rail (1.302 V),
-# inputs at vcm, each cell fed through its own 0 V source. Cells trade current through the shared nodes,
-# so the two rails differ cell by cell.
-CELL_CURRENT = {"gm1": (1.681, 1.660), "gm2": (0.061, 0.051), "gm3": (1.674, 1.674), "gm4": (1.663, 1.694)}
+# schematic (layout/cell_current.py): the four cells of spice/biquad2.sp wired as in biquad2, on gmtune's rail
+# at the corner, inputs at vcm, each cell fed through its own 0 V source. Cells trade current through the shared
+# nodes, so the two rails differ cell by cell. The rails are judged at fast_hot (ff, 1.89 V, 85 C, res and cap
+# low; rail 1.204 V), where the cells draw about 1.55 times their tt current (rail 1.302 V). There the metals'
+# low corner (met4 0.039 ohm/sq) and their rise to 85 C (3.4e-3/K) about cancel, so the sheets below hold.
+CELL_CURRENT = {
+    "tt": {"gm1": (1.690, 1.646), "gm2": (0.063, 0.057), "gm3": (1.660, 1.660), "gm4": (1.671, 1.721)},
+    "fast_hot": {"gm1": (2.607, 2.569), "gm2": (0.102, 0.094), "gm3": (2.569, 2.569), "gm4": (2.600, 2.647)},
+}
+RAIL_CORNER = "fast_hot"
 PIN_X = 1.0
-NODE_LIMIT_OHMS = 0.1
 RAIL_LIMIT_MV = 1.0
+
+# NODE PATH LIMIT
+# A resistance r in series with the node's capacitance C adds w0^2 C^2 r of conductance, which is w0 C r of gm
+# at w0 = gm / C. 0.1 ohm was set for a 2 pF node; biquad 2's node is gm / w0 per side, so the limit keeps the
+# same share of gm, 0.034%.
+NODE_GM = 9.7e-3            # S, gm of one cell of biquad 2 (spice/biquad2.sp)
+NODE_F0 = 268.7e6           # Hz, biquad 2's pole frequency
+NODE_C = NODE_GM / (2 * math.pi * NODE_F0)      # F per side, 5.75 pF
+REFERENCE_LIMIT_OHMS = 0.1
+REFERENCE_C = 2e-12
+NODE_LIMIT_OHMS = REFERENCE_LIMIT_OHMS * REFERENCE_C / NODE_C
+FIXED_FF_PER_UM2 = 4.0      # the fixed MIM from p to n gives fixed * 4 fF a side (spice/capbank.sp)
+# narrow-mode gate in narrow mode (channel formed), from an ngspice AC run of the kit's nfet_01v8_lvt at tt with
+# the gate at vcm and source and drain at 0: 557 fF for W 152 L 0.5 nf 16 and 432 fF for W 118 L 0.5 nf 12
+NARROW_GATE_FF_PER_UM2 = 7.33
 
 
 def rail_drops(pin_x, taps, sheet, height):
@@ -1172,23 +1337,60 @@ def rail_drops(pin_x, taps, sheet, height):
     return drops
 
 
+def plane_factor(lumped):
+    """Share of a plane's squares that its load sees, fed along one edge, with the share lumped of the node's
+    capacitance hanging at the far edge and the rest spread evenly: the integral of the squared share of
+    the current carried, which is 1/3 with nothing lumped and 1 with all of it."""
+    if not 0.0 <= lumped <= 1.0:
+        raise ValueError(f"lumped share {lumped} outside 0 to 1")
+    spread = 1.0 - lumped
+    return spread * spread / 3 + spread * lumped + lumped * lumped
+
+
 def node_path(drop):
-    """Series resistance in ohms of one node's capacitor path, term by term."""
+    """Series resistance in ohms of one node's capacitor path, term by term.
+
+    Each term is a resistance weighted by the square of the share of the node's capacitance (NODE_C) whose
+    current it carries, so that the terms add as losses: w0 C times the total is the added conductance over
+    gm. The drop and the plane are counted as carrying the whole node. The MOS gates' poly and channel
+    belong to the devices and are not counted here.
+    """
     x0, x1 = drop["x0"], drop["x1"]
     px0, py0, px1, py1 = drop["plate"]
     sy0, sy1 = drop["strap"]
     width = x1 - x0
+    both = 1 / (1 / SHEET["met4"] + 1 / SHEET["met5"])
     terms = {}
     if "strap_via4" in drop:
         terms["strap_via4"] = CUT_OHMS["via4"] / drop["strap_via4"]
         terms["met5_drop"] = SHEET["met5"] * (sy0 + PAD / 2 - py1) / width
-        terms["plane_via4"] = CUT_OHMS["via4"] / drop["plane_via4"]
+        # all of it crosses from met5 to the plane, on the landing or in the channels under the plate
+        terms["plane_via4"] = CUT_OHMS["via4"] / (drop["landing_via4"] + drop["plate_via4"])
     else:
         terms["met4_drop"] = SHEET["met4"] * ((sy0 + sy1) / 2 - py1) / width
-    # A sheet with its load spread evenly acts as a third of its squares. The plane is fed only where the
-    # drop meets it, and counting only that width bounds the spreading.
-    terms["met4_plane"] = SHEET["met4"] * (py1 - py0) / (px1 - px0) / 3
+    # The plane and its met5 plate, tied by via4 rows at every channel, act as one sheet. It is fed along the
+    # top edge where the drop meets it, and counting only that width bounds the spreading. The fixed MIM and
+    # the narrow-mode gate hang at its bottom edge.
+    fixed_share, narrow_share = drop["fixed_share"], drop["narrow_share"]
+    feed0, feed1 = drop["feed"]
+    terms["plane"] = both * (py1 - py0) / (feed1 - feed0) * plane_factor(fixed_share + narrow_share)
     terms["mimcc"] = CUT_OHMS["mimcc"] / drop["mimcc"]
+    # The fixed MIM joins p to n, so half of its path counts on each side: its own contacts, the bottom
+    # plate's via3 up to the pad, the pad's via4, the met5 bridge, and the spreading into each plane from
+    # where it joins it (a line feed of width w into a sheet of width W adds about R ln(W / w) / pi).
+    fixed = drop["fixed"]
+    start, stop, height = fixed["bridge"]
+    series = (CUT_OHMS["mimcc"] / fixed["contacts"] + CUT_OHMS["via3"] / fixed["tab_via3"]
+              + CUT_OHMS["via4"] / fixed["pad_via4"] + SHEET["met5"] * abs(stop - start) / height
+              + both / math.pi * (math.log(fixed["plane_width"] / fixed["width"])
+                                  + math.log(fixed["plane_width"] / fixed["land"])))
+    terms["fixed_mim"] = series / 2 * fixed_share ** 2
+    # the narrow-mode gate: its met4 tongue from the plane and the stack down to its met1 gate bar
+    narrow = drop["narrow"]
+    stack = narrow["stack"]
+    series = (SHEET["met4"] * narrow["tongue"] / narrow["width"] + CUT_OHMS["via3"] / stack["via3"]
+              + CUT_OHMS["via2"] / stack["via2"] + CUT_OHMS["via"] / stack["via"])
+    terms["narrow_gate"] = series * narrow_share ** 2
     terms["total"] = sum(terms.values())
     return terms
 
@@ -1211,7 +1413,7 @@ def format_report(report):
             gap = max(0.0, y0 - ty1, ty0 - y1)
             inside = (CUT_OHMS["via3"] / entry["via3"] + SHEET["met3"] * gap / (entry["x1"] - entry["x0"])
                       + CUT_OHMS["via2"] / report["supply"][(cell, rail)]["via2"])
-            taps.append((cell, (entry["x0"] + entry["x1"]) / 2, CELL_CURRENT[cell][index], inside))
+            taps.append((cell, (entry["x0"] + entry["x1"]) / 2, CELL_CURRENT[RAIL_CORNER][cell][index], inside))
         # met5 alone where the strap's met4 opens over node buses, spread along its length
         both = 1 / (1 / SHEET["met4"] + 1 / SHEET["met5"])
         open_share = report["vss_open"] if rail == "vss" else 0.0

@@ -5,7 +5,7 @@
 xgm1 inp inn n1p n1n en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=7.2 crossf=4 supplyf=2   $ 36 units, 9.7 mS, 1.8 times the first drawing for Q under mismatch; gm1 = gm4 for unity gain
 xgm2 dampp dampn n1n n1p en en_b vddf vss nauta_long main=0.43 mainf=1 diode=0.306 diodef=1 cross=0.36 crossf=1   $ sets Q2 to 4.81 at tt, 6% above design, so that fast_hot (4.35) and the mismatch samples keep about the same margin to the ripple limit
 xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=7.45 crossf=4 supplyf=2   $ outputs crossed for negative feedback; takes the cross-coupling that gm3 gives up
-xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=134.7   $ unit and switch 1.8 times the first drawing's; fixed MIM brings the extracted node to 1.8 times its C at every word, less the narrow-mode gate's wide-mode rest and the short-channel drawing's 3.5 fF a side of added wiring
+xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=120.9   $ unit and switch 1.8 times the first drawing's; fixed MIM brings the extracted node to 1.8 times its C at every word, less the narrow-mode gate's wide-mode rest and the 59 fF a side of wiring that the drawing of the short-channel gates adds
 
 * V2I GATE REPLICA
 * The same gate as the load on n2, so C1 = C2 holds over the corners. The kit's models charge a gate through no
@@ -42,7 +42,7 @@ xrb2 rb2 n1n vss sky130_fd_pr__res_generic_nd w=1.8 l=17.5
 * N2 SIDE: gm3 and n2 array
 .subckt biquad2_n2 n1p n1n n2p n2n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=18 mainf=18 diode=6.6 diodef=4 cross=6.95 crossf=4 supplyf=2   $ gm3 = gm4; 0.25 units less cross-coupling moves about 140 uS onto n2, three sigma of its mismatch
-xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=354.3   $ as on n1; fixed MIM tops n2 up to n1, drawn wiring included (4.7 fF a side less of it in the short-channel drawing)
+xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=37.8 sw=12.65 fixed=347.4   $ as on n1; fixed MIM tops n2 up to n1, drawn wiring included (23 fF a side more of it in the drawing of the short-channel gates)
 
 * NARROW-MODE BIT
 * As on n1.

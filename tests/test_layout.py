@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +24,62 @@ def test_drawn_block_within_wire_budgets(tmp_path):
     assert max(drops.values()) <= biquad2.RAIL_LIMIT_MV, drops
     assert min(nodes.values()) > 0 and min(drops.values()) > 0
     assert (tmp_path / "biquad2.gds").stat().st_size > 0
+
+
+def test_node_limit_scales_with_the_node_capacitance():
+    node = 9.7e-3 / (2 * 3.141592653589793 * 268.7e6)
+    assert biquad2.NODE_C == pytest.approx(node)
+    assert biquad2.NODE_C == pytest.approx(5.745e-12, rel=1e-3)
+    assert biquad2.NODE_LIMIT_OHMS == pytest.approx(0.1 * 2e-12 / node)
+    assert biquad2.NODE_LIMIT_OHMS == pytest.approx(0.0348, abs=1e-4)
+    # the same share of gm added as conductance, w0 C r, as 0.1 ohm on 2 pF
+    assert biquad2.NODE_GM * biquad2.NODE_LIMIT_OHMS == pytest.approx(3.38e-4, rel=1e-2)
+
+
+def test_rails_are_judged_at_fast_hot_on_both_rails():
+    assert biquad2.RAIL_CORNER == "fast_hot"
+    assert set(biquad2.CELL_CURRENT) == {"tt", "fast_hot"}
+    for cell, (vddf, vss) in biquad2.CELL_CURRENT["fast_hot"].items():
+        tt_vddf, tt_vss = biquad2.CELL_CURRENT["tt"][cell]
+        assert vddf > 1.4 * tt_vddf and vss > 1.4 * tt_vss
+
+
+def report_figures(monkeypatch, corner):
+    monkeypatch.setattr(biquad2, "RAIL_CORNER", corner)
+    return biquad2.parse_report(biquad2.format_report(biquad2.build()[-1]))
+
+
+def test_report_drops_follow_the_rail_corner(monkeypatch):
+    hot = report_figures(monkeypatch, "fast_hot")
+    typical = report_figures(monkeypatch, "tt")
+    for rail in ("vddf", "vss"):
+        for cell in biquad2.CELL_NETS:
+            name = f"drop_{rail}_{cell}_mv"
+            assert hot[name] > 1.4 * typical[name], name
+    for net in biquad2.NODE_STRAPS:
+        assert hot[f"node_{net}_ohm"] == typical[f"node_{net}_ohm"]
+
+
+def test_cell_currents_match_the_schematic():
+    sys.path.insert(0, str(ROOT / "layout"))
+    import cell_current
+    for corner in ("tt", "fast_hot"):
+        figures = cell_current.run(corner, ROOT / "spice" / "biquad2.sp")
+        for cell, (vddf, vss) in biquad2.CELL_CURRENT[corner].items():
+            assert figures[f"current_{cell}_vddf_ma"] == pytest.approx(vddf, abs=1.5e-3)
+            assert figures[f"current_{cell}_vss_ma"] == pytest.approx(vss, abs=1.5e-3)
+    assert figures["rail_v"] == pytest.approx(1.204, abs=2e-3)
+
+
+def test_cell_current_deck_takes_the_corner_models():
+    sys.path.insert(0, str(ROOT / "layout"))
+    import cell_current
+    deck = cell_current.deck("fast_hot", ROOT / "spice" / "biquad2.sp")
+    assert "parameters_fet_ff.spice" in deck and "res_low__cap_low.spice" in deck and ".temp 85" in deck
+    assert ".param vdd=1.89" in deck
+    for cell in biquad2.CELL_NETS:
+        assert f" vddf_{cell} vss_{cell} " in deck
+        assert f"vf_{cell} vddf vddf_{cell} dc 0" in deck and f"vs_{cell} vss_{cell} 0 dc 0" in deck
 
 
 # CAPACITOR GRID
@@ -67,25 +124,70 @@ def test_rail_drop_refuses_negative_current():
 
 
 # NODE PATH
-def test_node_path_of_a_met4_drop():
-    drop = {"x0": 0.0, "x1": 20.0, "plate": (0.0, -30.0, 10.0, 0.0), "strap": (4.0, 6.0), "mimcc": 450}
-    terms = biquad2.node_path(drop)
-    assert set(terms) == {"met4_drop", "met4_plane", "mimcc", "total"}
-    assert terms["met4_drop"] == pytest.approx(0.01175)
-    assert terms["met4_plane"] == pytest.approx(0.047)
-    assert terms["mimcc"] == pytest.approx(0.01)
-    assert terms["total"] == pytest.approx(0.06875)
+BOTH = 1 / (1 / 0.047 + 1 / 0.029)
 
 
-def test_node_path_of_a_met5_drop_counts_both_via4_arrays():
+def path_case(**extra):
     drop = {"x0": 0.0, "x1": 20.0, "plate": (0.0, -30.0, 10.0, 0.0), "strap": (4.0, 6.0), "mimcc": 450,
-            "strap_via4": 19, "plane_via4": 38}
-    terms = biquad2.node_path(drop)
+            "feed": (0.0, 10.0), "plate_via4": 28, "landing_via4": 10, "fixed_share": 0.0, "narrow_share": 0.0,
+            "fixed": {"contacts": 450, "tab_via3": 341, "pad_via4": 38, "bridge": (0.0, 29.0, 10.0), "land": 10.0,
+                      "width": 10.0, "plane_width": 10.0},
+            "narrow": {"stack": {"via3": 341, "via2": 341, "via": 450}, "tongue": 10.0, "width": 10.0}}
+    drop.update(extra)
+    return drop
+
+
+def test_node_path_of_a_met4_drop():
+    terms = biquad2.node_path(path_case())
+    assert set(terms) == {"met4_drop", "plane", "mimcc", "fixed_mim", "narrow_gate", "total"}
+    assert terms["met4_drop"] == pytest.approx(0.01175)
+    # met4 and met5 plate as one sheet, 3 squares, a third of them with nothing lumped
+    assert terms["plane"] == pytest.approx(BOTH)
+    assert terms["mimcc"] == pytest.approx(0.01)
+    assert terms["fixed_mim"] == 0 and terms["narrow_gate"] == 0
+    assert terms["total"] == pytest.approx(0.01175 + BOTH + 0.01)
+
+
+def test_node_path_of_a_met5_drop_counts_every_via4_into_the_plane():
+    terms = biquad2.node_path(path_case(strap_via4=19))
     assert terms["strap_via4"] == pytest.approx(0.02)
     assert terms["plane_via4"] == pytest.approx(0.01)
     assert terms["met5_drop"] == pytest.approx(0.029 * 5.7 / 20)
     assert "met4_drop" not in terms
-    assert terms["total"] == pytest.approx(0.02 + 0.01 + 0.029 * 5.7 / 20 + 0.047 + 0.01)
+    assert terms["total"] == pytest.approx(0.02 + 0.01 + 0.029 * 5.7 / 20 + BOTH + 0.01)
+
+
+def test_node_path_counts_the_plane_where_the_drop_feeds_it():
+    narrow = biquad2.node_path(path_case(feed=(5.0, 10.0)))
+    assert narrow["plane"] == pytest.approx(2 * BOTH)
+
+
+def test_node_path_weights_lumped_loads_by_their_share():
+    terms = biquad2.node_path(path_case(fixed_share=0.1, narrow_share=0.2))
+    # fixed MIM: its contacts, the tab's via3, the pad's via4 0.01 each, 2.9 squares of met5, no spreading;
+    # half of it on each side, times its share squared
+    assert terms["fixed_mim"] == pytest.approx((0.03 + 0.029 * 2.9) / 2 * 0.01)
+    # narrow-mode gate: one square of met4 and three cut arrays of 0.01, times its share squared
+    assert terms["narrow_gate"] == pytest.approx((0.047 + 0.03) * 0.04)
+    assert terms["plane"] == pytest.approx(BOTH * 3 * (0.49 / 3 + 0.7 * 0.3 + 0.09))
+
+
+def test_node_path_spreading_from_a_narrow_join():
+    fixed = dict(path_case()["fixed"], width=5.0, land=2.5)
+    terms = biquad2.node_path(path_case(fixed_share=0.1, fixed=fixed))
+    spreading = BOTH / math.pi * (math.log(2) + math.log(4))
+    assert terms["fixed_mim"] == pytest.approx((0.03 + 0.029 * 2.9 + spreading) / 2 * 0.01)
+
+
+@pytest.mark.parametrize("lumped, factor", [(0.0, 1 / 3), (1.0, 1.0), (0.5, 0.25 / 3 + 0.25 + 0.25)])
+def test_plane_factor(lumped, factor):
+    assert biquad2.plane_factor(lumped) == pytest.approx(factor)
+
+
+@pytest.mark.parametrize("lumped", [-0.1, 1.2])
+def test_plane_factor_refuses_a_share_outside_the_node(lumped):
+    with pytest.raises(ValueError):
+        biquad2.plane_factor(lumped)
 
 
 # REPORT
