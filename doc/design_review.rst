@@ -109,12 +109,14 @@ in the same way. These are the findings of that reading.
      - Fix
      - Test or run
    * - 12
-     - A resistance r in series with a node's capacitance adds (w0 C)^2 r of conductance, 0.34% of gm per ohm at
-       biquad 2, so 3 ohm of straps and vias per side lower Q by about 8%, and a capacitance-only extraction cannot
-       see it.
+     - A resistance r in series with a node's capacitance adds (w0 C)^2 r of conductance, 0.97% of gm per ohm at
+       biquad 2's 5.75 pF nodes (0.34% at 2 pF), so about 1 ohm of straps and vias per side lowers Q by about 8%,
+       and a capacitance-only extraction cannot see it.
      - likely misses ripple
-     - The drawn capacitor paths of n1 and n2 are kept under 0.1 ohm per side by wide straps and many vias. The
-       layout script computes the figure from the drawn geometry.
+     - The drawn capacitor paths of n1 and n2 are kept under 0.035 ohm per side (0.1 ohm at 2 pF, scaled with the
+       node) by wide straps, met5 plates over the arrays and many vias. The layout script computes the figure from
+       the drawn geometry, each term weighted by the share of the node it carries. The MOS capacitors' gates are
+       contacted at both ends of every finger; their poly is not in the figure.
      - The layout script's report, held by ``tests/test_layout.py``, and the ripple rows of the whole run, which
        simulate biquad 2 from its C-only extraction.
    * - 13

@@ -78,9 +78,10 @@ from the bench folders of the CI run named above (`make plots RUN=folder`) and c
 Biquad 2 draws 1.8 times the current of its first drawing, for its Q spread under mismatch (about 90% of that spread
 comes from its cells' diode and cross-coupled inverters, `doc/mismatch.md`). It is drawn by `layout/biquad2.py` and
 signed off in its own configuration, `signoff run signoff/biquad2.toml`: zero DRC errors in Magic and KLayout, an LVS
-match in netgen, and its node conductance row on the C-only extraction. The block is 167,260 um2. The script's own
-report gives 0.053 to 0.081 ohm in each integrating node's capacitor path against 0.1 ohm, and at most 0.69 mV of
-drop on vddf and 0.82 mV on vss at wide-mode current against 1 mV. Bits 5 and 4 of each array fill rows of their
+match in netgen, and its node conductance row on the C-only extraction. The block is 171,934 um2. The script's own
+report gives 0.012 to 0.025 ohm in each integrating node's capacitor path against 0.035 ohm (0.1 ohm for a 2 pF node,
+scaled to biquad 2's 5.75 pF), and at most 0.84 mV of drop on vddf and 0.85 mV on vss at fast_hot's wide-mode
+current against 1 mV. Bits 5 and 4 of each array fill rows of their
 own, and the other bits share two mirrored rows with short bottom-plate buses, so every word step is at least 84% of
 the mean step. The whole-filter rows simulate biquad 2 from that extraction (`make extracted`: Magic's C-only netlist
 with each device's drawn fingers merged into one and couplings under 1 fF moved to vss, which keeps every net's

@@ -174,5 +174,5 @@ Biquad 2 and its capacitor arrays are drawn by `layout/biquad2.py` and signed of
 (`signoff run signoff/biquad2.toml`): zero DRC errors in Magic and KLayout, an LVS match in netgen, and the node
 conductance row on the C-only extraction (117.7, 81.6 and 237.6 uS at tt, slow_cold and fast_hot, CI run of
 280090e). Biquad 2 carries 1.8 times the current of its first drawing, for its Q spread under mismatch. The drawn
-block is 167,260 um2. The script reports 0.053 to 0.081 ohm in each integrating node's capacitor path against
-0.1 ohm, and at most 0.69 mV of drop on vddf and 0.82 mV on vss at wide-mode current.
+block is 171,934 um2. The script reports 0.012 to 0.025 ohm in each integrating node's capacitor path against
+0.035 ohm, and at most 0.84 mV of drop on vddf and 0.85 mV on vss at fast_hot's wide-mode current.

@@ -528,6 +528,57 @@ figure.
   against 1.8 times the 2360, 3534 and 4537 fF that the same bench reads on the first drawing, and n2 sat 104 fF above n1 (node-capacitance
   bench of biquad 2 alone, wide mode, tt, extracted, with the V2I gate on n2). Fix: fixed MIM of 149 um2 on n1
   and 364.4 um2 on n2, which gives 4272, 6358 and 8214 fF on n1 and 4274, 6360 and 8215 fF on n2.
+- **First cut at the short-channel gate sizes.** The schematic's V2I replica (W 200 L 0.15 nf 20) and narrow-mode
+  gates (L 0.5, W 152 nf 16 and W 118 nf 12) drawn into the old floorplan passed DRC and LVS at once. Against the
+  drawing of b7e5903 the wiring (Cw elements summed as above) moved by +3.2, +3.6, -4.1 and -4.8 fF on n1p, n1n,
+  outp and outn, so the fixed MIMs went from the schematic's 135.6 and 353.1 to 134.7 and 354.3 um2.
+- **Rails at fast_hot currents.** The script judged the rails at tt currents. At fast_hot the four cells draw 2.57 to
+  2.65 mA each on gmtune's 1.204 V rail (`python3 layout/cell_current.py --corner fast_hot`, against 1.65 to 1.72 mA
+  at tt on 1.302 V), and the report then read 1.07 mV on vddf and 1.28 mV on vss at gm4, 0.34 mV of each through
+  the 28 via2 from the rail bus onto the supply row's source track. Re-measured, the tt currents also differ by up
+  to 1.6% from the figures the script held (gm4 on vss 1.721 mA against 1.694). Fix: the headers' and footers'
+  source tracks 2.4 um tall (42 via2), the vss strap carried down over the nMOS rows to 60 um (still 9.6 um clear of
+  the C lanes), and the vddf strap 26 um above the headers in place of 18. The report reads at most 0.843 mV on vddf
+  and 0.853 mV on vss, both at gm4. The longer vss strap puts 13 to 14 fF more on each n1 net and 5 to 6 fF on each
+  out net, all to vss. The metals' low corner and their rise to 85 C about cancel at fast_hot, so the nominal
+  sheets stand. What the report does not count is inside the cells: each half's drain track meets its rail bus
+  through 8 via2 (about 0.43 ohm, 0.55 mV at a half's fast_hot current), and the source track spreads the current
+  along a 17.5 um strip from the bus at one end (about 0.3 to 0.5 mV on average).
+- **Taller source tracks broke the latch-up rule.** Source tracks of 4.0 and then 3.2 um put the middle of the 19.6
+  and 19.9 um header and footer fingers about 14.8 um from the nearest tap, and Magic found 238 LU.2 and 486 LU.3
+  errors (`signoff run signoff/biquad2.toml --only drc,lvs`). At 2.4 um (14.4 um) both tools pass.
+- **Node paths against the limit scaled to the 5.75 pF node.** 0.1 ohm was set for a 2 pF node; at gm / w0 = 9.7 mS /
+  (2 pi 268.7 MHz) = 5.75 pF a side the same 0.034% of gm is 0.0348 ohm. The report read 0.053 to 0.081 ohm, 0.044
+  ohm of it the met4 plane fed only where a 30 um drop met its top edge (21.45 of 66 um). It also left out the fixed
+  MIM's path: its bottom plate reached the n plane through a met4 tongue 1.2 to 2 um wide and about 117 um long
+  (about 3.6 ohm), in series with a quarter of n2's capacitance, which as a loss is about 0.11 ohm on outp and outn.
+  Fix: a met5 plate over each plane, tied to it by via4 rows in the seven channels between unit rows (280 via4 a
+  side, none over the MIM contacts); each drop across the whole width of its plane, feeding both sheets through two
+  via4 rows; n1n's met5 drop over n1p's lane widened to 70.5 um, back over the centre column and up to 1.6 um from
+  n1p's jog; the fixed MIM moved next to the centre column with a 3.2 um bottom-plate tab, 12 (n1) or 22 (n2) via4
+  and a met5 bridge to the n plate in place of the tongue. `node_path` now weights each term by the square of the
+  share of the node's capacitance that it carries, so the terms add as losses, with the fixed MIM and the
+  narrow-mode gate lumped at the plane's far edge (`plane_factor`), half of the fixed MIM's own path on each side,
+  and the narrow-mode gate's tongue. The report reads 0.0120, 0.0254, 0.0158 and 0.0222 ohm on n1p, n1n, outp and
+  outn, n1n's the largest for its met5 drop (0.0066) and pad via4 (0.0046).
+- **Gate poly of the MOS capacitors.** The kit's models carry no gate resistance and the extraction is C only, so no
+  check sees the poly in series with a MOS capacitor. Contacted at one end, the V2I replica's 10 um fingers of L 0.15
+  come to 48.2 ohm/sq x 66.7 squares / 3 over 20 fingers, 53.6 ohm, and 6 ohm more in the bar's 25 poly contacts:
+  about 10.5 uS a side at w0 (0.11% of gm), beside the 160 ohm of channel that the schematic counts. The narrow-mode
+  gates (9.5 and 9.8 um fingers of L 0.5) came to 23 and 32 ohm, 5.2 and 4.2 uS a side at narrow mode's w0 (0.11%
+  and 0.09% of its gm). Fix: every finger of these gates contacted at both ends (`draw_gate_cap`: a second gate bar
+  below the diffusion, the bars joined in met1 beside the strip, source and drain joined by a met2 bus across the
+  middle), about 16, 7 and 9 ohm, or 2.9, 1.5 and 1.25 uS. The figures are hand estimates from the sheet and contact
+  resistances of Magic's technology file and the gates' capacitance in ngspice (248, 557 and 432 fF).
+- **Wiring of the integrating nodes at the short-channel sizes.** After the rails, the node paths and the gate
+  contacts, the wiring against b7e5903's drawing is 532.6 -> 589.9 fF on n1p, 543.2 -> 603.6 on n1n, 332.5 -> 352.9
+  on outp and 353.2 -> 378.5 on outn: about 13 fF on n1 and 6 fF on out from the vss strap over the nMOS rows;
+  from the second gate bars about 11 fF to vss on n1 (the V2I replicas), 3 fF to vss on out and 4 to 5 fF to en on
+  every node; 4 to 6 fF to en from the narrow-mode gates' extra fingers; and the rest from the wider drops, n1n's
+  met5 drop (n1p to n1n up by 7.6 fF) and the bridges. Fix: fixed MIM of 120.9 um2 on n1 and 347.4 um2 on n2, which keeps wiring plus 4 fF/um2 of fixed
+  MIM within 1.5 fF (n1) and 2.5 fF (out) a side of the old wiring with the schematic's 135.6 and 353.1 um2. The
+  node conductance row reads 117.7, 81.6 and 237.6 uS at tt, slow_cold and fast_hot (`signoff run
+  signoff/biquad2.toml -j 2`).
 
 ## Model of errors and noise
 
