@@ -1,15 +1,7 @@
-"""Wide-mode supply current of each transconductor of biquad 2, on vddf and on vss, at one corner.
-
-The four cells of spice/biquad2.sp are wired as in biquad2, with gm1's and gm2's inputs at vcm, on the rail of
-spice/gmtune.sp at that corner, each cell fed through its own 0 V source on vddf and on vss. Cells trade current
-through the shared nodes, so the two rails differ cell by cell. The deck takes the kit's combined models with
-the include set that `signoff sim` writes in a run folder. The last line printed is a row of CELL_CURRENT in
-layout/biquad2.py, which holds tt and fast_hot.
-
-    python3 layout/cell_current.py --corner fast_hot
-"""
+"""Wide-mode supply current of each transconductor of biquad 2 on vddf and on vss, at one corner."""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -17,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-COMBINED = "/opt/pdk/sky130A/libs.tech/combined"
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 CORNERS = {                 # process, vdd, temp, res, cap: signoff/biquad2.limits.toml
     "tt": ("tt", 1.8, 27, "typical", "typical"),
     "slow_cold": ("ss", 1.71, 0, "high", "high"),
@@ -43,6 +35,9 @@ def header(corner):
     return lines
 
 
+# The four cells of spice/biquad2.sp are wired as in biquad2, with gm1's and gm2's inputs at vcm, on gmtune's rail at
+# the corner, each cell fed through its own 0 V source on vddf and on vss. Cells trade current through the shared
+# nodes, so the two rails differ cell by cell. The last line printed is a row of CELL_CURRENT in layout/biquad2.py.
 def cell_lines(schematic):
     """The transconductor instances of biquad2's subcircuits, with vddf and vss given to each cell apart."""
     found = {}
@@ -70,7 +65,7 @@ def deck(corner, schematic):
     lines += cell_lines(schematic)
     for name in CELLS:
         lines += [f"vf_{name} vddf vddf_{name} dc 0", f"vs_{name} vss_{name} 0 dc 0"]
-    lines += [".control", "op", "echo rail_v = $&v(vddf)", "echo vcm_v = $&v(vcm)"]
+    lines += [".control", "set num_threads=1", "op", "echo rail_v = $&v(vddf)", "echo vcm_v = $&v(vcm)"]
     for name in CELLS:
         for rail, source in (("vddf", "vf"), ("vss", "vs")):
             lines += [f"let current_{name}_{rail}_ma = 1000 * i({source}_{name})",
