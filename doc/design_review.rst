@@ -279,8 +279,9 @@ replica's channel.
    * - 28
      - The kit's models are quasi-static, so a MOS gate used as a capacitor shows no channel loss in any
        simulation. The V2I gate replica on biquad 2's n1 (nfet_01v8 W 5 L 7.4, 47.7 kohm of channel) would lose
-       about 129 uS at 268.7 MHz against 2.0 mS of damping, about 6% of Q2 on silicon, and every testbench loaded
-       the output with the same gate. The L 2 narrow-mode gates lost about 2.6% of the narrow-mode damping.
+       130 to 145 uS at 268.7 MHz as a distributed line against 2.0 mS of damping, about 6% of Q2 on silicon, and
+       every testbench loaded the output with the same gate. The L 2 narrow-mode gates lost about 2.6% of the
+       narrow-mode damping.
      - hides a loss on the Q2 nodes
      - The V2I gate replica and every testbench's V2I load are nfet_01v8 W 200 L 0.15 on 20 fingers (250 fF at
        vcm), the narrow-mode gates are 0.5 um long with the fixed MIM less their larger wide-mode rest, the RC

@@ -3,23 +3,23 @@
 * N1 SIDE: gm1 in, gm2 damping, gm4 feedback, n1 array
 .subckt biquad1_n1 inp inn n1p n1n n2p n2n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm1 inp inn n1p n1n en en_b vddf vss nauta main=10.19 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ 20 units, 5.4 mS, 1.67 times the first cut for noise; 1.9% above gm4, which makes up the DC gain that n2's margin costs
-xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=6.45 mainf=4 diode=3 diodef=2 cross=3.25 crossf=2   $ gm/Q less the drifting damping, Q 1.18 at tt with n2's margin; the short unit, whose trip matches gm1's and gm4's input common mode
+xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=6.785 mainf=4 diode=3.156 diodef=2 cross=3.419 crossf=2   $ gm/Q less the drifting damping, with the wide-only res_high_po it sets Q1 to 1.155 (wide) and 1.12 (narrow) at tt against Q2; the short unit, whose trip matches gm1's and gm4's input common mode
 xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4.22 crossf=2   $ outputs crossed for negative feedback; takes the cross-coupling that gm3 gives up
-xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=41.4   $ C(0) is 72 words of unit with the estimated wiring, as at every pole; less the narrow-mode gate's wide-mode rest
+xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=34.5   $ C(0) is 72 words of unit with the estimated wiring, as at every pole; less the narrow-mode gate's wide-mode rest
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This gate, inverted only while en is low,
 * puts it back with capacitance of the same kind, so the node's narrow-to-wide ratio holds over the corners.
 * L of 0.5 keeps the channel's loss under 0.1% of the narrow-mode damping.
-xmbp en n1p en vss sky130_fd_pr__nfet_01v8_lvt w=101 l=0.5 nf=10 ad=16.1 as=16.1 pd=111.7 ps=111.7   $ half B's loss and 2% more, which places biquad 1 against Q2 in narrow mode
-xmbn en n1n en vss sky130_fd_pr__nfet_01v8_lvt w=101 l=0.5 nf=10 ad=16.1 as=16.1 pd=111.7 ps=111.7
+xmbp en n1p en vss sky130_fd_pr__nfet_01v8_lvt w=115 l=0.5 nf=12 ad=18.1 as=18.1 pd=125.2 ps=125.2   $ half B's loss and 2.8% more, which places biquad 1 against Q2 in narrow mode
+xmbn en n1n en vss sky130_fd_pr__nfet_01v8_lvt w=115 l=0.5 nf=12 ad=18.1 as=18.1 pd=125.2 ps=125.2
 
 * WIDE-MODE DAMPING
-* Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference, 117 uS, in
+* Wide mode lags more than narrow mode, which has half B off. This resistor adds the difference, 27 uS, in
 * wide mode only. It is res_high_po, so it tracks gm through the tuning loop.
-xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=15.1   $ 8.6 kohm, half of 2/117 uS
-xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 150 ohm on at slow_cold, 1% of the 17 kohm it switches
-xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=15.1
+xrd1 n1p rd1 vss sky130_fd_pr__res_high_po w=0.69 l=65.0   $ 37 kohm, half of 2/27 uS
+xsd rd1 en rd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 150 ohm on at slow_cold, 0.2% of the 74 kohm it switches
+xrd2 rd2 n1n vss sky130_fd_pr__res_high_po w=0.69 l=65.0
 
 * DRIFTING DAMPING
 * n+ diffusion falls against gm where the drains' conductance rises (see biquad 2). It sets 0.21 of gm, and
@@ -43,12 +43,12 @@ xmpln vddf n1n vddf vddf sky130_fd_pr__pfet_01v8_lvt w=148 l=0.5 nf=15 ad=22.9 a
 * N2 SIDE: gm3 and n2 array
 .subckt biquad1_n2 n1p n1n n2p n2n en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm3 n1p n1n n2p n2n en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=3.78 crossf=2   $ gm3 = gm4; 0.22 units less cross-coupling moves about 120 uS onto n2, three sigma of its mismatch
-xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=103.2   $ tops n2 up to n1, with biquad 2's input load and less the narrow-mode gate's wide-mode rest
+xc2 n2p n2n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=99.5   $ tops n2 up to n1, with biquad 2's input load and less the narrow-mode gate's wide-mode rest
 
 * NARROW-MODE BIT
 * As on n1, with the Miller part of biquad 2's input in narrow mode
-xmbp en n2p en vss sky130_fd_pr__nfet_01v8_lvt w=169 l=0.5 nf=16 ad=26.0 as=26.0 pd=180.2 ps=180.2   $ as on n1
-xmbn en n2n en vss sky130_fd_pr__nfet_01v8_lvt w=169 l=0.5 nf=16 ad=26.0 as=26.0 pd=180.2 ps=180.2
+xmbp en n2p en vss sky130_fd_pr__nfet_01v8_lvt w=183 l=0.5 nf=18 ad=28.0 as=28.0 pd=193.7 ps=193.7   $ as on n1
+xmbn en n2n en vss sky130_fd_pr__nfet_01v8_lvt w=183 l=0.5 nf=18 ad=28.0 as=28.0 pd=193.7 ps=193.7
 
 * MOS LOAD
 * As on n1

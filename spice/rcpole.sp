@@ -4,12 +4,12 @@
 
 * WIDE SEGMENT, 462 OHM WITH THE 50 OHM SOURCE AND THE BYPASS GATE
 * res_high_po at w 4.75 um reads 86 ohm of heads plus 68.3 ohm/um at tt.
-xr1p inp midp vss sky130_fd_pr__res_high_po w=4.75 l=4.61      $ 401 ohm; the pole sits 7% above its pole-set ratio to biquad 1, which flattens the band edge against Q2 set high
-xr1n inn midn vss sky130_fd_pr__res_high_po w=4.75 l=4.61
+xr1p inp midp vss sky130_fd_pr__res_high_po w=4.75 l=4.414     $ 388 ohm; the pole sits 10% above its pole-set ratio to biquad 1, which flattens the band edge against Q2 set high
+xr1n inn midn vss sky130_fd_pr__res_high_po w=4.75 l=4.414
 
 * NARROW SEGMENT, BYPASSED IN WIDE MODE
-xr2p midp outp vss sky130_fd_pr__res_high_po w=4.75 l=5.14    $ 437 ohm, the narrow pole 11% above its pole-set ratio to biquad 1
-xr2n midn outn vss sky130_fd_pr__res_high_po w=4.75 l=5.14
+xr2p midp outp vss sky130_fd_pr__res_high_po w=4.75 l=4.957   $ 425 ohm, the narrow pole 15% above its pole-set ratio to biquad 1
+xr2n midn outn vss sky130_fd_pr__res_high_po w=4.75 l=4.957
 
 * The pMOS of the gate is weak at vcm (|VGS| 0.65 V), so the nMOS sets the on-resistance. It is wide because
 * its resistance rises by half at slow_cold, which moved the wide pole 5% against the narrow one at 67 um.

@@ -185,6 +185,7 @@ def test_bench_finds_every_cell_position_in_the_schematics():
     assert sizes["gm2_two"][0] == "nauta_long"
     cells, positions = model_bench.cells_in_use(sizes)
     assert cells["gm1_two"]["rail"] == "vddf2" and cells["gm1_two"]["input"] == "a2"
+    assert cells["gm1_two"]["ground"] == "vss2" and cells["gm4_one"]["ground"] == "vss1"
     assert cells["gm4_one"]["crossed"] and not cells["gm3_one"]["crossed"]
 
 

@@ -12,6 +12,7 @@ LOW_HZ = 1e6
 CELL_SWEEP = "dec 10 1e6 1e9"
 CELL_FILES = {"one": "biquad1.sp", "two": "biquad2.sp"}
 RAIL_OF_BIQUAD = {"one": "vddf1", "two": "vddf2"}
+GROUND_OF_BIQUAD = {"one": "vss1", "two": "vss2"}
 NOISE_POINTS = 133  # 2 MHz apart
 
 # integrating nodes inside the top level, p and n
@@ -46,6 +47,7 @@ def cells_in_use(sizes):
     for position, (subckt, values) in sorted(sizes.items()):
         biquad, source, output, sign = model.POSITIONS[position]
         cells[position] = {"subckt": subckt, "sizes": values, "rail": RAIL_OF_BIQUAD[biquad],
+                           "ground": GROUND_OF_BIQUAD[biquad],
                            "input": source, "output": output, "crossed": sign < 0}
     return cells, {position: position for position in cells}
 
@@ -53,9 +55,9 @@ def cells_in_use(sizes):
 # OPERATING POINT
 
 def operating_point(environment):
-    """vddf at the tuning loop and at each biquad, vcm, and every node's p and n, in both modes."""
-    names = ["vddf", "vddf1", "vddf2", "vcm"]
-    vectors = ["v(xdut.vddf)", "v(xdut.vddf1)", "v(xdut.vddf2)", "v(vcm)"]
+    """vddf at the tuning loop, vddf and vss at each biquad, vcm, and every node's p and n, in both modes."""
+    names = ["vddf", "vddf1", "vddf2", "vss1", "vss2", "vcm"]
+    vectors = ["v(xdut.vddf)", "v(xdut.vddf1)", "v(xdut.vddf2)", "v(xdut.vss1)", "v(xdut.vss2)", "v(vcm)"]
     for name, (positive, negative) in NODE_NETS.items():
         names += [f"{name}p", f"{name}n"]
         vectors += [f"v({positive.format(s='')})", f"v({negative.format(s='')})"]
@@ -95,18 +97,19 @@ def cell_lines(name, cell, mode, point):
     outputs = (f"{output}n", f"{output}p") if cell["crossed"] else (f"{output}p", f"{output}n")
     return [
         f"vrail{s} rail{s} 0 dc {point[cell['rail']]:.6f}",
+        f"vground{s} ground{s} 0 dc {point[cell['ground']]:.6f}",
         f"vinp{s} inp{s} 0 dc {point[source + 'p']:.6f}",
         f"vinn{s} inn{s} 0 dc {point[source + 'n']:.6f}",
         f"voutp{s} outp{s} 0 dc {point[outputs[0]]:.6f}",
         f"voutn{s} outn{s} 0 dc {point[outputs[1]]:.6f}",
         f"vfip{s} fip{s} inp{s} dc 0 ac 0.5",
         f"vfin{s} fin{s} inn{s} dc 0 ac -0.5",
-        f"xf{s} fip{s} fin{s} fop{s} fon{s} {enable} rail{s} 0 {cell['subckt']} {sizes}",
+        f"xf{s} fip{s} fin{s} fop{s} fon{s} {enable} rail{s} ground{s} {cell['subckt']} {sizes}",
         f"vfop{s} fop{s} outp{s} dc 0",
         f"vfon{s} fon{s} outn{s} dc 0",
         f"vrip{s} rip{s} inp{s} dc 0",
         f"vrin{s} rin{s} inn{s} dc 0",
-        f"xr{s} rip{s} rin{s} rop{s} ron{s} {enable} rail{s} 0 {cell['subckt']} {sizes}",
+        f"xr{s} rip{s} rin{s} rop{s} ron{s} {enable} rail{s} ground{s} {cell['subckt']} {sizes}",
         f"vrop{s} rop{s} outp{s} dc 0 ac 0.5",
         f"vron{s} ron{s} outn{s} dc 0 ac -0.5",
         f"hsensep{s} sensep{s} 0 vfop{s} 1",
