@@ -294,14 +294,19 @@ replica's channel.
        1.153 dB (wide, 2 of 10 over 1.0 dB) and 1.128 dB (narrow, 5 of 10), and the placement of the RC pole,
        biquad 1 and Q2 had been chosen on the two draws that judge the rows.
      - yield at tt about one half
-     - Placements are judged on a draw that judges nothing (``--seed 11``, the placement draw), and README and
-       datasheet give each mismatch row on the configuration's draw and on the second draw (``--seed 7``), with the
-       samples over the limit.
-     - ``trim`` with its 10 samples in CI; the second and placement draws in ``doc/mismatch.md``.
+     - The RC pole and biquad 1 are placed again on a draw that judges nothing (``--seed 11``, the placement draw)
+       and the corners, each corner at its worst edge within one word step: the RC pole 3% higher, Q1 2% (wide)
+       and 4% (narrow) lower and biquad 1 0.75% lower in narrow mode. The merged extraction lists biquad 2's
+       devices in the order of their nets, so a redraw keeps the draws. README and datasheet give each mismatch
+       row on the configuration's draw and on the second draw (``--seed 7``), with the samples over the limit. The
+       narrow row misses on both draws (one sample of 10 each), and the wide row on the second draw; both stay in
+       ``signoff/pending``.
+     - ``trim`` with its 10 samples in CI; the second and placement draws in ``doc/mismatch.md`` (Ripple on three
+       draws).
    * - 30
      - The top level estimated the vddf spine but not the vss return, and the layout report used the tt current.
-       A vss spine like the vddf one drops about 2.1 mV at biquad 2 and 1.3 mV at biquad 1 at fast_hot, about
-       -0.65% of biquad 2's gm, which the gm loop does not see. The node-path limit of 0.1 ohm had been set for a
+       A vss spine like the vddf one drops about 2.1 mV at biquad 2 and 1.3 mV at biquad 1, about -0.65% of biquad
+       2's gm, which the gm loop does not see. The node-path limit of 0.1 ohm had been set for a
        2 pF node, and biquad 2's node is now about 5.75 pF.
      - shifts w0 of biquad 2 against biquad 1
      - A vss return estimate drawn like the vddf spine in the top level (and in ``tune_loop``), the layout report

@@ -26,48 +26,58 @@ with the layers at opposite corners the ripple limit is missed (`doc/crossings.m
 The datasheet is `doc/datasheet.md`, and the error budget and the trim calibration table are in
 `doc/error_budget.md` and `doc/calibration.md`.
 
-Figures from `signoff run signoff/docalf.toml` in `.ci/run` on a clean clone of commit 280090e (11.1 minutes on 8
-cores, empty HOME), with biquad 2 from its C-only extraction and the other blocks from their schematics, at tt (1.8 V,
-27 C), slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). signoff's own table
-says "on the schematic" for every row, because gmtune, the mode buffer, the RC pole and biquad 1 are not drawn. Rows
-that use the best trim word take it from the 64-word search at each corner. Offset comes from 30 fixed-seed mismatch
-samples at tt, both modes read on the same filter in one transient, and the mismatch ripple rows from 10. The last
-two rows come from the model bench.
+Figures from `signoff run signoff/docalf.toml` and `signoff run signoff/biquad2.toml` on commit 7026ef3, the
+netlists, benches and layout of this version (the commits after it change documents and open items only), with
+biquad 2 from its C-only extraction and the other blocks from their schematics, at tt (1.8 V, 27 C), slow_cold (ss,
+1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). signoff's own table says "on the
+schematic" for every row, because gmtune, the mode buffer, the RC pole and biquad 1 are not drawn. Rows that use the
+best trim word take it from the 64-word search at each corner. Offset comes from 30 fixed-seed mismatch samples at
+tt, both modes read on the same filter in one transient, and the mismatch ripple rows from 10. Each mismatch row is
+given on the configuration's draw, which CI judges, and on a second draw (`--seed 7`, `signoff sim` of the same
+bench). The last two rows come from the model bench.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 282.3 | 279.9 | 280.8 | met |
-| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 140.2 | 139.9 | 140.1 | met |
-| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.62 | 0.63 | 0.94 | met |
-| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.76 | 0.71 | 0.95 | met |
-| Ripple, wide, 10 mismatch samples (dB) | every one at most 1.0 | 0.55 to 0.95 | | | met |
-| Ripple, narrow, 10 mismatch samples (dB) | every one at most 1.0 | 0.58 to 0.87 | | | met |
-| Best word, wide and narrow | 0 to 63 | 22, 22 | 8, 7 | 44, 44 | |
-| Q of biquad 2, wide (design 4.545, printed only) | | 4.81 | 4.62 | 4.35 | |
-| Attenuation at 600 MHz, wide (dB) | at least 40 | 47.6 | 47.7 | 47.3 | met |
-| Attenuation at 300 MHz, narrow (dB) | at least 40 | 47.9 | 47.7 | 47.3 | met |
-| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -44.95 | -42.0 | -47.2 | met, stretch missed |
-| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 293 | 290 | 289 | met, stretch met |
-| Offset, wide, mean and 3 sigma (mV) | within 15 | -10.2 to 11.1 | | | met |
-| Offset, narrow, mean and 3 sigma (mV) | within 15 | **-14.0 to 15.2** | | | missed |
+| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 282.3 | 280.9 | 280.4 | met |
+| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 139.9 | 140.0 | 140.6 | met |
+| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.67 | 0.57 | 0.83 | met |
+| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.71 | 0.64 | 0.86 | met |
+| Ripple, wide, 10 mismatch samples, configuration's draw (dB) | every one at most 1.0 | 0.50 to 0.90, none over | | | met |
+| Ripple, wide, 10 mismatch samples, second draw (dB) | every one at most 1.0 | 0.53 to **1.23**, 1 of 10 over | | | missed |
+| Ripple, narrow, 10 mismatch samples, configuration's draw (dB) | every one at most 1.0 | 0.61 to **1.31**, 1 of 10 over | | | missed |
+| Ripple, narrow, 10 mismatch samples, second draw (dB) | every one at most 1.0 | 0.59 to **1.04**, 1 of 10 over | | | missed |
+| Best word, wide and narrow | 0 to 63 | 22, 22 | 8, 7 | 44, 43 | |
+| Q of biquad 2, wide (design 4.545, printed only) | | 4.80 | 4.61 | 4.35 | |
+| Attenuation at 600 MHz, wide (dB) | at least 40 | 47.5 | 47.4 | 47.3 | met |
+| Attenuation at 300 MHz, narrow (dB) | at least 40 | 47.9 | 47.5 | 47.0 | met |
+| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -44.7 | -41.8 | -46.9 | met, stretch missed |
+| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 292 | 287 | 290 | met, stretch met |
+| Offset, wide, mean and 3 sigma, configuration's draw (mV) | within 15 | -13.4 to 12.9 | | | met |
+| Offset, wide, mean and 3 sigma, second draw (mV) | within 15 | -10.4 to 11.7 | | | met |
+| Offset, narrow, mean and 3 sigma, configuration's draw (mV) | within 15 | **-15.1** to 14.9 | | | missed |
+| Offset, narrow, mean and 3 sigma, second draw (mV) | within 15 | -14.6 to 14.2 | | | met |
 | Power, wide (mW) | at most 20 | 18.3 | | | met |
-| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.1 | | | met |
-| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.74 | -0.73 | -0.80 | met |
-| Least net node conductance (uS) | at least 0 | 92.8 | 69.2 | 160.7 | met |
-| Common-mode ringing (%) | at most 10 | 1.84 | 4.22 | 0.32 | met |
+| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.0 | | | met |
+| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.72 | -0.71 | -0.78 | met |
+| Least net node conductance (uS) | at least 0 | 92.8 | 69.2 | 160.9 | met |
+| Common-mode ringing (%) | at most 10 | 1.51 | 3.65 | 0.26 | met |
 | Biquad 2 output after the kick (mV) | at most 20 | 0 | 0 | 0 | met |
 | gm tuning loop error (%) | -5 to 5 | 0.09 | -0.62 | 1.22 | met |
 | gm tuning loop phase margin (deg) | at least 45 | 75.7 | 72.6 | 79.9 | met |
-| Model cutoff against transistors, wide (%) | -3 to 3 | +0.24 | +0.10 | +0.28 | met |
-| Smallest array step against the mean step, model (%) | at least 0 (project row) | 85.4 | 86.6 | 84.0 | met |
+| Model cutoff against transistors, wide (%) | -3 to 3 | +0.24 | +0.09 | +0.28 | met |
+| Smallest array step against the mean step, model (%) | at least 0 (project row) | 85.5 | 86.7 | 84.2 | met |
 
-Biquad 2 drawn, `signoff run signoff/biquad2.toml` in the same CI run (extracted): SIGNOFF PASS.
+No offset sample of either draw lies beyond 15 mV. The narrow offset row misses because its mean less 3 sigma is
+-15.1 mV. CI judges the configuration's draw only, so both narrow rows stand in `signoff/pending` and docalf reads
+SIGNOFF OPEN. The second draw's wide ripple sample is listed there too.
+
+Biquad 2 drawn, `signoff run signoff/biquad2.toml` on the same commit (extracted): SIGNOFF PASS.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | Least net node conductance of biquad 2 (uS) | at least 0 | 117.7 | 81.6 | 237.6 | met |
 
-Both planted faults of the whole filter and the layout fault of biquad 2 were caught in that run.
+Both planted faults of the whole filter and the layout fault of biquad 2 were caught in those runs.
 
 ![Frequency response at the three corners](doc/response.png)
 
@@ -92,13 +102,20 @@ share as estimated wiring in their netlists (`doc/failures.md`, Layout of biquad
 
 ![Biquad 2 layout](doc/layout_biquad2.png)
 
+Every MOS gate used as a capacitor on a signal node is at most 0.5 um long (the V2I gate and its replica on biquad
+2's n1 are nfet_01v8 W 200 L 0.15 on 20 fingers), because the kit's models are quasi-static and never show a long
+channel's loss. `doc/mos_capacitors.md` (`make moscaps`) gives each one's channel resistance, capacitance and loss
+at the band edge at the three corners, from the kit's models device by device: at most 0.39% of its node's damping,
+against 0.5%. The top level estimates both rails' spines, vddf and the vss return, to each biquad.
+
 Runs outside CI are recorded with their commands in `doc/crossings.md` (the four crossing corners, the two cases with
 n+ diffusion and res_high_po at opposite corners, and the V2I load at 225 and 275 fF) and in `doc/mismatch.md` (the
-gm loop's 30-sample run, the split of biquad 2's Q spread by device group, a second draw of the ripple samples and
-n2's conductance under mismatch at slow_cold). On commit b77e042, every crossing figure holds except narrow-mode
-ripple at ss_cold_low (1.05 dB), both mixed-resistor cases miss the ripple limit (up to 2.36 dB), and the second draw
-(`--seed 7`) holds every wide-mode sample but reaches 1.45 dB in narrow mode. The trade study behind the damping is
-in `doc/design_review.rst` (Q of the biquads over the corners).
+gm loop's 30-sample run, the split of biquad 2's Q spread by device group, the ripple and offset on the second and
+placement draws, and n2's conductance under mismatch at slow_cold). On commit 7026ef3 every crossing figure holds
+(narrow-mode ripple at ss_cold_low, 0.96 dB, is the closest), and both mixed-resistor cases miss the ripple limit
+(up to 2.30 dB). The placement of the RC pole and biquad 1 was chosen on a third draw that judges no row (`--seed 11`,
+the placement draw) and the three corners. The trade study behind the damping is in `doc/design_review.rst` (Q of the
+biquads over the corners).
 
 Where a row is judged in both modes, the worse mode is shown. Every open item, with its reason, is listed in
 `signoff/pending`, and the design failures met so far are kept in `doc/failures.md`.
@@ -120,7 +137,7 @@ The project needs `signoff`, the sign-off command installed on the machine. It r
 fast_hot, with fixed-seed mismatch samples for the offset rows (30) and the mismatch ripple rows (10), and holds
 every figure to the specification's limits. For biquad 2 it also runs DRC, LVS and extraction. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. CI runs `signoff/docalf.toml` and `signoff/biquad2.toml` whole.
-`signoff/crossings.toml` adds the four crossing corners to the first, and serves `make crossings` outside CI. While
+`crossings.toml`, outside `signoff/`, adds the four crossing corners to the first and serves `make crossings`. While
 designing, one bench at one corner runs with `signoff sim signoff/docalf.toml BENCH --corner tt --samples 0` (without
 `--samples 0` the trim bench also runs its 10 mismatch samples).
 
@@ -135,8 +152,8 @@ Each configuration plants its own faults in a copy and must see the named row fa
 The specification has no logic, since mode and trim are static pins, so there is no logic flow or logic fault.
 
 The release check (`signoff run CONFIG --release`, which allows no open item) was last run on commit e78b05b,
-before biquad 2 was scaled, and has not been repeated. With offset_narrow open in `signoff/pending`, the whole
-filter cannot pass it.
+before biquad 2 was scaled, and has not been repeated. With offset_narrow and ripple_narrow_mismatch open in
+`signoff/pending`, the whole filter cannot pass it.
 
 | Target | What it runs (outside CI) | Recorded in |
 |---|---|---|
@@ -151,15 +168,16 @@ filter cannot pass it.
 
 ## Repository
 
-| Folder | Contents |
+| Folder or file | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a file: `nauta`, `capbank`, `biquad1`, `biquad2`, `rcpole`, `gmtune`, `modebuf`, and the top level `docalf` |
 | `bench/` | plain ngspice testbenches: function, power, offset, node_conductance, cm_step, startup, tune_loop, and biquad 2's own node conductance |
-| `layout/` | `biquad2.py`, the gdstk script that draws biquad 2 and reports its wire resistance and rail drop, and `merge_fingers.py`, which folds its extraction for the whole-filter benches |
-| `docalf/` | measurement code, the pole set, the model of errors and noise, the error budget, the gm/ID sweep, the mismatch tables, the mixed-resistor design copies, the plots and the command benches (trim search, noise, IM3, model) with their post scripts |
+| `layout/` | `biquad2.py`, the gdstk script that draws biquad 2 and reports its wire resistance and rail drop, `cell_current.py`, which measures the cells' rail currents that the report uses, and `merge_fingers.py`, which folds its extraction for the whole-filter benches |
+| `docalf/` | measurement code, the pole set, the model of errors and noise, the error budget, the gm/ID sweep, the mismatch tables, the mixed-resistor design copies, the MOS capacitor table, the plots and the command benches (trim search, noise, IM3, model) with their post scripts |
 | `tests/` | pytest cases; `tests/cases/` holds the inputs that the tests write, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the list of open items |
-| `doc/` | datasheet, error budget, calibration table, design review, design failures, crossings, mismatch, and the plots |
+| `crossings.toml` | the configuration of the crossing runs outside CI |
+| `doc/` | datasheet, error budget, calibration table, design review, design failures, crossings, mismatch, MOS capacitors, and the plots |
 
 ## Notes on the benches
 
@@ -184,7 +202,8 @@ filter cannot pass it.
   Q (`f0_rc_wide_mhz`, `q1_wide`, `f0_2_wide_mhz`, `q2_wide` and the narrow ones).
 - Noise comes from `.noise`. IM3 comes from a coherent two-tone transient of two cycles of 20 MHz.
 - `model` is a Python command too. It reads the filter's operating point, then simulates every cell alone at the
-  voltages of its own input and output nodes (y-parameters in both modes, output current noise in wide mode), then
+  voltages of its own input and output nodes and of its biquad's vddf and vss at the ends of their spines
+  (y-parameters in both modes, output current noise in wide mode), then
   the whole filter once for each integrating node, with a test current into that node and every other node held by
   1 F. Wide mode takes word 0, word 63 and each bit alone on and alone off. Narrow mode, whose arrays are the same,
   takes words 0 and 63. `docalf/model.py` builds the filter from these figures, and the bench then runs the

@@ -3,8 +3,9 @@
 The sign-off corners put slow transistors with high passives at 1.71 V and 0 C, and fast transistors with low
 passives at 1.89 V and 85 C. The specification's ranges also allow the crossings below, where transistors and
 passives pull the other way, or where temperature and supply do. They are kept out of CI and run by `make crossings`
-(each block's shortest bench and the trim search, one `signoff sim` at each crossing) from `signoff/crossings.toml`,
-which includes `signoff/docalf.toml` and adds these corners.
+(each block's shortest bench and the trim search, one `signoff sim` at each crossing) from `crossings.toml`, which
+includes `signoff/docalf.toml` and adds these corners. It sits outside `signoff/`, because CI runs every
+configuration there whole.
 
 | Crossing | Process | vdd (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -15,64 +16,61 @@ which includes `signoff/docalf.toml` and adds these corners.
 
 ## Results
 
-The figures below come from `make crossings JOBS=5` on commit b77e042 (20 `signoff sim` runs of
-`signoff/crossings.toml` with `--samples 0`), with biquad 2 from its C-only extraction (scaled by 1.8, fingers
-merged) and the other blocks from their schematics. Where a run gives a figure in each mode, both are shown. The trim
-rows are at each mode's best word.
+The figures below come from `make crossings JOBS=3` on commit 7026ef3 (20 `signoff sim` runs of `crossings.toml`
+with `--samples 0`), with biquad 2 from its C-only extraction (fingers merged) and the other blocks from their
+schematics. Where a run gives a figure in each mode, both are shown. The trim rows are at each mode's best word.
 
 | Figure | Limit | ss_cold_low | ss_hot_low | ff_hot_lowv | ff_cold_high |
 |---|---|---|---|---|---|
 | vddf, wide (V) | at most 1.5 with ss and passives low | 1.494 | 1.409 | 1.201 | 1.193 |
 | gm loop phase margin, wide and narrow (deg) | at least 45 | 67.5, 71.6 | 76.2, 78.6 | 79.9, 80.6 | 75.3, 76.3 |
-| gm loop error after start-up (%) | -5 to 5 | -0.80 to -0.79 | -0.23 to -0.22 | 0.46 to 0.47 | 0.65 |
+| gm loop error after start-up (%) | -5 to 5 | -0.80 to -0.79 | -0.23 to -0.22 | 0.46 to 0.47 | 0.65 to 0.65 |
 | Biquad 2 output after the kick (mV) | at most 20 | 0 | 0 | 0 | 0 |
-| Least node conductance (uS) | at least 0 | 95.6 | 108.4 | 159.4 | 88.9 |
-| Common-mode ringing (%) | at most 10 | 4.15 | 2.65 | 0.96 | 2.14 |
-| Best word, wide and narrow | 0 to 63 | 47, 47 | 42, 42 | 43, 43 | 11, 10 |
-| Cutoff, wide (MHz) | 265.62 to 293.58 | 281.9 | 280.9 | 281.0 | 279.8 |
-| Cutoff, narrow (MHz) | 132.81 to 146.79 | 140.7 | 140.6 | 140.2 | 139.9 |
-| Ripple, wide (dB) | at most 1.0 | 0.73 | 0.75 | 0.96 | 0.71 |
-| Ripple, narrow (dB) | at most 1.0 | **1.05** | 0.98 | 0.96 | 0.76 |
-| Attenuation, wide (dB) | at least 40 | 47.9 | 48.3 | 47.3 | 47.7 |
-| Attenuation, narrow (dB) | at least 40 | 48.0 | 48.1 | 47.2 | 47.6 |
-| Q of biquad 2, wide and narrow (design 4.545) | | 4.92, 5.02 | 5.00, 5.05 | 4.34, 4.31 | 4.59, 4.58 |
-| Q of biquad 1, wide and narrow (design 1.178) | | 1.170, 1.161 | 1.186, 1.177 | 1.154, 1.148 | 1.174, 1.157 |
+| Least node conductance (uS) | at least 0 | 95.6 | 108.4 | 159.6 | 88.9 |
+| Common-mode ringing (%) | at most 10 | 3.86 | 2.49 | 0.87 | 1.71 |
+| Best word, wide and narrow | 0 to 63 | 47, 47 | 42, 42 | 43, 42 | 11, 9 |
+| Cutoff, wide (MHz) | 265.62 to 293.58 | 281.4 | 280.6 | 280.6 | 280.2 |
+| Cutoff, narrow (MHz) | 132.81 to 146.79 | 140.1 | 140.1 | 140.6 | 141.8 |
+| Ripple, wide (dB) | at most 1.0 | 0.80 | 0.82 | 0.86 | 0.69 |
+| Ripple, narrow (dB) | at most 1.0 | 0.96 | 0.93 | 0.85 | 0.50 |
+| Attenuation, wide (dB) | at least 40 | 47.9 | 48.1 | 47.2 | 47.4 |
+| Attenuation, narrow (dB) | at least 40 | 48.0 | 48.1 | 46.9 | 46.8 |
+| Q of biquad 2, wide and narrow (design 4.545) |  | 4.92, 5.02 | 5.00, 5.05 | 4.34, 4.31 | 4.58, 4.58 |
+| Q of biquad 1, wide and narrow (design 1.178) |  | 1.142, 1.110 | 1.158, 1.126 | 1.128, 1.101 | 1.148, 1.110 |
 
-At the same commit the trim bench gives Q2 of 4.81, 4.62 and 4.35 (wide) at tt, slow_cold and fast_hot. Over the
-three corners and the four crossings Q2 therefore spans -9.8% to +4.0% of its tt value (wide), against the 2%
-allocation, and Q1 stays within -2.1% and +0.6% of its tt value (1.179).
+At the same commit the trim bench gives Q2 of 4.80, 4.61 and 4.35 (wide) at tt, slow_cold and fast_hot. Over the
+three corners and the four crossings Q2 therefore spans -9.7% to +4.1% of its tt value (wide), against the 2%
+allocation, and Q1 stays within -2.1% and +0.5% of its tt value (1.152).
 
 ## What misses
 
-- Ripple in narrow mode at ss_cold_low, 1.05 dB, where Q2 reads 5.02 against 4.83 at tt. Both slow crossings with
-  passives low hold Q2 near 5.0, the fast and hot ones near 4.3, and the placement of the RC pole, biquad 1 and Q2 at
-  tt sits between them (Design failures, ripple at slow_cold and under mismatch, attempt 4). The ripple at ss_hot_low
-  (0.98 dB) and at ff_hot_lowv (0.96 dB) has little margin for the same reason. The case is listed in
-  `signoff/pending`.
-
-Every other figure holds at all four crossings, and the rail stays within its 1.5 V budget at ss_cold_low.
+Every figure holds at all four crossings, and the rail stays within its 1.5 V budget at ss_cold_low. The slow
+crossings with passives low still hold Q2 near 5.0 and the fast and hot ones near 4.3, so the narrow-mode ripple at
+ss_cold_low (0.96 dB) and ss_hot_low (0.93 dB) has the least margin. On commit b77e042 ss_cold_low read 1.05 dB in
+narrow mode. The RC pole 3% higher and Q1 lower, placed on the placement draw and the corners (Design failures,
+Ripple under mismatch, attempt 5), brought it within the limit.
 
 ## Mixed resistor layers
 
 Biquad 2's Q rests partly on the ratio of n+ diffusion to res_high_po, which the kit draws on independent variables
 and signoff's res corner moves together. `make mixed-resistors` writes design copies of the netlists and of biquad
 2's extraction with every diffusion length scaled by the two sheets' corner ratio (0.790 for diffusion low against
-res_high_po high, 1.291 for the reverse) and runs the trim search at tt on each. On commit b77e042:
+res_high_po high, 1.291 for the reverse) and runs the trim search at tt on each. On commit 7026ef3:
 
 | Case | Q2, wide and narrow | Q1, wide and narrow | Ripple, wide and narrow (dB) | Word, wide and narrow |
 |---|---|---|---|---|
-| Diffusion low, res_high_po high | 3.96, 3.95 | 1.111, 1.099 | **1.44**, **1.37** | 19, 19 |
-| Diffusion high, res_high_po low | 5.90, 5.96 | 1.243, 1.230 | **2.24**, **2.36** | 24, 23 |
+| Diffusion low, res_high_po high | 3.95, 3.95 | 1.087, 1.055 | **1.35**, **1.37** | 19, 18 |
+| Diffusion high, res_high_po low | 5.90, 5.95 | 1.213, 1.175 | **2.30**, **2.19** | 24, 23 |
 
 Both cases miss the ripple limit. The three attempts at damping on one layer are in the design failure log (Rows
 missed by the first cut), and the case stays open in `signoff/pending`.
 
 ## V2I load
 
-`make v2i-load` runs the trim bench at tt with the V2I gate on each output at 225 and 275 fF, while n1's replica
-stays at 250 fF (commit b77e042, biquad 2 extracted):
+`make v2i-load` runs the trim bench at tt with the V2I gate on each output at 225 and 275 fF (its width scaled at
+L 0.15 um), while n1's replica stays at 250 fF (commit 7026ef3, biquad 2 extracted):
 
 | V2I load per side (fF) | Ripple, wide and narrow (dB) | Q2, wide | Cutoff, wide (MHz) | Word, wide |
 |---|---|---|---|---|
-| 225 | 0.57, 0.72 | 4.81 | 279.9 | 23 |
-| 275 | 0.66, 0.80 | 4.80 | 281.9 | 22 |
+| 225 | 0.63, 0.71 | 4.80 | 280.0 | 23 |
+| 275 | 0.71, 0.71 | 4.79 | 281.9 | 22 |

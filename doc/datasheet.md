@@ -46,42 +46,51 @@ than ripple.
 
 ## Performance
 
-Unless noted, the figures come from the clean-clone CI run of commit 280090e (`signoff run signoff/docalf.toml`,
-empty HOME, 8 cores). Transistor figures are simulated with biquad 2 from its C-only extraction and the RC pole,
+Unless noted, the figures come from `signoff run signoff/docalf.toml` on commit 7026ef3, the netlists, benches and
+layout of this version. Transistor figures are simulated with biquad 2 from its C-only extraction and the RC pole,
 biquad 1, gmtune and the mode buffer from their schematics. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C,
 passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). Rows that use the best word take it from the 64-word
-search at each corner.
+search at each corner. Each mismatch row is given on the configuration's draw, which CI judges, and on a second draw
+(`signoff sim` of the same bench with `--seed 7`), with the samples over the limit.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 282.3 | 279.9 | 280.8 | transistors, trim bench |
-| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 140.2 | 139.9 | 140.1 | transistors, trim bench |
-| Best word, wide and narrow | | 22, 22 | 8, 7 | 44, 44 | transistors, trim bench |
-| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.62 | 0.63 | 0.94 | transistors, trim bench |
-| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.76 | 0.71 | 0.95 | transistors, trim bench |
-| Ripple, wide, 10 mismatch samples (dB) | every one at most 1.0 | 0.55 to 0.95 | | | transistors, trim bench, 10 mismatch samples at tt |
-| Ripple, narrow, 10 mismatch samples (dB) | every one at most 1.0 | 0.58 to 0.87 | | | transistors, trim bench, 10 mismatch samples at tt |
-| Attenuation at 600 MHz, wide (dB) | at least 40 | 47.6 | 47.7 | 47.3 | transistors, trim bench |
-| Attenuation at 300 MHz, narrow (dB) | at least 40 | 47.9 | 47.7 | 47.3 | transistors, trim bench |
-| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 | -44.95 | -42.0 | -47.2 | transistors, im3 bench |
-| Output noise, 1 to 264 MHz, wide (uVrms) | at most 500 | 293 | 290 | 289 | transistors, .noise |
-| Output offset, wide, mean and 3 sigma (mV) | within 15 | -10.2 to 11.1 | | | transistors, 30 mismatch samples at tt |
-| Output offset, narrow, mean and 3 sigma (mV) | within 15 | **-14.0 to 15.2** | | | transistors, 30 mismatch samples at tt |
+| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 282.3 | 280.9 | 280.4 | transistors, trim bench |
+| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 139.9 | 140.0 | 140.6 | transistors, trim bench |
+| Best word, wide and narrow | | 22, 22 | 8, 7 | 44, 43 | transistors, trim bench |
+| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.67 | 0.57 | 0.83 | transistors, trim bench |
+| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.71 | 0.64 | 0.86 | transistors, trim bench |
+| Ripple, wide, 10 mismatch samples, configuration's draw (dB) | every one at most 1.0 | 0.50 to 0.90, none over | | | transistors, trim bench, 10 mismatch samples at tt |
+| Ripple, wide, 10 mismatch samples, second draw (dB) | every one at most 1.0 | 0.53 to **1.23**, 1 of 10 over | | | transistors, trim bench, 10 mismatch samples at tt |
+| Ripple, narrow, 10 mismatch samples, configuration's draw (dB) | every one at most 1.0 | 0.61 to **1.31**, 1 of 10 over | | | transistors, trim bench, 10 mismatch samples at tt |
+| Ripple, narrow, 10 mismatch samples, second draw (dB) | every one at most 1.0 | 0.59 to **1.04**, 1 of 10 over | | | transistors, trim bench, 10 mismatch samples at tt |
+| Attenuation at 600 MHz, wide (dB) | at least 40 | 47.5 | 47.4 | 47.3 | transistors, trim bench |
+| Attenuation at 300 MHz, narrow (dB) | at least 40 | 47.9 | 47.5 | 47.0 | transistors, trim bench |
+| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 | -44.7 | -41.8 | -46.9 | transistors, im3 bench |
+| Output noise, 1 to 264 MHz, wide (uVrms) | at most 500 | 292 | 287 | 290 | transistors, .noise |
+| Output offset, wide, mean and 3 sigma, configuration's draw (mV) | within 15 | -13.4 to 12.9 | | | transistors, 30 mismatch samples at tt |
+| Output offset, wide, mean and 3 sigma, second draw (mV) | within 15 | -10.4 to 11.7 | | | transistors, 30 mismatch samples at tt |
+| Output offset, narrow, mean and 3 sigma, configuration's draw (mV) | within 15 | **-15.1** to 14.9 | | | transistors, 30 mismatch samples at tt |
+| Output offset, narrow, mean and 3 sigma, second draw (mV) | within 15 | -14.6 to 14.2 | | | transistors, 30 mismatch samples at tt |
 | Supply power, wide, word 32 (mW) | at most 20 | 18.3 | | | transistors, power bench |
-| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.1 | | | transistors, function bench |
-| Gain of a 49.5 MHz full-scale tone, word 32 (dB) | -1 to 1 | -0.74 | -0.73 | -0.80 | transistors, function bench |
-| Least net node conductance (uS) | at least 0 | 92.8 | 69.2 | 160.7 | transistors, node_conductance bench |
-| Common-mode step ringing (%) | at most 10 | 1.84 | 4.22 | 0.32 | transistors, cm_step bench |
+| First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.0 | | | transistors, function bench |
+| Gain of a 49.5 MHz full-scale tone, word 32 (dB) | -1 to 1 | -0.72 | -0.71 | -0.78 | transistors, function bench |
+| Least net node conductance (uS) | at least 0 | 92.8 | 69.2 | 160.9 | transistors, node_conductance bench |
+| Common-mode step ringing (%) | at most 10 | 1.51 | 3.65 | 0.26 | transistors, cm_step bench |
 | Biquad 2 output after a kick (mV) | at most 20 | 0 | 0 | 0 | transistors, startup bench |
 | gm loop error (%) | -5 to 5 | 0.09 | -0.62 | 1.22 | transistors, startup bench |
 | gm loop phase margin (deg) | at least 45 | 75.7 | 72.6 | 79.9 | transistors, tune_loop bench |
 
-Figures in bold miss the specification and are listed as open items in `signoff/pending`. The IM3 stretch goal of
--45 dBc at tt is missed by 0.05 dB, and the noise stretch goal of 350 uVrms is met at every corner.
+Figures in bold miss the specification and are listed as open items in `signoff/pending`. No offset sample of either
+draw lies beyond 15 mV. The IM3 stretch goal of -45 dBc at tt is missed by 0.3 dB, and the noise stretch goal of
+350 uVrms is met at every corner.
 
-Outside CI, the four crossing corners hold every figure except narrow-mode ripple at slow transistors, 0 C, 1.71 V
-and passives low (1.05 dB), and a second draw of the 10 ripple samples (`--seed 7`) holds every wide-mode sample and
-reaches 1.45 dB in narrow mode (`doc/crossings.md`, `doc/mismatch.md`).
+Outside CI, the four crossing corners hold every figure (`doc/crossings.md`), and a third draw of the 10 ripple
+samples, on which the RC pole and biquad 1 were placed and which judges no row (`--seed 11`), reads 0.57 to 0.84 dB
+(wide) and 0.60 to 1.09 dB (narrow, one over) (`doc/mismatch.md`).
+
+Every MOS gate used as a capacitor on a signal node loses at most 0.39% of its node's damping through its channel at
+the band edge, which the kit's quasi-static models do not show (`doc/mos_capacitors.md`, `make moscaps`).
 
 ## Model against transistors
 
@@ -90,24 +99,25 @@ simulates at the same corner: vddf and vcm, every cell's y-parameters and output
 voltages in both modes, every integrating node's admittance with its neighbours held (at both directions of every
 bit in wide mode, and at words 0 and 63 in narrow mode, whose arrays are the same), and the RC pole's conductance.
 It sweeps all 64 words in both modes, picks the word by the same rule as the trim search, and the bench then runs
-the transistors on that word. The same CI run gives:
+the transistors on that word. The same run gives:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Model word, wide and narrow | 23, 22 | 8, 7 | 44, 44 |
-| Cutoff, wide, model and transistors (MHz) | 280.2, 279.5 | 280.2, 279.9 | 281.6, 280.8 |
-| Cutoff, wide, model against transistors (%) | +0.24 | +0.10 | +0.28 |
-| Cutoff, narrow, model against transistors (%) | +0.24 | +0.02 | +0.27 |
-| Ripple, wide, model and transistors (dB) | 0.65, 0.62 | 0.65, 0.63 | 0.85, 0.94 |
-| Ripple, narrow, model and transistors (dB) | 0.82, 0.76 | 0.75, 0.71 | 0.83, 0.95 |
-| Output noise, wide, model and transistors (uVrms) | 296, 296 | 292, 290 | 289, 289 |
-| Smallest array step against the mean step (%) | 85.4 | 86.6 | 84.0 |
+| Model word, wide and narrow | 23, 22 | 8, 7 | 44, 43 |
+| Cutoff, wide, model and transistors (MHz) | 280.2, 279.5 | 281.1, 280.9 | 281.2, 280.4 |
+| Cutoff, wide, model against transistors (%) | +0.24 | +0.09 | +0.28 |
+| Cutoff, narrow, model against transistors (%) | +0.24 | +0.04 | +0.30 |
+| Ripple, wide, model and transistors (dB) | 0.71, 0.66 | 0.66, 0.57 | 0.74, 0.83 |
+| Ripple, narrow, model and transistors (dB) | 0.79, 0.71 | 0.65, 0.64 | 0.77, 0.86 |
+| Output noise, wide, model and transistors (uVrms) | 295, 295 | 289, 287 | 290, 290 |
+| Smallest array step against the mean step (%) | 85.5 | 86.7 | 84.2 |
 
 The specification asks for the model's wide cutoff within 3% of the transistors' at every corner. The model's word
 is the transistors' own best word at slow_cold and fast_hot. At tt the model puts word 23 at 280.2 MHz, where the
 transistors give 279.5 MHz, just under the target, so the trim search on the transistors takes word 22. The model's
-ripple follows the transistors' within 0.12 dB. The error budget (`doc/error_budget.md`, `make budget`) breaks these
-figures down by term and block.
+ripple follows the transistors' within 0.1 dB. Each cell is simulated on its biquad's own vddf and vss at the ends of
+their spines, as in the filter. The error budget (`doc/error_budget.md`, `make budget`) breaks these figures down by
+term and block.
 
 The smallest step row shows that every array stays monotonic in both modes, with no step under 84% of the mean. Biquad
 2's drawn arrays give bits 5 and 4 rows of their own and share two mirrored rows among the other bits, which keeps a
@@ -143,15 +153,14 @@ transistors at 85 C, and that is listed as an open item.
 
 ## Open items
 
-The filter is not signed off. One row of the specification is missed, the narrow-mode offset (-14.0 to 15.2 mV at
-3 sigma against 15 mV, read on the same filter and draw as the wide row, and -18.0 to 19.2 mV on a second draw),
-after eight recorded attempts (`doc/failures.md`). The cells' parts put its expected figure at 17.4 mV, and the
-measured bound in `doc/mismatch.md` at about 15.4 mV with all of the specification's power spent on biquad 1. The wide
-offset is met on both draws (11.1 and 13.7 mV). Outside CI, narrow-mode ripple misses at
-one crossing corner (1.05 dB) and on a second draw of the mismatch samples (1.45 dB), the two cases with n+
-diffusion and res_high_po at opposite corners miss the ripple limit (up to 2.36 dB), and Q2 moves by -9.8% to +4.0%
-over the corners and crossings. These, the project's own budgets that are not met, and the reasons for each are
-listed in `signoff/pending`.
+The filter is not signed off. Two rows of the specification are missed on the configuration's draw. The narrow-mode
+offset reads -15.1 to 14.9 mV at 3 sigma against 15 mV (-14.6 to 14.2 mV on a second draw), after eight recorded
+attempts, and the cells' parts put its expected figure at 17.4 mV. One of the 10 narrow-mode ripple samples reads
+1.31 dB (one of 10 at 1.04 dB on the second draw), after five recorded attempts (`doc/failures.md`), because Q2
+spreads by 3.4 to 5.3% at one sigma in narrow mode. On the second draw one wide-mode sample reads 1.23 dB. Outside
+CI, the two cases with n+ diffusion and res_high_po at opposite corners miss the ripple limit (up to 2.30 dB), and
+Q2 moves by -9.7% to +4.1% over the corners and crossings. These, the project's own budgets that are not met, and the
+reasons for each are listed in `signoff/pending`.
 
 ## Plots
 
@@ -165,14 +174,14 @@ listed in `signoff/pending`.
 
 ![Biquad 2 layout](layout_biquad2.png)
 
-The plots are generated by `docalf/plot.py` from the bench folders of the CI run named above (`make plots
-RUN=...`), and the layout picture by `layout/biquad2.py`.
+The plots are generated by `docalf/plot.py` from the bench folders of the run named above (`make plots RUN=...`),
+and the layout picture by `layout/biquad2.py`.
 
 ## Biquad 2 layout
 
 Biquad 2 and its capacitor arrays are drawn by `layout/biquad2.py` and signed off in their own configuration
 (`signoff run signoff/biquad2.toml`): zero DRC errors in Magic and KLayout, an LVS match in netgen, and the node
-conductance row on the C-only extraction (117.7, 81.6 and 237.6 uS at tt, slow_cold and fast_hot, CI run of
-280090e). Biquad 2 carries 1.8 times the current of its first drawing, for its Q spread under mismatch. The drawn
+conductance row on the C-only extraction (117.7, 81.6 and 237.6 uS at tt, slow_cold and fast_hot, `signoff run
+signoff/biquad2.toml` on commit 7026ef3). Biquad 2 carries 1.8 times the current of its first drawing, for its Q spread under mismatch. The drawn
 block is 171,934 um2. The script reports 0.012 to 0.025 ohm in each integrating node's capacitor path against
 0.035 ohm, and at most 0.84 mV of drop on vddf and 0.85 mV on vss at fast_hot's wide-mode current.

@@ -404,6 +404,27 @@ figure.
   signoff/docalf.toml trim --corner C --samples 0` and `--corner tt --samples 10 [--seed 7]`, biquad 2 extracted.
   Q2 spreads by 2.4% (wide) and 3.0% (narrow) at one sigma on the configuration's draw and by 2.0% and 4.3% on the
   second, against the 2% and 2.8% aimed for (10 samples each). The second draw's narrow row stays open.
+- **Ripple under mismatch (attempt 5).** With the MOS capacitors shortened, the vss return estimated and biquad 2
+  redrawn (its devices now in the order of their nets), the nominal figures stayed put (0.64 and 0.76 dB at tt, 0.59
+  and 0.66 dB at slow_cold, 0.93 and 0.86 dB at fast_hot), but the configuration's 10 samples read 0.55 to 0.86 dB
+  (wide) and 0.54 to 1.51 dB (narrow, samples 4 and 7 over 1.0 dB), the second draw (`--seed 7`) 0.51 to 1.14 dB
+  (one over) and 0.60 to 1.22 dB (three over), and a third draw kept for placement (`--seed 11`) 0.50 to 0.84 dB and
+  0.54 to 1.28 dB (three over). Q2 spread by 2.2 to 3.6% (wide) and 3.4 to 5.3% (narrow) at one sigma. The RC pole,
+  biquad 1 and Q2 were then placed on the third draw and the corners alone, by the method of attempt 2 on the
+  stored responses: in each mode, the shift that gives the least worst ripple over the third draw's samples and the
+  three corners, each corner taken at the worst edge position within one word step, so that no corner rests on its
+  word. Fix: the RC pole 3% higher in both modes (wide segment 388 ohm, narrow segment 425 ohm), Q1 2% lower in wide
+  mode and 4% lower in narrow mode (gm2 of biquad 1 at 6.785 units, its wide-only res_high_po at 37 kohm a side),
+  and biquad 1 0.75% lower in narrow mode (narrow-mode gates of 115 and 183 um, 7.4 and 3.7 um2 less fixed MIM on
+  n1 and n2); Q2 stays. The search put the corners at 0.87 dB (wide) and 0.97 dB (narrow) at their worst edge, and
+  the third draw at 0.86 dB and 1.10 dB (one over). The trim bench then reads 0.67, 0.57 and 0.83 dB (wide) and
+  0.71, 0.64 and 0.86 dB (narrow) at tt, slow_cold and fast_hot, the third draw 0.57 to 0.84 dB and 0.60 to 1.09 dB
+  (one over), the configuration's draw 0.50 to 0.90 dB (met) and 0.61 to 1.31 dB (sample 4 over), and the second
+  draw 0.53 to 1.23 dB and 0.59 to 1.04 dB (one over in each, sample 70009, Q2 5.11), each from `signoff sim
+  signoff/docalf.toml trim --corner C --samples 0` and `--corner tt --samples 10 [--seed 7 | --seed 11]`, biquad 2
+  extracted. No shift of the RC pole (0 to +6%), biquad 1 (f0 -2% to 0 in narrow mode, Q1 -5% to 0) or Q2 (-1% to
+  +2%) holds every narrow sample of the third draw with the corners held. The narrow row needs a smaller Q2 spread,
+  and stays open in `signoff/pending`.
 - **Q2 on one resistor layer (attempt 1).** With the damping as drawn (0.18 of gm of n+ diffusion in biquad 2 and
   0.21 in biquad 1), design copies with the diffusion lengths scaled for the two layers at opposite corners (`make
   mixed-resistors`, tt) read Q2 of 3.96 and 5.90, and ripple of 1.44 and 2.24 dB (wide), 1.37 and 2.36 dB

@@ -213,6 +213,19 @@ Runs of the offset bench at tt, 30 fixed-seed samples, biquad 2 extracted (`sign
 On the same devices narrow mode gives 1.38 and 1.45 times the wide sigma, as the half of each cell that stays on
 predicts, with a correlation of 0.7 between the modes.
 
+These runs were on commit 280090e, whose merged extraction listed biquad 2's devices in Magic's order. With the MOS
+capacitors shortened, biquad 2 redrawn and its devices listed in the order of their nets (so that a redraw of the
+same circuit keeps each device's draw), the same seeds deal other values to biquad 2's devices, and the offset reads
+(commit 7026ef3, the whole run `signoff run signoff/docalf.toml` for the configuration's draw and the command above
+with `--seed 7`):
+
+| Draw | Wide, mean and 3 sigma (mV) | Narrow, mean and 3 sigma (mV) | Wide sigma | Narrow sigma | Samples beyond 15 mV |
+|---|---|---|---|---|---|
+| Configuration's | -13.4 to 12.9 | **-15.1** to 14.9 | 4.39 | 5.00 | none |
+| Second, `--seed 7` | -10.4 to 11.7 | -14.6 to 14.2 | 3.69 | 4.80 | none |
+
+The wide row holds on both draws and the narrow row holds on the second draw only.
+
 ### Each cell's part
 
 A design copy of the netlists gives every nauta instance a mismatch scale: mult = 1e8 on one cell's devices removes
@@ -388,7 +401,63 @@ Samples 1 to 10 are the configuration's draw (`signoff sim signoff/docalf.toml t
 so is every narrow-mode sample of the configuration's draw. Three narrow-mode samples of the second draw are not,
 with 1.45 dB at worst, where Q2 (5.06) and a low f0 of biquad 2 (132.3 MHz) meet. Q2 spreads by 2.4% (wide) and
 3.0% (narrow) at one sigma on the first draw and 2.0% and 4.3% on the second, against the 2% and 2.8% aimed for.
-The narrow-mode row therefore holds on the configuration's draw but not by construction.
+The narrow-mode row therefore holds on the configuration's draw but not by construction. These samples were dealt in the device order of that
+drawing's extraction, and the present ones are under Ripple on three draws.
+
+### Ripple on three draws
+
+Every sample's mismatch draw follows the order of the devices in the netlist, and biquad 2's merged extraction now
+lists its devices in the order of their nets, so the draws below hold for any redraw of the same circuit. They come
+from commit 7026ef3, after the MOS capacitors were shortened and the RC pole and biquad 1 were placed again. Samples
+1 to 10 are the configuration's draw (the whole run, `signoff run signoff/docalf.toml`), 70001 to 70010 the second
+draw (`signoff sim signoff/docalf.toml trim --corner tt --samples 10 --seed 7`) and 110001 to 110010 the placement
+draw (the same with `--seed 11`), which judges no row. Figures over the 1.0 dB limit are in bold.
+
+| Sample | Word | Ripple (dB) | Q2 | Word narrow | Ripple narrow (dB) | Q2 narrow |
+|---|---|---|---|---|---|---|
+| 1 | 22 | 0.71 | 4.94 | 21 | 0.89 | 5.04 |
+| 2 | 23 | 0.71 | 4.83 | 22 | 0.89 | 4.93 |
+| 3 | 22 | 0.69 | 4.55 | 21 | 0.65 | 4.47 |
+| 4 | 23 | 0.86 | 4.97 | 23 | **1.313** | 5.23 |
+| 5 | 21 | 0.50 | 4.60 | 20 | 0.72 | 4.45 |
+| 6 | 24 | 0.87 | 4.92 | 23 | 0.77 | 4.92 |
+| 7 | 21 | 0.90 | 4.90 | 20 | 0.87 | 5.01 |
+| 8 | 23 | 0.54 | 4.58 | 23 | 0.61 | 4.70 |
+| 9 | 22 | 0.63 | 4.61 | 21 | 0.79 | 4.60 |
+| 10 | 22 | 0.61 | 4.69 | 21 | 0.75 | 4.89 |
+| 70001 | 23 | 0.69 | 4.86 | 22 | 0.85 | 4.93 |
+| 70002 | 24 | 0.68 | 4.79 | 23 | 0.69 | 4.81 |
+| 70003 | 22 | 0.53 | 4.61 | 21 | 0.68 | 4.66 |
+| 70004 | 22 | 0.67 | 4.76 | 21 | 0.67 | 4.69 |
+| 70005 | 19 | 0.63 | 4.58 | 19 | 0.92 | 4.60 |
+| 70006 | 22 | 0.65 | 4.66 | 21 | 0.97 | 5.00 |
+| 70007 | 22 | 0.70 | 4.86 | 20 | 0.74 | 4.88 |
+| 70008 | 20 | 0.56 | 4.63 | 19 | 0.76 | 4.79 |
+| 70009 | 24 | **1.233** | 5.11 | 23 | **1.038** | 5.14 |
+| 70010 | 21 | 0.61 | 4.58 | 20 | 0.59 | 4.64 |
+| 110001 | 23 | 0.84 | 4.86 | 22 | **1.088** | 5.05 |
+| 110002 | 23 | 0.69 | 4.55 | 22 | 0.66 | 4.66 |
+| 110003 | 23 | 0.66 | 4.78 | 22 | 0.65 | 4.71 |
+| 110004 | 22 | 0.62 | 4.66 | 20 | 0.60 | 4.53 |
+| 110005 | 23 | 0.59 | 4.78 | 22 | 0.67 | 4.69 |
+| 110006 | 24 | 0.57 | 4.72 | 23 | 0.63 | 4.70 |
+| 110007 | 20 | 0.83 | 4.66 | 19 | 0.95 | 4.76 |
+| 110008 | 22 | 0.74 | 4.77 | 21 | 0.73 | 4.81 |
+| 110009 | 23 | 0.63 | 4.78 | 22 | 0.65 | 4.76 |
+| 110010 | 23 | 0.81 | 4.92 | 23 | 0.92 | 5.04 |
+
+| Draw | Ripple, wide (dB) | Over 1.0 dB | Q2 sigma, wide | Ripple, narrow (dB) | Over 1.0 dB | Q2 sigma, narrow |
+|---|---|---|---|---|---|---|
+| Configuration's | 0.50 to 0.90 | 0 of 10 | 3.6% | 0.61 to **1.31** | 1 of 10 | 5.3% |
+| Second, `--seed 7` | 0.53 to **1.23** | 1 of 10 | 3.5% | 0.59 to **1.04** | 1 of 10 | 3.6% |
+| Placement, `--seed 11` | 0.57 to 0.84 | 0 of 10 | 2.2% | 0.60 to **1.09** | 1 of 10 | 3.4% |
+
+The wide row holds on the configuration's draw and misses on the second, and the narrow row misses on both. Every
+miss is a sample whose Q2 sits 4.7 to 8.5% above its tt value. The placement of the RC pole and biquad 1 was chosen on
+the placement draw and the three corners alone: in each mode, the shift of the stored responses that gives the least
+worst ripple over the placement draw's samples and the corners, with each corner taken at the worst edge position
+within one word step (Design failures, Ripple under mismatch, attempt 5). It moved the placement draw from 0.54 to
+1.28 dB (narrow, three over) to 0.60 to 1.09 dB (one over) and the corners' worst from 0.93 to 0.86 dB.
 
 ### Node conductance at slow_cold
 
