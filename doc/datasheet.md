@@ -128,25 +128,25 @@ mean.
 
 The model gives the word for each process corner over temperature, with each corner's own supply and passives
 (`make calibration`, which runs the model bench at the three corners and 0, 27, 55 and 85 C on the netlists of commit
-b77e042 and writes `doc/calibration.md` with `docalf/budget.py`). The words below are copied from there, wide /
+7026ef3 and writes `doc/calibration.md` with `docalf/budget.py`). The words below are copied from there, wide /
 narrow.
 
 | Corner | 0 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|
 | tt (1.8 V) | 24 / 23 | 23 / 22 | 21 / 21 | 20 / 19 |
 | ss, 1.71 V, passives high | 8 / 7 | 7 / 6 | 6 / 5 | 5 / 4 |
-| ff, 1.89 V, passives low | 50 / 50 | 49 / 49 | 47 / 47 | 44 / 44 |
+| ff, 1.89 V, passives low | 50 / 49 | 48 / 48 | 47 / 46 | 44 / 43 |
 
 From 0 to 85 C the word falls by 4 at tt, by 3 with slow transistors and passives high, and by 6 with fast
-transistors and passives low. On the transistors, each of these words puts the cutoff within 0.14% below to 0.9%
+transistors and passives low. On the transistors, each of these words puts the cutoff within 0.14% below and 1.1%
 above its target. The same runs give the output noise over temperature (transistors on the model's word, wide mode,
 1 to 264 MHz; the model is within 0.8%):
 
 | Corner | 0 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|
-| tt (1.8 V), uVrms | 277 | 296 | 312 | 331 |
-| ss, 1.71 V, passives high, uVrms | 290 | 310 | 334 | 356 |
-| ff, 1.89 V, passives low, uVrms | 257 | 273 | 284 | 289 |
+| tt (1.8 V), uVrms | 276 | 295 | 312 | 330 |
+| ss, 1.71 V, passives high, uVrms | 287 | 307 | 331 | 353 |
+| ff, 1.89 V, passives low, uVrms | 258 | 272 | 284 | 290 |
 
 The specification's 500 uVrms holds in every one of these runs. The plan's 350 uVrms is exceeded only with slow
 transistors at 85 C, and that is listed as an open item.
