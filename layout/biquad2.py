@@ -196,20 +196,7 @@ def draw_strip(canvas, x0, y0, kind, width, length, nets, gate, tracks, track_he
     first_gate += pitch if dummies else 0
     fingers -= 2 if dummies else 0
     last_gate = first_gate + (fingers - 1) * pitch + length
-    contact_left = first_gate + 0.08
-    contact_right = last_gate - 0.08
-    if contact_right - contact_left < CONTACT:
-        contact_left = (first_gate + last_gate) / 2 - CONTACT / 2
-        contact_right = contact_left + CONTACT
-    bar_left = min(first_gate, contact_left - 0.08)
-    bar_right = max(last_gate, contact_right + 0.08)
-    canvas.rect("poly", bar_left, bar_low, bar_right, bar_high)
-    canvas.cuts("licon", contact_left, bar_low + 0.09, contact_right, bar_high - 0.09, 0.17, 0.17)
-    canvas.rect("npc", bar_left - 0.02, bar_low - 0.01, bar_right + 0.02, bar_high + 0.01)
-    canvas.rect("li", bar_left, bar_low + 0.01, bar_right, bar_high - 0.01)
-    canvas.cuts("mcon", bar_left, bar_low + 0.09, bar_right, bar_high - 0.09, 0.17, 0.19)
-    gate_box = (bar_low + 0.03, bar_high - 0.03)
-    canvas.rect("met1", bar_left, gate_box[0], bar_right, gate_box[1])
+    gate_box, _, (bar_left, bar_right) = gate_bar(canvas, first_gate, last_gate, bar_low, math.inf, -math.inf)
 
     return {
         "x0": min(x0, bar_left), "x1": max(x1, bar_right), "tracks": track_box, "gate": gate_box, "gate_net": gate,
@@ -234,7 +221,7 @@ def gate_bar(canvas, first_gate, last_gate, bar_low, left, right):
     canvas.cuts("mcon", bar_left, bar_low + 0.09, bar_right, bar_high - 0.09, 0.17, 0.19)
     box = (bar_low + 0.03, bar_high - 0.03)
     canvas.rect("met1", min(left, bar_left), box[0], max(right, bar_right), box[1])
-    return box, contacts
+    return box, contacts, (bar_left, bar_right)
 
 
 def draw_gate_cap(canvas, x0, y0, width, length, fingers, track_net, lvt=True):
@@ -279,8 +266,8 @@ def draw_gate_cap(canvas, x0, y0, width, length, fingers, track_net, lvt=True):
         gx = first_gate + finger * pitch
         canvas.rect("poly", gx, lower_low, gx + length, y0 + width + BAR_GAP + BAR)
     left, right = x0 - GATE_JOIN, x1 + GATE_JOIN
-    upper, upper_contacts = gate_bar(canvas, first_gate, last_gate, y0 + width + BAR_GAP, left, right)
-    lower, lower_contacts = gate_bar(canvas, first_gate, last_gate, lower_low, left, right)
+    upper, upper_contacts, _ = gate_bar(canvas, first_gate, last_gate, y0 + width + BAR_GAP, left, right)
+    lower, lower_contacts, _ = gate_bar(canvas, first_gate, last_gate, lower_low, left, right)
     for jx0, jx1 in ((left, x0 - 0.14), (x1 + 0.14, right)):
         canvas.rect("met1", jx0, lower[0], jx1, upper[1])
     return {"x0": left, "x1": right, "gate": upper, "lower": lower, "track": track, "bus": bus,
