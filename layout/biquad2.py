@@ -131,6 +131,25 @@ def strip_width(fingers, length):
     return 2 * DIFF_END + (fingers + 1) * CONTACT + fingers * (length + 2 * GATE_SPACE)
 
 
+def contact_span(y0, width):
+    """li extent of a diffusion column's licon stack, bottom and top."""
+    rows = int(math.floor((width - 2 * 0.06 + 0.17) / 0.34 + 1e-9))
+    bottom = snap(y0 + (width - (rows * 0.34 - 0.17)) / 2)
+    return bottom - 0.08, bottom + rows * 0.34 - 0.17 + 0.08
+
+
+def contact_column(canvas, cx, y0, width):
+    """licon stack, li and mcon of one diffusion column at cx."""
+    rows = int(math.floor((width - 2 * 0.06 + 0.17) / 0.34 + 1e-9))
+    bottom = snap(y0 + (width - (rows * 0.34 - 0.17)) / 2)
+    li_bottom, li_top = contact_span(y0, width)
+    for row in range(rows):
+        cy = bottom + row * 0.34
+        canvas.rect("licon", cx, cy, cx + CONTACT, cy + CONTACT)
+    canvas.rect("li", cx, li_bottom, cx + CONTACT, li_top)
+    canvas.cuts("mcon", cx, li_bottom, cx + CONTACT, li_top, 0.17, 0.19)
+
+
 def draw_strip(canvas, x0, y0, kind, width, length, nets, gate, tracks, track_height, lvt=True, dummies=False,
                track_top=None, first_space=TRACK_SPACE):
     """Draw fingers at (x0, y0), diffusion bottom-left. nets has one entry a diffusion column.
@@ -162,19 +181,11 @@ def draw_strip(canvas, x0, y0, kind, width, length, nets, gate, tracks, track_he
     bottom = top + TRACK_SPACE
 
     # diffusion columns
-    licon_rows = int(math.floor((width - 2 * 0.06 + 0.17) / 0.34 + 1e-9))
-    licon_span = licon_rows * 0.34 - 0.17
-    licon_bottom = snap(y0 + (width - licon_span) / 2)
-    li_bottom = licon_bottom - 0.08
-    li_top = licon_bottom + licon_span + 0.08
+    li_bottom, li_top = contact_span(y0, width)
     via_count = {}
     for index, net in enumerate(nets):
         cx = x0 + DIFF_END + index * pitch
-        for row in range(licon_rows):
-            cy = licon_bottom + row * 0.34
-            canvas.rect("licon", cx, cy, cx + CONTACT, cy + CONTACT)
-        canvas.rect("li", cx, li_bottom, cx + CONTACT, li_top)
-        canvas.cuts("mcon", cx, li_bottom, cx + CONTACT, li_top, 0.17, 0.19)
+        contact_column(canvas, cx, y0, width)
         stub_left = cx + CONTACT / 2 - STUB / 2
         track_low, track_high = track_box[net]
         canvas.rect("met1", stub_left, track_low, stub_left + STUB, li_top + 0.06)
@@ -238,21 +249,13 @@ def draw_gate_cap(canvas, x0, y0, width, length, fingers, track_net, lvt=True):
     canvas.rect("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
     if lvt:
         canvas.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + width + 0.18)
-    licon_rows = int(math.floor((width - 2 * 0.06 + 0.17) / 0.34 + 1e-9))
-    licon_span = licon_rows * 0.34 - 0.17
-    licon_bottom = snap(y0 + (width - licon_span) / 2)
-    li_bottom = licon_bottom - 0.08
-    li_top = licon_bottom + licon_span + 0.08
+    li_bottom, li_top = contact_span(y0, width)
     bus = (snap(y0 + width / 2 - 0.5), snap(y0 + width / 2 + 0.5))
     lower_low = y0 - BAR_GAP - BAR
     track = (lower_low - TRACK_SPACE - TRACK, lower_low - TRACK_SPACE)
     for index in range(fingers + 1):
         cx = x0 + DIFF_END + index * pitch
-        for row in range(licon_rows):
-            cy = licon_bottom + row * 0.34
-            canvas.rect("licon", cx, cy, cx + CONTACT, cy + CONTACT)
-        canvas.rect("li", cx, li_bottom, cx + CONTACT, li_top)
-        canvas.cuts("mcon", cx, li_bottom, cx + CONTACT, li_top, 0.17, 0.19)
+        contact_column(canvas, cx, y0, width)
         stub_left = cx + CONTACT / 2 - STUB / 2
         canvas.rect("met1", stub_left, li_bottom - 0.06, stub_left + STUB, li_top + 0.06)
         canvas.cuts("via", stub_left + 0.055, bus[0] + 0.085, stub_left + STUB - 0.055, bus[1] - 0.085, 0.15, 0.17)
