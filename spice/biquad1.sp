@@ -3,9 +3,9 @@
 * N1 SIDE: gm1 in, gm2 damping, gm4 feedback, n1 array
 .subckt biquad1_n1 inp inn n1p n1n n2p n2n dampp dampn en en_b trim5 trim4 trim3 trim2 trim1 trim0 vddf vss
 xgm1 inp inn n1p n1n en en_b vddf vss nauta main=10.19 mainf=10 diode=3.667 diodef=2 cross=4 crossf=2   $ 20 units, 5.4 mS, 1.67 times the first cut for noise; 1.9% above gm4, which makes up the DC gain that n2's margin costs
-xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=6.785 mainf=4 diode=3.156 diodef=2 cross=3.419 crossf=2   $ gm/Q less the drifting damping, with the wide-only res_high_po it sets Q1 to 1.155 (wide) and 1.12 (narrow) at tt against Q2; the short unit, whose trip matches gm1's and gm4's input common mode
+xgm2 dampp dampn n1n n1p en en_b vddf vss nauta main=6.785 mainf=4 diode=3.156 diodef=2 cross=3.419 crossf=2   $ gm/Q less the drifting damping, with the wide-only res_high_po it sets Q1 to 1.15 (wide) and 1.12 (narrow) at tt against Q2; the short unit, whose trip matches gm1's and gm4's input common mode
 xgm4 n2p n2n n1n n1p en en_b vddf vss nauta main=10 mainf=10 diode=3.667 diodef=2 cross=4.22 crossf=2   $ outputs crossed for negative feedback; takes the cross-coupling that gm3 gives up
-xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=34.5   $ C(0) is 72 words of unit with the estimated wiring, as at every pole; less the narrow-mode gate's wide-mode rest
+xc1 n1p n1n trim5 trim4 trim3 trim2 trim1 trim0 vss capbank unit=30.1 sw=10.06 fixed=34.5   $ C(0) is 72 words of unit with the estimated wiring, as at every pole; less the narrow-mode gate's wide-mode rest and the larger gm2
 
 * NARROW-MODE BIT
 * Half B loses most of its channel capacitance when it is off. This gate, inverted only while en is low,

@@ -27,7 +27,8 @@ The datasheet is `doc/datasheet.md`, and the error budget and the trim calibrati
 `doc/error_budget.md` and `doc/calibration.md`.
 
 Figures from `signoff run signoff/docalf.toml` and `signoff run signoff/biquad2.toml` on commit 7026ef3, the
-netlists, benches and layout of this version (the commits after it change documents and open items only), with
+netlists, benches and layout of this version (the commits after it change documents, open items, netlist comments
+and the layout script's code, not its drawing), with
 biquad 2 from its C-only extraction and the other blocks from their schematics, at tt (1.8 V, 27 C), slow_cold (ss,
 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). signoff's own table says "on the
 schematic" for every row, because gmtune, the mode buffer, the RC pole and biquad 1 are not drawn. Rows that use the
