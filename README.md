@@ -35,7 +35,8 @@ schematic" for every row, because gmtune, the mode buffer, the RC pole and biqua
 best trim word take it from the 64-word search at each corner. Offset comes from 30 fixed-seed mismatch samples at
 tt, both modes read on the same filter in one transient, and the mismatch ripple rows from 10. Each mismatch row is
 given on the configuration's draw, which CI judges, and on a second draw (`--seed 7`, `signoff sim` of the same
-bench). The last two rows come from the model bench.
+bench). The last two rows come from the model bench. `.ci/run` on a clean clone of commit 597eaf2 (9.0 minutes on 8
+cores, empty HOME) gave the same figures, value for value.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|

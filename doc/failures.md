@@ -612,10 +612,10 @@ figure.
   on outp and 353.2 -> 378.5 on outn: about 13 fF on n1 and 6 fF on out from the vss strap over the nMOS rows;
   from the second gate bars about 11 fF to vss on n1 (the V2I replicas), 3 fF to vss on out and 4 to 5 fF to en on
   every node; 4 to 6 fF to en from the narrow-mode gates' extra fingers; and the rest from the wider drops, n1n's
-  met5 drop (n1p to n1n up by 7.6 fF) and the bridges. Fix: fixed MIM of 120.9 um2 on n1 and 347.4 um2 on n2, which keeps wiring plus 4 fF/um2 of fixed
-  MIM within 1.5 fF (n1) and 2.5 fF (out) a side of the old wiring with the schematic's 135.6 and 353.1 um2. The
-  node conductance row reads 117.7, 81.6 and 237.6 uS at tt, slow_cold and fast_hot (`signoff run
-  signoff/biquad2.toml -j 2`).
+  met5 drop (n1p to n1n up by 7.6 fF) and the bridges. Fix: fixed MIM of 120.9 um2 on n1 and 347.4 um2 on n2,
+  which keeps wiring plus 4 fF/um2 of fixed MIM within 1.5 fF (n1) and 2.5 fF (out) a side of the old wiring with
+  the schematic's 135.6 and 353.1 um2. The node conductance row reads 117.7, 81.6 and 237.6 uS at tt, slow_cold
+  and fast_hot (`signoff run signoff/biquad2.toml -j 2`).
 
 ## Model of errors and noise
 
@@ -632,3 +632,9 @@ figure.
   where the array is. Fix: each bit's step from word 0, less a coupling a_j a_k for every pair of bits that are on,
   fitted to the steps from word 63. It meets the words 63 - 2^k within 0.11 word steps, and the largest step of
   biquad 2's array is 2.0 word steps at the carry into bit 5, against 2.1 on the layout's node-capacitance bench.
+- **Cells held on the global ground once the vss return was estimated.** With the vss spine in the top level, each
+  biquad's cells sit on vss1 or vss2, 1 to 3 mV above ground, but the model bench still held each cell alone between
+  its biquad's vddf and ground, so the model's cells had a few mV more rail than the filter's. The model's cutoff
+  rose from +0.10 to +0.28% of the transistors' to +0.49 to +0.77% (whole run on the first drawing at the short
+  gates). Fix: the bench reads vss1 and vss2 from the operating point and holds each cell on its biquad's own vss,
+  and the error went back to +0.09 to +0.28%.
