@@ -7,14 +7,18 @@ vdd vdd 0 pwl(0 0 50n {vdd})
 
 * DAC, 50 OHM PER SIDE
 * The DAC's 50 ohm is res_high_po on the same die, so it tracks the RC pole's resistor.
+* The DAC senses vcm at a high-impedance input (the unity source) and sets its own common mode from it, so the
+* step's charging current does not pull on vcm.
 * Both sides step by 50 mV at 1.2 us with a 100 ps edge, well after the tuning loop has settled.
 .param cmstep=0.05
-vdacpw dacpw vcmw pwl(0 0 1.2u 0 1.2001u {cmstep})
-vdacnw dacnw vcmw pwl(0 0 1.2u 0 1.2001u {cmstep})
+edaccmw daccmw 0 vcmw 0 1
+vdacpw dacpw daccmw pwl(0 0 1.2u 0 1.2001u {cmstep})
+vdacnw dacnw daccmw pwl(0 0 1.2u 0 1.2001u {cmstep})
 xsourcepw dacpw inpw 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
 xsourcenw dacnw innw 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
-vdacpn dacpn vcmn pwl(0 0 1.2u 0 1.2001u {cmstep})
-vdacnn dacnn vcmn pwl(0 0 1.2u 0 1.2001u {cmstep})
+edaccmn daccmn 0 vcmn 0 1
+vdacpn dacpn daccmn pwl(0 0 1.2u 0 1.2001u {cmstep})
+vdacnn dacnn daccmn pwl(0 0 1.2u 0 1.2001u {cmstep})
 xsourcepn dacpn inpn 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
 xsourcenn dacnn innn 0 sky130_fd_pr__res_high_po w=4.75 l=9.71 m=15
 
