@@ -1,4 +1,4 @@
-* gm tuning loop gain with the filter on vddf, wide and narrow mode, word 32
+* gm tuning loop and rail loop gain with the filter on vddf, wide and narrow mode, word 32
 
 * Only a cell that a deck instantiates by name is brought in, and this deck uses gmtune's parts.
 .include ../spice/gmtune.sp
@@ -32,7 +32,13 @@ lopenn sensen ampn 1k
 cinjp ampp inject 1
 cinjn ampn 0 1
 vinject inject 0 dc 0 ac 1
-xreg ampp ampn vddf vdd 0 gmtune_regulator
+xreg ampp ampn vddf railsense vdd 0 gmtune_regulator
+
+* RAIL LOOP, OPENED AT ITS DIVIDER
+* The source sits between vddf, which the cells hold at tens of ohms, and the divider's 20 kohm, so it
+* reads the loop gain directly. It is off while the gm loop is measured, and the gm loop is open above DC
+* while the rail loop is.
+vrail railsense vddf dc 0 ac 0
 
 * FILTER ON VDDF, AS IN THE TOP LEVEL
 xmode narrow en en_b vdd 0 modebuf
@@ -74,11 +80,24 @@ meas ac phase_wide find loop_deg at=crossing_wide
 let margin_wide = 180 + phase_wide
 echo phase_margin_deg = $&margin_wide
 
+alter @vinject[acmag] = 0
+alter @vrail[acmag] = 1
+ac dec 40 1k 10g
+let rail = -v(vddf) / v(railsense)
+let rail_db = db(rail)
+let rail_deg = 180 / pi * cph(rail)
+meas ac rail_crossing_wide when rail_db=0 fall=1
+meas ac rail_phase_wide find rail_deg at=rail_crossing_wide
+let rail_margin_wide = 180 + rail_phase_wide
+echo rail_phase_margin_deg = $&rail_margin_wide
+
 alterparam narrow_mode=1
 reset
 op
 let vddf_narrow = v(vddf)
 echo vddf_v = $&vddf_narrow
+alter @vinject[acmag] = 1
+alter @vrail[acmag] = 0
 ac dec 40 1k 10g
 let loop = -(v(sensep) - v(sensen)) / (v(ampp) - v(ampn))
 let loop_db = db(loop)
@@ -87,6 +106,17 @@ meas ac crossing_narrow when loop_db=0 fall=1
 meas ac phase_narrow find loop_deg at=crossing_narrow
 let margin_narrow = 180 + phase_narrow
 echo phase_margin_deg = $&margin_narrow
+
+alter @vinject[acmag] = 0
+alter @vrail[acmag] = 1
+ac dec 40 1k 10g
+let rail = -v(vddf) / v(railsense)
+let rail_db = db(rail)
+let rail_deg = 180 / pi * cph(rail)
+meas ac rail_crossing_narrow when rail_db=0 fall=1
+meas ac rail_phase_narrow find rail_deg at=rail_crossing_narrow
+let rail_margin_narrow = 180 + rail_phase_narrow
+echo rail_phase_margin_deg = $&rail_margin_narrow
 .endc
 
 .end

@@ -1283,11 +1283,11 @@ CUT_OHMS = {"mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41, "mimcc": 4.5, "
 # schematic (layout/cell_current.py): the four cells of spice/biquad2.sp wired as in biquad2, on gmtune's rail
 # at the corner, inputs at vcm, each cell fed through its own 0 V source. Cells trade current through the shared
 # nodes, so the two rails differ cell by cell. The rails are judged at fast_hot (ff, 1.89 V, 85 C, res and cap
-# low; rail 1.204 V), where the cells draw about 1.55 times their tt current (rail 1.302 V). There the metals'
+# low; rail 1.204 V), where the cells draw about 1.54 times their tt current (rail 1.302 V). There the metals'
 # low corner (met4 0.039 ohm/sq) and their rise to 85 C (3.4e-3/K) about cancel, so the sheets below hold.
 CELL_CURRENT = {
-    "tt": {"gm1": (1.690, 1.646), "gm2": (0.063, 0.057), "gm3": (1.660, 1.660), "gm4": (1.671, 1.721)},
-    "fast_hot": {"gm1": (2.607, 2.569), "gm2": (0.102, 0.094), "gm3": (2.569, 2.569), "gm4": (2.600, 2.647)},
+    "tt": {"gm1": (1.687, 1.644), "gm2": (0.063, 0.057), "gm3": (1.658, 1.658), "gm4": (1.669, 1.719)},
+    "fast_hot": {"gm1": (2.599, 2.561), "gm2": (0.102, 0.094), "gm3": (2.561, 2.561), "gm4": (2.592, 2.639)},
 }
 RAIL_CORNER = "fast_hot"
 PIN_X = 1.0

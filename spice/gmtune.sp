@@ -78,7 +78,7 @@ cwvcm vcm vss 30f
 .ends gmtune_sense
 
 
-.subckt gmtune_regulator sensep sensen vddf vdd vss
+.subckt gmtune_regulator sensep sensen vddf railsense vdd vss
 
 * BIAS
 * A resistor from vdd sets the bias, so it has no zero-current state to start from.
@@ -97,19 +97,22 @@ xp2 tune mir vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=3 nf=4 ad=11.6 as=11.6 pd=80
 xcc tune vss sky130_fd_pr__cap_mim_m3_1 w=81 l=81                $ 13.5 pF dominant pole, 1.8 MHz crossing; to vss, because the rail follows tune
 
 * RAIL AMPLIFIER
-* The gm loop is too slow to hold the rail when the cells' current steps, so a local loop of about
-* 20 MHz holds half of vddf at tune, and the gm loop only moves tune. half sits within about 0.2 V of
-* mir at every corner, so the error amplifier's output stays near its balanced level.
-xrd1 vddf half vss sky130_fd_pr__res_high_po w=0.35 l=20         $ 20 kohm, 33 uA at 1.3 V
+* The gm loop is too slow to hold the rail when the cells' current steps, so a local loop holds half of
+* vddf at tune, and the gm loop only moves tune. half sits within about 0.2 V of mir at every corner, so
+* the error amplifier's output stays near its balanced level.
+* An input common-mode step moves the cells' current by about 1 mA within 20 ns, and every node's common
+* mode follows the rail's dip. The loop crosses near 60 MHz, as close as the rail's own pole allows (the
+* cells' conductance against their 42 pF, near 100 MHz in narrow mode). More decoupling only lowers that pole.
+xrd1 railsense half vss sky130_fd_pr__res_high_po w=0.35 l=20    $ 20 kohm, 33 uA at 1.3 V
 xrd2 half vss vss sky130_fd_pr__res_high_po w=0.35 l=20
-xcd1 vddf half sky130_fd_pr__cap_mim_m3_1 w=10 l=10              $ 0.2 pF each, so the divider stays flat past the crossing
+xcd1 railsense half sky130_fd_pr__cap_mim_m3_1 w=16 l=16         $ 0.5 pF against 0.2 pF and the pair's gate, about 10 degrees of lead at the crossing
 xcd2 half vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xft railtail nbias vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58         $ 50 uA tail
+xft railtail nbias vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58       $ 200 uA tail for the pair's gm, which sets the crossing
 xfa railmir half railtail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.53 as=6.53 pd=45.58 ps=45.58   $ low VT, so the tail keeps headroom with half at 0.6 V
 xfb gate tune railtail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.53 as=6.53 pd=45.58 ps=45.58
-xfpa railmir railmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.18 as=2.18 pd=15.58 ps=15.58   $ the gate must swing from 0.46 V to about 1.3 V
-xfpb gate railmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
-xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5            $ 1.4 pF, a 20 MHz crossing with 65 degrees in narrow mode at slow_cold
+xfpa railmir railmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.53 as=6.53 pd=45.58 ps=45.58   $ short, so the mirror pole sits far above the crossing; the gate must swing from 0.46 V to about 1.3 V
+xfpb gate railmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.53 as=6.53 pd=45.58 ps=45.58
+xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5            $ 1.4 pF, the dominant pole
 
 * START-UP
 * With vddf at 0 both pairs are cut off and the pass gate floats, which latches at zero current.
@@ -117,14 +120,14 @@ xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5            $ 1.4 pF, a 20 
 * amplifier then asks for a high rail until the error amplifier takes over.
 xsu det vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42             $ 0.5 uA pull-up, the detector's only static current
 xsd det vddf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ trips near one nMOS threshold of vddf, far below the lowest lock (1.2 V)
-xsp gate det vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ beats the rail amplifier's 50 uA
+xsp gate det vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ 0.3 mA at slow_cold, beats the rail amplifier's 200 uA
 xsin det_b det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ inverter, no static current
 xsip det_b det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xst tune det_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ charges the 13.5 pF in a few ns
 
 * PASS DEVICE AND RAIL
 xpass vddf gate vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=88.45 as=88.45 pd=610.6 ps=610.6         $ 11.5 mA with 0.21 V across it and the gate at 0.46 V (ss, 0 C, 1.71 V, passives low)
-xcf vddf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100              $ 20 pF rail decoupling
+xcf vddf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                $ 1.8 pF beside the cells' own 42 pF
 
 * ESTIMATED WIRE LOADS
 cwnbias nbias vss 5f
@@ -144,7 +147,8 @@ cwvddf vddf vss 80f
 
 .subckt gmtune vddf vcm vdd vss
 xsense vddf vcm refp refn sensep sensen vss gmtune_sense
-xreg sensep sensen vddf vdd vss gmtune_regulator
+* The rail divider senses vddf at its own port, so that a testbench can open the rail loop there
+xreg sensep sensen vddf vddf vdd vss gmtune_regulator
 
 * ESTIMATED WIRE LOADS
 * The wires sit in gmtune_sense and gmtune_regulator.

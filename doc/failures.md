@@ -162,6 +162,31 @@ three recorded attempts are marked as such in `signoff/pending`.
   27 MHz with 65 to 81 degrees of margin at the three corners and the four crossings (loop opened at the rail
   amplifier's input, design bench). The gm loop, whose crossing sits below it, then fell from 67 to 60 degrees at
   slow_cold with 7.4 pF on tune, so tune carries 13.5 pF.
+- **Rail dip under an input common-mode step (attempt 1).** With the DAC's common mode following vcm at a
+  high-impedance input, a 50 mV input step raised the cells' current by about 1 mA within 20 ns, vddf dipped 10.5
+  mV at slow_cold before the 20 MHz rail loop recovered, and biquad 1's n1 overshot its common-mode step by 19.9%
+  (14.1% at tt) against 10%. More rail decoupling beside the 20 pF (40 pF, 100 pF, 300 pF, 1 nF, ideal capacitors
+  in a design copy) read 20.3, 20.1, 18.1 and 13.1% at slow_cold. The cells hold the rail at about 20 ohm, so a
+  capacitor only helps once C/G spans the 20 ns of the current step, and at 1 nF it lowers the rail's pole into the
+  loop, which rings.
+- **Rail dip (attempt 2).** A faster rail amplifier with the 20 pF kept: twice the tail current read 15.0%, half
+  the gate capacitor 16.3%, and four times the tail with a 0.7 pF gate capacitor 6.5%, but that loop kept only 50
+  degrees in narrow mode at slow_cold, read at the pair's gate (about 10 degrees high, entry below). The rail's own
+  pole, the cells' conductance (49 mS wide, 27 mS narrow) against their 42 pF and the 20 pF, sits near 120 and 70
+  MHz, and the mirror's pole near it took more phase.
+- **Rail dip (attempt 3).** The 1.4 pF gate capacitor tied to vddf in place of vdd, so that a rail dip pulls the
+  pass gate down at once. The loop kept 80 to 90 degrees, but the rail had not settled 1.2 us after the supply ramp (36
+  mV low at slow_cold), and the common-mode step read 13.5% to over 100%, on nodes still drifting.
+- **Rail dip, fix.** The decoupling goes down to 1.8 pF, which moves the rail's pole to about 100 MHz in narrow mode,
+  the tail to 200 uA, the mirror to L 0.15, and the divider's top capacitor to 0.5 pF for some lead. The loop crosses
+  at 60 to 78 MHz with 62.5 to 89 degrees of margin at the three corners (tune_loop, rail loop opened at the
+  divider), and the common-mode step reads 5.3, 7.1 and 3.0% at tt, slow_cold and fast_hot. Faster loops (77 MHz)
+  read 5.1% at slow_cold with 55 degrees, so the 60 degree margin sets the figure. Power rises by 0.2 mW. IM3 at tt
+  moves from -44.7 to -49.6 dBc. That was not traced further, but the old loop had no gain left at the tones' 20 MHz
+  beat, and the new one has about 10 dB there.
+- **Rail loop margin read at the amplifier's gate.** Opened between the divider and the pair's gate, the rail loop
+  read about 10 degrees more margin than opened between vddf and the divider, because at 60 MHz the divider's
+  impedance is not small against the gate's. The bench opens it at the divider's sense port.
 
 ## Filter-level benches
 
@@ -195,6 +220,10 @@ three recorded attempts are marked as such in `signoff/pending`.
   The trim search at tt on the first drawing read 7.52 dB with the small couplings grounded and 7.53 dB without,
   and took 4.4 minutes against 2.5 minutes on the schematic (`signoff sim ... trim --corner tt --samples 0 -j 1`), so the
   whole-filter rows now simulate biquad 2 from this netlist through the `extracted` key of `signoff/docalf.toml`.
+- **cm_step hid the rail's response.** The DAC's sources hung from vcm itself, so the step's charging current
+  pulled vcm by up to 20 mV and slowed the step that reached the filter, and the bench read 1.51, 3.65 and 0.26%
+  (tt, slow_cold, fast_hot). A DAC follows vcm through a high-impedance input. Fix: the DAC's common mode is a
+  unity source that senses vcm, with the step added after it, which read 14.1, 19.9 and 7.5% on the same circuit.
 - **A measure on a node pair found no vector.** `meas avg v(a,b)` inside `.control` failed with "no such vector".
   Fix: the difference is formed with `let` first.
 
