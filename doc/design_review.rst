@@ -313,6 +313,12 @@ replica's channel.
        at fast_hot cell currents on both rails, and the node-path limit scaled with the node's capacitance, to
        0.035 ohm.
      - ``python3 layout/biquad2.py --report``, held by ``tests/test_layout.py``; the ripple rows in CI.
+   * - 31
+     - With the DAC's common mode following vcm, a 50 mV input step dips vddf 10 mV, and biquad 1's n1 overshoots
+       20% at slow_cold.
+     - blocks cm_step
+     - Rail loop at 60 MHz, decoupling 1.8 pF.
+     - ``cm_step``; ``tune_loop`` (rail_stability).
 
 Unit inverter
 -------------

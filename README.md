@@ -26,47 +26,45 @@ with the layers at opposite corners the ripple limit is missed (`doc/crossings.m
 The datasheet is `doc/datasheet.md`, and the error budget and the trim calibration table are in
 `doc/error_budget.md` and `doc/calibration.md`.
 
-Figures from `signoff run signoff/docalf.toml` and `signoff run signoff/biquad2.toml` on commit 7026ef3, the
-netlists, benches and layout of this version (the commits after it change documents, open items, netlist comments
-and the layout script's code, not its drawing), with
-biquad 2 from its C-only extraction and the other blocks from their schematics, at tt (1.8 V, 27 C), slow_cold (ss,
-1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low). signoff's own table says "on the
-schematic" for every row, because gmtune, the mode buffer, the RC pole and biquad 1 are not drawn. Rows that use the
-best trim word take it from the 64-word search at each corner. Offset comes from 30 fixed-seed mismatch samples at
-tt, both modes read on the same filter in one transient, and the mismatch ripple rows from 10. Each mismatch row is
-given on the configuration's draw, which CI judges, and on a second draw (`--seed 7`, `signoff sim` of the same
-bench). The last two rows come from the model bench. `.ci/run` on a clean clone of commit 597eaf2 (9.0 minutes on 8
-cores, empty HOME) gave the same figures, value for value.
+Figures from `signoff run signoff/docalf.toml` and `signoff run signoff/biquad2.toml` on commit 3e978a8, the
+netlists, benches and layout of this version, with biquad 2 from its C-only extraction and the other blocks from
+their schematics, at tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C, passives high) and fast_hot (ff, 1.89 V, 85 C,
+passives low). signoff's own table says "on the schematic" for every row, because gmtune, the mode buffer, the RC
+pole and biquad 1 are not drawn. Rows that use the best trim word take it from the 64-word search at each corner.
+Offset comes from 30 fixed-seed mismatch samples at tt, both modes read on the same filter in one transient, and the
+mismatch ripple rows from 10. Each mismatch row is given on the configuration's draw, which CI judges, and on a
+second draw (`--seed 7`, `signoff sim` of the same bench). The last two rows come from the model bench.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 282.3 | 280.9 | 280.4 | met |
-| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 139.9 | 140.0 | 140.6 | met |
-| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.67 | 0.57 | 0.83 | met |
-| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.71 | 0.64 | 0.86 | met |
-| Ripple, wide, 10 mismatch samples, configuration's draw (dB) | every one at most 1.0 | 0.50 to 0.90, none over | | | met |
-| Ripple, wide, 10 mismatch samples, second draw (dB) | every one at most 1.0 | 0.53 to **1.23**, 1 of 10 over | | | missed |
-| Ripple, narrow, 10 mismatch samples, configuration's draw (dB) | every one at most 1.0 | 0.61 to **1.31**, 1 of 10 over | | | missed |
-| Ripple, narrow, 10 mismatch samples, second draw (dB) | every one at most 1.0 | 0.59 to **1.04**, 1 of 10 over | | | missed |
-| Best word, wide and narrow | 0 to 63 | 22, 22 | 8, 7 | 44, 43 | |
-| Q of biquad 2, wide (design 4.545, printed only) | | 4.80 | 4.61 | 4.35 | |
-| Attenuation at 600 MHz, wide (dB) | at least 40 | 47.5 | 47.4 | 47.3 | met |
-| Attenuation at 300 MHz, narrow (dB) | at least 40 | 47.9 | 47.5 | 47.0 | met |
-| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -44.7 | -41.8 | -46.9 | met, stretch missed |
-| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 292 | 287 | 290 | met, stretch met |
+| -3 dB cutoff, wide (MHz) | 265.62 to 293.58 | 282.0 | 280.6 | 279.8 | met |
+| -3 dB cutoff, narrow (MHz) | 132.81 to 146.79 | 141.2 | 139.9 | 140.4 | met |
+| Ripple to 264 MHz, wide (dB) | at most 1.0 | 0.67 | 0.59 | 0.88 | met |
+| Ripple to 132 MHz, narrow (dB) | at most 1.0 | 0.71 | 0.66 | 0.88 | met |
+| Ripple, wide, 10 mismatch samples, configuration's draw (dB) | every one at most 1.0 | 0.52 to 0.89, none over | | | met |
+| Ripple, wide, 10 mismatch samples, second draw (dB) | every one at most 1.0 | 0.53 to **1.17**, 1 of 10 over | | | missed |
+| Ripple, narrow, 10 mismatch samples, configuration's draw (dB) | every one at most 1.0 | 0.61 to **1.32**, 1 of 10 over | | | missed |
+| Ripple, narrow, 10 mismatch samples, second draw (dB) | every one at most 1.0 | 0.59 to **1.03**, 1 of 10 over | | | missed |
+| Best word, wide and narrow | 0 to 63 | 22, 21 | 8, 7 | 44, 43 | |
+| Q of biquad 2, wide (design 4.545, printed only) | | 4.79 | 4.61 | 4.34 | |
+| Attenuation at 600 MHz, wide (dB) | at least 40 | 47.5 | 47.4 | 47.4 | met |
+| Attenuation at 300 MHz, narrow (dB) | at least 40 | 47.4 | 47.5 | 47.0 | met |
+| IM3, two 150 mVpp tones at 80 and 100 MHz (dBc) | at most -35 (stretch -45 at tt) | -49.6 | -51.4 | -47.8 | met, stretch met |
+| Output noise, 1 to 264 MHz (uVrms) | at most 500 (stretch 350) | 292 | 287 | 291 | met, stretch met |
 | Offset, wide, mean and 3 sigma, configuration's draw (mV) | within 15 | -13.4 to 12.9 | | | met |
 | Offset, wide, mean and 3 sigma, second draw (mV) | within 15 | -10.4 to 11.7 | | | met |
 | Offset, narrow, mean and 3 sigma, configuration's draw (mV) | within 15 | **-15.1** to 14.9 | | | missed |
 | Offset, narrow, mean and 3 sigma, second draw (mV) | within 15 | -14.6 to 14.2 | | | met |
-| Power, wide (mW) | at most 20 | 18.3 | | | met |
+| Power, wide (mW) | at most 20 | 18.5 | | | met |
 | First DAC image at 478.5 MHz, word 32 (dBc) | at most -40 | -61.0 | | | met |
-| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.72 | -0.71 | -0.78 | met |
-| Least net node conductance (uS) | at least 0 | 92.8 | 69.2 | 160.9 | met |
-| Common-mode ringing (%) | at most 10 | 1.51 | 3.65 | 0.26 | met |
+| Gain of the 49.5 MHz tone, word 32 (dB) | -1 to 1 | -0.73 | -0.73 | -0.79 | met |
+| Least net node conductance (uS) | at least 0 | 92.6 | 69.1 | 160.4 | met |
+| Common-mode ringing, DAC common mode following vcm (%) | at most 10 | 5.28 | 7.09 | 2.98 | met |
 | Biquad 2 output after the kick (mV) | at most 20 | 0 | 0 | 0 | met |
-| gm tuning loop error (%) | -5 to 5 | 0.09 | -0.62 | 1.22 | met |
-| gm tuning loop phase margin (deg) | at least 45 | 75.7 | 72.6 | 79.9 | met |
-| Model cutoff against transistors, wide (%) | -3 to 3 | +0.24 | +0.09 | +0.28 | met |
+| gm tuning loop error (%) | -5 to 5 | -0.03 | -0.69 | 1.06 | met |
+| gm tuning loop phase margin (deg) | at least 45 | 78.7 | 76.1 | 82.8 | met |
+| Rail loop phase margin (deg) | at least 45 (project row) | 66.2 | 62.5 | 75.7 | met |
+| Model cutoff against transistors, wide (%) | -3 to 3 | +0.24 | +0.09 | +0.26 | met |
 | Smallest array step against the mean step, model (%) | at least 0 (project row) | 85.5 | 86.7 | 84.2 | met |
 
 No offset sample of either draw lies beyond 15 mV. The narrow offset row misses because its mean less 3 sigma is
@@ -77,7 +75,7 @@ Biquad 2 drawn, `signoff run signoff/biquad2.toml` on the same commit (extracted
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Least net node conductance of biquad 2 (uS) | at least 0 | 117.7 | 81.6 | 237.6 | met |
+| Least net node conductance of biquad 2 (uS) | at least 0 | 117.6 | 81.5 | 237.1 | met |
 
 Both planted faults of the whole filter and the layout fault of biquad 2 were caught in those runs.
 
@@ -113,7 +111,7 @@ against 0.5%. The top level estimates both rails' spines, vddf and the vss retur
 Runs outside CI are recorded with their commands in `doc/crossings.md` (the four crossing corners, the two cases with
 n+ diffusion and res_high_po at opposite corners, and the V2I load at 225 and 275 fF) and in `doc/mismatch.md` (the
 gm loop's 30-sample run, the split of biquad 2's Q spread by device group, the ripple and offset on the second and
-placement draws, and n2's conductance under mismatch at slow_cold). On commit 7026ef3 every crossing figure holds
+placement draws, and n2's conductance under mismatch at slow_cold). On commit 3e978a8 every crossing figure holds
 (narrow-mode ripple at ss_cold_low, 0.96 dB, is the closest), and both mixed-resistor cases miss the ripple limit
 (up to 2.30 dB). The placement of the RC pole and biquad 1 was chosen on a third draw that judges no row (`--seed 11`,
 the placement draw) and the three corners. The trade study behind the damping is in `doc/design_review.rst` (Q of the
@@ -184,15 +182,19 @@ before biquad 2 was scaled, and has not been repeated. With offset_narrow and ri
 ## Notes on the benches
 
 - Every transient starts from a 50 ns supply ramp with `uic`, because an operating point can hide a start-up fault.
-  The DAC is a source between `vcm` and a res_high_po of 50 ohm on each side (the DAC sits on the same die, so its
-  resistance tracks the RC pole's). Each output carries the V2I input, an nfet_01v8 gate of 250 fF at vcm (W 200 um,
+  The DAC is a source behind a res_high_po of 50 ohm on each side (the DAC sits on the same die, so its resistance
+  tracks the RC pole's), with its common mode at `vcm`. In `cm_step` the DAC senses `vcm` through a unity
+  voltage-controlled source, as a DAC input of high impedance does, and the step is added after it, so the step's
+  current does not pull on `vcm`. The other benches drive the DAC differentially and hang the sources from `vcm`
+  itself. Each output carries the V2I input, an nfet_01v8 gate of 250 fF at vcm (W 200 um,
   L 0.15 um on 20 fingers), and n1 of biquad 2 carries the same gate.
 - The sign-off netlist brings `nauta` and `capbank` in once for every cell that uses them. ngspice keeps the first
   copy and warns of the rest, and it refuses repeated subcircuits that hold `.param` lines, so the cells write
   their sizes inline.
-- `tune_loop` opens the gm tuning loop at the error amplifier's inputs. A deck cannot reach inside a `gmtune`
-  instance, so the bench builds the loop from `gmtune_sense` and `gmtune_regulator`, the two subcircuits that
-  `gmtune` is made of, with the real filter cells on `vddf`. It repeats the top level's composition, which must be
+- `tune_loop` opens the gm tuning loop at the error amplifier's inputs, and then the rail amplifier's loop between
+  `vddf` and the divider's sense port, `railsense`, which `gmtune` ties to `vddf`. A deck cannot reach inside a
+  `gmtune` instance, so the bench builds the loop from `gmtune_sense` and `gmtune_regulator`, the two subcircuits
+  that `gmtune` is made of, with the real filter cells on `vddf`. It repeats the top level's composition, which must be
   kept in step with `spice/docalf.sp` by hand.
 - `node_conductance` builds biquad 1's nodes from its halves `biquad1_n1` and `biquad1_n2`, and biquad 2's from its
   own ports, which bring out n1 and gm2's inputs apart. It holds the inputs of every cell on the node, gm2's

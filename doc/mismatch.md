@@ -46,55 +46,55 @@ rails at fast_hot and ff_hot_lowv are the same, because the tables do not depend
 
 ### Results
 
-Thirty fixed-seed mismatch samples at tt on the schematic, made by the commands of `make tune-mismatch JOBS=2`,
-which runs the startup
-bench and the tune_loop bench with `--samples 30`, the tune_loop bench once without mismatch, and
-`python3 -m docalf.mismatch`, which printed the table below. The filter on vddf was the schematic in the tree at
-the time of the run (word 32 in the tune_loop bench).
+Thirty fixed-seed mismatch samples at tt on commit 3e978a8, made by the commands of `make tune-mismatch JOBS=8`,
+which runs the startup bench and the tune_loop bench with `--samples 30`, the tune_loop bench once without
+mismatch, and `python3 -m docalf.mismatch`, which printed the table below. The filter on vddf is biquad 2 from its
+C-only extraction and the other blocks from their schematics (word 32 in the tune_loop bench).
 
 | Sample | loop error wide (%) | vddf wide (V) | gm error wide (%) | loop error narrow (%) | vddf narrow (V) | gm error narrow (%) |
 |---|---|---|---|---|---|---|
-| 1 | +0.33 | 1.2999 | -0.61 | +0.46 | 1.2999 | -0.62 |
-| 2 | -0.22 | 1.3053 | +1.07 | +0.69 | 1.3053 | +1.07 |
-| 3 | +0.00 | 1.3021 | +0.07 | -0.29 | 1.3021 | +0.07 |
-| 4 | +0.39 | 1.3029 | +0.34 | -0.46 | 1.3030 | +0.34 |
-| 5 | +0.08 | 1.3003 | -0.49 | +0.16 | 1.3003 | -0.50 |
-| 6 | +0.17 | 1.3062 | +1.36 | +0.27 | 1.3062 | +1.36 |
-| 7 | +0.51 | 1.2983 | -1.12 | +0.34 | 1.2983 | -1.12 |
-| 8 | -0.03 | 1.3065 | +1.47 | -0.26 | 1.3065 | +1.47 |
-| 9 | +0.24 | 1.3005 | -0.43 | -0.34 | 1.3005 | -0.43 |
-| 10 | -0.03 | 1.3015 | -0.11 | +0.32 | 1.3015 | -0.11 |
-| 11 | -0.36 | 1.3030 | +0.36 | +0.37 | 1.3030 | +0.36 |
-| 12 | +0.29 | 1.3028 | +0.29 | +0.27 | 1.3028 | +0.29 |
-| 13 | +0.67 | 1.2995 | -0.72 | +0.19 | 1.2996 | -0.73 |
-| 14 | -0.53 | 1.2994 | -0.76 | +0.19 | 1.2994 | -0.76 |
-| 15 | -0.15 | 1.2985 | -1.06 | +0.48 | 1.2985 | -1.06 |
-| 16 | +0.27 | 1.3051 | +1.02 | -0.18 | 1.3051 | +1.02 |
-| 17 | -0.07 | 1.3020 | +0.03 | -0.44 | 1.3020 | +0.03 |
-| 18 | +0.40 | 1.3067 | +1.52 | +0.49 | 1.3067 | +1.52 |
-| 19 | +0.85 | 1.2985 | -1.05 | +0.12 | 1.2985 | -1.05 |
-| 20 | +0.18 | 1.3038 | +0.62 | +0.51 | 1.3038 | +0.62 |
-| 21 | +0.05 | 1.2961 | -1.81 | +0.19 | 1.2961 | -1.81 |
-| 22 | +0.15 | 1.2991 | -0.86 | +0.00 | 1.2991 | -0.86 |
-| 23 | +0.76 | 1.3084 | +2.05 | -0.73 | 1.3084 | +2.05 |
-| 24 | +0.72 | 1.2996 | -0.71 | +0.35 | 1.2996 | -0.71 |
-| 25 | -0.12 | 1.3045 | +0.84 | +0.04 | 1.3045 | +0.84 |
-| 26 | -0.52 | 1.3043 | +0.76 | -0.52 | 1.3043 | +0.76 |
-| 27 | +0.14 | 1.3001 | -0.54 | +0.31 | 1.3002 | -0.54 |
-| 28 | +0.27 | 1.3072 | +1.67 | -0.12 | 1.3072 | +1.67 |
-| 29 | +0.13 | 1.2979 | -1.24 | +0.31 | 1.2979 | -1.24 |
-| 30 | -0.23 | 1.2968 | -1.59 | +0.09 | 1.2968 | -1.59 |
-| mean | +0.15 | 1.3019 | +0.01 | +0.09 | 1.3019 | +0.01 |
-| sigma | +0.35 | 0.0033 | +1.05 | +0.35 | 0.0033 | +1.05 |
-| mean - 3 sigma | -0.91 | 1.2919 | -3.13 | -0.97 | 1.2919 | -3.13 |
-| mean + 3 sigma | +1.20 | 1.3119 | +3.16 | +1.16 | 1.3119 | +3.15 |
+| 1 | +0.21 | 1.2995 | -0.62 | -0.18 | 1.2996 | -0.62 |
+| 2 | -0.34 | 1.3048 | +1.07 | +0.34 | 1.3050 | +1.07 |
+| 3 | -0.11 | 1.3017 | +0.07 | +0.03 | 1.3018 | +0.07 |
+| 4 | +0.28 | 1.3025 | +0.34 | +0.40 | 1.3026 | +0.34 |
+| 5 | -0.04 | 1.2999 | -0.49 | -0.39 | 1.3000 | -0.49 |
+| 6 | +0.05 | 1.3058 | +1.36 | +0.19 | 1.3059 | +1.36 |
+| 7 | +0.40 | 1.2979 | -1.12 | -0.38 | 1.2980 | -1.12 |
+| 8 | -0.14 | 1.3061 | +1.47 | +0.12 | 1.3062 | +1.47 |
+| 9 | +0.12 | 1.3001 | -0.43 | -0.04 | 1.3002 | -0.43 |
+| 10 | -0.15 | 1.3011 | -0.11 | -0.69 | 1.3012 | -0.11 |
+| 11 | -0.48 | 1.3026 | +0.36 | -0.27 | 1.3027 | +0.36 |
+| 12 | +0.17 | 1.3024 | +0.29 | +0.01 | 1.3025 | +0.28 |
+| 13 | +0.55 | 1.2992 | -0.72 | +0.19 | 1.2993 | -0.72 |
+| 14 | -0.64 | 1.2990 | -0.76 | -0.27 | 1.2991 | -0.77 |
+| 15 | -0.27 | 1.2981 | -1.06 | +0.58 | 1.2982 | -1.06 |
+| 16 | +0.16 | 1.3047 | +1.02 | -0.36 | 1.3048 | +1.02 |
+| 17 | -0.18 | 1.3015 | +0.03 | +0.09 | 1.3017 | +0.03 |
+| 18 | +0.27 | 1.3063 | +1.52 | +0.05 | 1.3064 | +1.52 |
+| 19 | +0.73 | 1.2981 | -1.05 | -0.12 | 1.2982 | -1.05 |
+| 20 | +0.07 | 1.3034 | +0.62 | -0.28 | 1.3035 | +0.62 |
+| 21 | -0.06 | 1.2957 | -1.80 | +0.07 | 1.2958 | -1.81 |
+| 22 | +0.03 | 1.2987 | -0.86 | -0.26 | 1.2988 | -0.86 |
+| 23 | +0.64 | 1.3079 | +2.05 | +0.54 | 1.3081 | +2.04 |
+| 24 | +0.61 | 1.2992 | -0.71 | -0.32 | 1.2993 | -0.71 |
+| 25 | -0.23 | 1.3041 | +0.84 | +0.16 | 1.3042 | +0.84 |
+| 26 | -0.64 | 1.3039 | +0.76 | +0.34 | 1.3040 | +0.76 |
+| 27 | +0.02 | 1.2997 | -0.54 | -0.14 | 1.2998 | -0.54 |
+| 28 | +0.15 | 1.3067 | +1.66 | +0.07 | 1.3069 | +1.66 |
+| 29 | +0.00 | 1.2975 | -1.23 | -0.40 | 1.2976 | -1.24 |
+| 30 | -0.35 | 1.2964 | -1.58 | +0.10 | 1.2965 | -1.59 |
+| mean | +0.03 | 1.3015 | +0.01 | -0.03 | 1.3016 | +0.01 |
+| sigma | +0.35 | 0.0033 | +1.04 | +0.30 | 0.0033 | +1.05 |
+| mean - 3 sigma | -1.02 | 1.2915 | -3.12 | -0.94 | 1.2916 | -3.13 |
+| mean + 3 sigma | +1.07 | 1.3114 | +3.15 | +0.88 | 1.3116 | +3.15 |
 
-Nominal vddf 1.3018 V (wide), 1.3019 V (narrow); gm against vddf 0.315 %/mV.
+Nominal vddf 1.3014 V (wide), 1.3016 V (narrow); gm against vddf 0.315 %/mV.
 
 The gm error is 1.05% at one sigma in both modes, so its 3 sigma is 3.1% (the first circuit's was about 15%), and
-the largest sample is 2.1%. The start-up rows hold on every sample: the loop error stays between -0.73% and +0.85%,
-and biquad 2's output after the kick stays at or below 14.6 mV (limit 20 mV). The phase margin spread from 75.6 to
-77.5 degrees over the samples. The run before the rail amplifier went in, with the pass gate driven by the error
+the largest sample is 2.1%. The start-up rows hold on every sample: the loop error stays between -0.69% and +0.73%,
+and biquad 2's output after the kick stays at or below 15.1 mV (limit 20 mV). The gm loop's phase margin spreads
+from 78.2 to 79.5 degrees over the samples and the rail loop's from 64.9 to 80.8 degrees. The run before the rail
+loop was sped up to 60 MHz gave the same gm error to 0.01%. The run before the rail amplifier went in, with the pass gate driven by the error
 amplifier itself, gave 1.21% at one sigma (3.6% at 3 sigma), a loop error from -0.13% to +1.71% and up to 15.6 mV
 after the kick. The replica and the error amplifier are the same in both. The mean loop error fell because the
 amplifier's output now sits at half of vddf, nearer its mirror's level than the pass gate was, and the cause of the
@@ -224,7 +224,8 @@ with `--seed 7`):
 | Configuration's | -13.4 to 12.9 | **-15.1** to 14.9 | 4.39 | 5.00 | none |
 | Second, `--seed 7` | -10.4 to 11.7 | -14.6 to 14.2 | 3.69 | 4.80 | none |
 
-The wide row holds on both draws and the narrow row holds on the second draw only.
+The wide row holds on both draws and the narrow row holds on the second draw only. Commit 3e978a8, with the rail loop
+at 60 MHz, reads the same figures to 0.01 mV on both draws.
 
 ### Each cell's part
 
@@ -408,56 +409,57 @@ drawing's extraction, and the present ones are under Ripple on three draws.
 
 Every sample's mismatch draw follows the order of the devices in the netlist, and biquad 2's merged extraction now
 lists its devices in the order of their nets, so the draws below hold for any redraw of the same circuit. They come
-from commit 7026ef3, after the MOS capacitors were shortened and the RC pole and biquad 1 were placed again. Samples
+from commit 3e978a8, with the RC pole and biquad 1 placed as below and the rail loop at 60 MHz. Samples
 1 to 10 are the configuration's draw (the whole run, `signoff run signoff/docalf.toml`), 70001 to 70010 the second
 draw (`signoff sim signoff/docalf.toml trim --corner tt --samples 10 --seed 7`) and 110001 to 110010 the placement
 draw (the same with `--seed 11`), which judges no row. Figures over the 1.0 dB limit are in bold.
 
 | Sample | Word | Ripple (dB) | Q2 | Word narrow | Ripple narrow (dB) | Q2 narrow |
 |---|---|---|---|---|---|---|
-| 1 | 22 | 0.71 | 4.94 | 21 | 0.89 | 5.04 |
-| 2 | 23 | 0.71 | 4.83 | 22 | 0.89 | 4.93 |
-| 3 | 22 | 0.69 | 4.55 | 21 | 0.65 | 4.47 |
-| 4 | 23 | 0.86 | 4.97 | 23 | **1.313** | 5.23 |
-| 5 | 21 | 0.50 | 4.60 | 20 | 0.72 | 4.45 |
-| 6 | 24 | 0.87 | 4.92 | 23 | 0.77 | 4.92 |
-| 7 | 21 | 0.90 | 4.90 | 20 | 0.87 | 5.01 |
-| 8 | 23 | 0.54 | 4.58 | 23 | 0.61 | 4.70 |
-| 9 | 22 | 0.63 | 4.61 | 21 | 0.79 | 4.60 |
-| 10 | 22 | 0.61 | 4.69 | 21 | 0.75 | 4.89 |
-| 70001 | 23 | 0.69 | 4.86 | 22 | 0.85 | 4.93 |
-| 70002 | 24 | 0.68 | 4.79 | 23 | 0.69 | 4.81 |
-| 70003 | 22 | 0.53 | 4.61 | 21 | 0.68 | 4.66 |
-| 70004 | 22 | 0.67 | 4.76 | 21 | 0.67 | 4.69 |
-| 70005 | 19 | 0.63 | 4.58 | 19 | 0.92 | 4.60 |
-| 70006 | 22 | 0.65 | 4.66 | 21 | 0.97 | 5.00 |
-| 70007 | 22 | 0.70 | 4.86 | 20 | 0.74 | 4.88 |
-| 70008 | 20 | 0.56 | 4.63 | 19 | 0.76 | 4.79 |
-| 70009 | 24 | **1.233** | 5.11 | 23 | **1.038** | 5.14 |
-| 70010 | 21 | 0.61 | 4.58 | 20 | 0.59 | 4.64 |
-| 110001 | 23 | 0.84 | 4.86 | 22 | **1.088** | 5.05 |
-| 110002 | 23 | 0.69 | 4.55 | 22 | 0.66 | 4.66 |
-| 110003 | 23 | 0.66 | 4.78 | 22 | 0.65 | 4.71 |
-| 110004 | 22 | 0.62 | 4.66 | 20 | 0.60 | 4.53 |
-| 110005 | 23 | 0.59 | 4.78 | 22 | 0.67 | 4.69 |
-| 110006 | 24 | 0.57 | 4.72 | 23 | 0.63 | 4.70 |
-| 110007 | 20 | 0.83 | 4.66 | 19 | 0.95 | 4.76 |
-| 110008 | 22 | 0.74 | 4.77 | 21 | 0.73 | 4.81 |
-| 110009 | 23 | 0.63 | 4.78 | 22 | 0.65 | 4.76 |
-| 110010 | 23 | 0.81 | 4.92 | 23 | 0.92 | 5.04 |
+| 1 | 22 | 0.71 | 4.93 | 21 | 0.88 | 5.03 |
+| 2 | 23 | 0.71 | 4.82 | 22 | 0.88 | 4.93 |
+| 3 | 22 | 0.72 | 4.54 | 21 | 0.67 | 4.47 |
+| 4 | 23 | 0.85 | 4.97 | 23 | **1.317** | 5.22 |
+| 5 | 21 | 0.52 | 4.59 | 20 | 0.74 | 4.45 |
+| 6 | 23 | 0.81 | 4.93 | 23 | 0.76 | 4.92 |
+| 7 | 21 | 0.89 | 4.90 | 20 | 0.86 | 5.00 |
+| 8 | 23 | 0.54 | 4.57 | 23 | 0.61 | 4.70 |
+| 9 | 22 | 0.66 | 4.60 | 21 | 0.80 | 4.60 |
+| 10 | 22 | 0.64 | 4.69 | 21 | 0.74 | 4.89 |
+| 70001 | 23 | 0.69 | 4.85 | 22 | 0.85 | 4.93 |
+| 70002 | 24 | 0.68 | 4.78 | 23 | 0.69 | 4.81 |
+| 70003 | 22 | 0.53 | 4.60 | 21 | 0.68 | 4.66 |
+| 70004 | 22 | 0.67 | 4.76 | 21 | 0.66 | 4.69 |
+| 70005 | 19 | 0.65 | 4.57 | 19 | 0.94 | 4.60 |
+| 70006 | 21 | 0.55 | 4.67 | 21 | 0.97 | 5.00 |
+| 70007 | 22 | 0.69 | 4.86 | 20 | 0.74 | 4.87 |
+| 70008 | 20 | 0.59 | 4.62 | 19 | 0.76 | 4.79 |
+| 70009 | 23 | **1.168** | 5.12 | 23 | **1.035** | 5.14 |
+| 70010 | 21 | 0.63 | 4.58 | 20 | 0.59 | 4.64 |
+| 110001 | 22 | 0.87 | 4.87 | 22 | **1.089** | 5.04 |
+| 110002 | 22 | 0.48 | 4.56 | 22 | 0.66 | 4.66 |
+| 110003 | 22 | 0.69 | 4.78 | 22 | 0.65 | 4.71 |
+| 110004 | 21 | 0.55 | 4.67 | 20 | 0.60 | 4.52 |
+| 110005 | 23 | 0.59 | 4.77 | 22 | 0.67 | 4.69 |
+| 110006 | 24 | 0.57 | 4.72 | 23 | 0.63 | 4.69 |
+| 110007 | 20 | 0.83 | 4.65 | 19 | 0.94 | 4.75 |
+| 110008 | 21 | 0.73 | 4.77 | 21 | 0.73 | 4.81 |
+| 110009 | 23 | 0.62 | 4.77 | 22 | 0.65 | 4.76 |
+| 110010 | 23 | 0.80 | 4.92 | 23 | 0.91 | 5.04 |
 
 | Draw | Ripple, wide (dB) | Over 1.0 dB | Q2 sigma, wide | Ripple, narrow (dB) | Over 1.0 dB | Q2 sigma, narrow |
 |---|---|---|---|---|---|---|
-| Configuration's | 0.50 to 0.90 | 0 of 10 | 3.6% | 0.61 to **1.31** | 1 of 10 | 5.3% |
-| Second, `--seed 7` | 0.53 to **1.23** | 1 of 10 | 3.5% | 0.59 to **1.04** | 1 of 10 | 3.6% |
-| Placement, `--seed 11` | 0.57 to 0.84 | 0 of 10 | 2.2% | 0.60 to **1.09** | 1 of 10 | 3.4% |
+| Configuration's | 0.52 to 0.89 | 0 of 10 | 3.6% | 0.61 to **1.32** | 1 of 10 | 5.3% |
+| Second, `--seed 7` | 0.53 to **1.17** | 1 of 10 | 3.6% | 0.59 to **1.03** | 1 of 10 | 3.6% |
+| Placement, `--seed 11` | 0.48 to 0.87 | 0 of 10 | 2.2% | 0.60 to **1.09** | 1 of 10 | 3.4% |
 
 The wide row holds on the configuration's draw and misses on the second, and the narrow row misses on both. Every
-miss is a sample whose Q2 sits 4.7 to 8.5% above its tt value. The placement of the RC pole and biquad 1 was chosen on
+miss is a sample whose Q2 sits 4.5 to 8.3% above its tt value. The placement of the RC pole and biquad 1 was chosen on
 the placement draw and the three corners alone: in each mode, the shift of the stored responses that gives the least
 worst ripple over the placement draw's samples and the corners, with each corner taken at the worst edge position
-within one word step (Design failures, Ripple under mismatch, attempt 5). It moved the placement draw from 0.54 to
-1.28 dB (narrow, three over) to 0.60 to 1.09 dB (one over) and the corners' worst from 0.93 to 0.86 dB.
+within one word step (Design failures, Ripple under mismatch, attempt 5). On commit 7026ef3 it moved the placement
+draw from 0.54 to 1.28 dB (narrow, three over) to 0.60 to 1.09 dB (one over) and the corners' worst from 0.93 to 0.86
+dB.
 
 ### Node conductance at slow_cold
 
