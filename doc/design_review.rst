@@ -319,6 +319,11 @@ replica's channel.
      - blocks cm_step
      - Rail loop at 60 MHz, decoupling 1.8 pF.
      - ``cm_step``; ``tune_loop`` (rail_stability).
+   * - 32
+     - A word held over 0 to 85 C misses ripple or cutoff, and the rule's word can exceed 1.0 dB when hot.
+     - misleads the user
+     - Word follows temperature, next lower word past 1.0 dB.
+     - Datasheet, operating conditions.
 
 Unit inverter
 -------------

@@ -39,10 +39,11 @@ every pole node trims the spread of the kit's R·C.
 | Source resistance per side (res_high_po on die) | | 50 | | ohm |
 | V2I load per side | 225 | 250 | 275 | fF |
 
-The mode and the word are static. The word is chosen once for each part and band plan, from the calibration table
-below or by measuring the -3 dB edge, as the word whose edge is nearest at or above 279.6 MHz (139.8 MHz in narrow
-mode). That rule keeps every pole at or above its target, so the trim step adds cutoff error (at most 2.1%) rather
-than ripple.
+The mode is static. The word must follow the die temperature. It is taken from the calibration table below for the
+present temperature, or found again by measuring the -3 dB edge, as the word whose edge is nearest at or above
+279.6 MHz (139.8 MHz in narrow mode). That rule keeps every pole at or above its target, so the trim step adds cutoff
+error (at most 2.1%). Where that word reads more than 1.0 dB of ripple, the next lower word is used. A word chosen at
+one end of 0 to 85 C and held fails the ripple or cutoff limit at the other.
 
 ## Performance
 
