@@ -33,7 +33,9 @@ passives low). signoff's own table says "on the schematic" for every row, becaus
 pole and biquad 1 are not drawn. Rows that use the best trim word take it from the 64-word search at each corner.
 Offset comes from 30 fixed-seed mismatch samples at tt, both modes read on the same filter in one transient, and the
 mismatch ripple rows from 10. Each mismatch row is given on the configuration's draw, which CI judges, and on a
-second draw (`--seed 7`, `signoff sim` of the same bench). The last two rows come from the model bench.
+second draw (`--seed 7`, `signoff sim` of the same bench). The last two rows come from the model bench. `.ci/run` on
+a clean clone of commit cd3c42c beside the locked limits (10.1 minutes on 8 cores, empty HOME) gave the same
+figures, value for value, with LOCK PASS in both configurations.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
